@@ -9,7 +9,7 @@ xn0 gn gn vss vss sg13_hv_nmos w=2u l=2u ng=1 $ each sink below repeats it at 10
 * pmos load line
 xn2 nc2 gn vss vss sg13_hv_nmos w=2u l=2u ng=1
 xn2c vbp iref nc2 vss sg13_hv_nmos w=2u l=1u ng=1
-xp2 vbp vbp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 $ x and z loads are 6 times this
+xp2 vbp vbp vdd vdd sg13_hv_pmos w=12u l=4u ng=2 $ x and z loads are 6 times this
 
 * pmos tail line
 xn3 nc3 gn vss vss sg13_hv_nmos w=2u l=2u ng=1

@@ -28,13 +28,13 @@ xm2 mo nd vss vss sg13_hv_nmos w=8u l=4u ng=2
 xnx nx n1 vss vss sg13_hv_nmos w=12u l=4u ng=2 $ 60 ua at gm/id about 3.3 from the gm/id table, 48 um2 against flicker
 xnxc x vbnc nx vss sg13_hv_nmos w=12u l=1u ng=2
 xpxc x vbpc px vdd sg13_hv_pmos w=24u l=1u ng=3
-xpx px vbp vdd vdd sg13_hv_pmos w=36u l=2u ng=6 $ 60 ua, 6 times the bias diode, sources 31 ua with margin
+xpx px vbp vdd vdd sg13_hv_pmos w=72u l=4u ng=12 $ 60 ua, 6 times the bias diode, 288 um2 so that z matches x
 
 * z stage, a copy of x
 xnz nz n1 vss vss sg13_hv_nmos w=12u l=4u ng=2
 xnzc z vbnc nz vss sg13_hv_nmos w=12u l=1u ng=2
 xpzc z vbpc pz vdd sg13_hv_pmos w=24u l=1u ng=3
-xpz pz vbp vdd vdd sg13_hv_pmos w=36u l=2u ng=6
+xpz pz vbp vdd vdd sg13_hv_pmos w=72u l=4u ng=12
 
 * miller compensation
 xcc cz n1 cap_cmim w=12u l=12u $ 216 ff, unity gain near 30 mhz
