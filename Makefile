@@ -1,13 +1,31 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CELLS := dvcc dibiq_bias dibiq_core
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build sim test pytest signoff gmid clean
+.PHONY: build layout rules sim test pytest signoff gmid crossings clean
 
 build:
 	$(PYTHON) -m py_compile tools/*.py
 	test -s tools/gmid_sg13_hv.csv
+
+# every cell from one run, so that no parent carries a stale child
+layout:
+	@mkdir -p build/gds
+	@for cell in $(CELLS); do \
+		KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/$$cell.py || exit 1; \
+		test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; \
+	done
+
+rules: layout
+	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
+
+doc/layout.png: layout tools/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds/dibiq_core.gds -rd png=$@ -r tools/layout_png.py
 
 sim: build
 	$(SIGNOFF) sim signoff/dibiq.toml ac --corner tt
@@ -18,7 +36,7 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole even after a failed one, and the target fails at the end
-signoff: build
+signoff: build layout
 	@mkdir -p build; status=0; \
 	for config in $(RUNS); do \
 		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).log; \
@@ -31,7 +49,27 @@ signoff: build
 	echo "pending:"; cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: pytest rules signoff
+
+# each block's shortest benches where the locked corners cross, vcm at half the supply
+CROSSING_BENCHES := ac stab zphase supply startup
+CROSSING_CASES := \
+	signoff/dibiq.toml:slow_cold:3.6:1.8 \
+	crossings/dibiq_crossings.toml:fast_cold:3.6:1.8 \
+	signoff/dibiq.toml:fast_hot:3.0:1.5 \
+	crossings/dibiq_crossings.toml:slow_low_rc:3.0:1.5 \
+	crossings/dibiq_crossings.toml:fast_high_rc:3.6:1.8
+
+crossings: build layout
+	@mkdir -p build/crossings; status=0; \
+	for case in $(CROSSING_CASES); do \
+		IFS=: read config corner supply mid <<< "$$case"; \
+		for bench in $(CROSSING_BENCHES); do \
+			log=build/crossings/$$corner-$$supply-$$bench.log; \
+			$(SIGNOFF) sim $$config $$bench --corner $$corner --at vdd=$$supply --at vcm=$$mid > $$log 2>&1 || status=1; \
+			echo "== $$corner vdd=$$supply vcm=$$mid $$bench"; grep -E "^$$bench |^row " $$log; \
+		done; \
+	done; exit $$status
 
 gmid:
 	$(PYTHON) tools/gmid.py

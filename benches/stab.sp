@@ -21,13 +21,22 @@ vy6 y6 vcm dc -0.35
 xx5 x5 vcm vss dibiq_x1load
 xx6 x6 vcm vss dibiq_x1load
 
-* z loads: hp (r5), bp (c1) and lp (c2 and the 1 pf adc load)
-xr5 z1 vcm vss rppd w=1u l=43.53u b=0
-xr5b z4 vcm vss rppd w=1u l=43.53u b=0
-xr5c z5 vcm vss rppd w=1u l=43.53u b=0
-xr5d z6 vcm vss rppd w=1u l=43.53u b=0
-xc1 z2 vss cap_cmim w=114u l=114u
-xc2 z3 vss cap_cmim w=112u l=112u
+* x-node wiring of the drawn core outside the dvcc, from the extraction of
+* signoff run signoff/dibiq_core.toml of 2026-12-24, x less the dvcc's own x and xs
+xw1 x1 vss cparasitic c=22f
+xw2 x2 vss cparasitic c=38f
+xw3 x3 vss cparasitic c=38f
+xw4 x4 vss cparasitic c=26f
+xw5 x5 vss cparasitic c=22f
+xw6 x6 vss cparasitic c=22f
+
+* z loads from the core: hp (r5), bp (c1) and lp (c2), with the other gates, wiring and the 1 pf adc load
+xhp1 z1 vcm vss dibiq_hpload
+xhp4 z4 vcm vss dibiq_hpload
+xhp5 z5 vcm vss dibiq_hpload
+xhp6 z6 vcm vss dibiq_hpload
+xc1 z2 vss dibiq_c1
+xc2 z3 vss dibiq_c2
 cz1 z1 0 70f
 cz2 z2 0 90f
 cz3 z3 0 1.04p

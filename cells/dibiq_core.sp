@@ -9,43 +9,47 @@ xdvcc2 hp vcm x2 x2 bp vcm vbt vbp vbpc vbnc vdd vss dvcc
 xdvcc3 bp vcm x3 x3 lp vcm vbt vbp vbpc vbnc vdd vss dvcc
 xdvcc4 vcm bp x4 x4 hp vcm vbt vbp vbpc vbnc vdd vss dvcc
 
-* x resistors with their phase caps, and r5
+* x resistors with their phase caps, r5, c1 and c2
 xx1 x1 vcm vss dibiq_x1load
 xx2 x2 vcm vss dibiq_xload
 xx3 x3 vcm vss dibiq_xload
 xx4 x4 vcm vss dibiq_xload
-xr5 hp vcm vss rppd w=1u l=43.53u b=0 $ 11.25 kohm from tools/khn_size.py at 20 pf
-
-* c1 on bp, four units
-xc1a bp vss cap_cmim w=57u l=57u
-xc1b bp vss cap_cmim w=57u l=57u
-xc1c bp vss cap_cmim w=57u l=57u
-xc1d bp vss cap_cmim w=57u l=57u
-
-* c2 on lp, four units, smaller by the 1 pf load
-xc2a lp vss cap_cmim w=56u l=56u
-xc2b lp vss cap_cmim w=56u l=56u
-xc2c lp vss cap_cmim w=56u l=56u
-xc2d lp vss cap_cmim w=56u l=56u
-
-* estimated wire loads
-xwhp hp vss cparasitic c=20f
-xwbp bp vss cparasitic c=40f
-xwlp lp vss cparasitic c=40f
-xwcm vcm vss cparasitic c=50f
+xhp hp vcm vss dibiq_hpload
+xc1 bp vss dibiq_c1
+xc2 lp vss dibiq_c2
 .ends dibiq_core
 
 * x node of dvcc1: r1 and its phase cap
 * z copies the cap current, a lead of w r c against the x-loop lag at f0, so r1 with its larger r needs less cap
 .subckt dibiq_x1load x vcm vss
 xr x vcm vss rppd w=1u l=43.53u b=0 $ 11.25 kohm from tools/khn_size.py at 20 pf
-xcx x vss cap_cmim w=6.3u l=6.3u
-xw x vss cparasitic c=10f
+xcx x vss cap_cmim w=3u l=3u
 .ends dibiq_x1load
 
 * x node of dvcc2 to dvcc4: r2, r3 or r4 and its phase cap
 .subckt dibiq_xload x vcm vss
 xr x vcm vss rppd w=1u l=30.7u b=0 $ 7.96 kohm from tools/khn_size.py at 20 pf
-xcx x vss cap_cmim w=15.3u l=15.3u
-xw x vss cparasitic c=10f
+xcx x vss cap_cmim w=14.5u l=14.5u
 .ends dibiq_xload
+
+* r5 on hp
+.subckt dibiq_hpload hp vcm vss
+xr5 hp vcm vss rppd w=1u l=43.53u b=0 $ 11.25 kohm, equal to r1
+.ends dibiq_hpload
+
+* c1 on bp, four units of c2's size and one for the 1 pf that lp's load adds to c2
+.subckt dibiq_c1 bp vss
+xa bp vss cap_cmim w=56u l=56u
+xb bp vss cap_cmim w=56u l=56u
+xc bp vss cap_cmim w=56u l=56u
+xd bp vss cap_cmim w=56u l=56u
+xe bp vss cap_cmim w=21.3u l=21.3u
+.ends dibiq_c1
+
+* c2 on lp, four units
+.subckt dibiq_c2 lp vss
+xa lp vss cap_cmim w=56u l=56u
+xb lp vss cap_cmim w=56u l=56u
+xc lp vss cap_cmim w=56u l=56u
+xd lp vss cap_cmim w=56u l=56u
+.ends dibiq_c2

@@ -53,15 +53,70 @@ After the current increase, zphase read -0.94 deg for DVCC2 to DVCC4 (7.96 kOhm)
 
 The 18 kOhm nulling resistor puts a left-half-plane zero near the second pole and added 12 to 15 deg of margin at tt. The spread of 1.1 deg across the corners comes from the unity gain of the X loop, which moves from 22 MHz (fast_hot) to 31 MHz (slow_cold), and it is wider than the +/-0.5 deg band. Attempt 3 is kept and rows zphase_2 to zphase_4 stay pending. Q stays between 0.703 and 0.708 at every corner, so the q row is not at risk.
 
+Offset under mismatch
+---------------------
+
+The LP offset sigma (30 samples at tt, stretch limit 5 mV) was 15.0 mV as first drawn up. With every X and Z stage device free of mismatch the sigma is still 9.7 mV, a run of the second design review (finding 4) that was not repeated here. The pairs give about 2.0 mV and the mirror about 2.8 mV of each DVCC's offset, and each DVCC's offset reaches LP with an rss weight of about 2.45. Sizing alone can't reach 5 mV without several times the area on the X loop's high-impedance node, so the X and Z stages were sized for matching only as far as phase margin and area allow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - offset sigma
+     - cost
+   * - 1
+     - as first drawn up (PMOS loads 36 um / 2 um, NMOS sinks 12 um / 4 um)
+     - 15.0 mV
+     -
+   * - 2
+     - NMOS sinks 18 um / 6 um
+     - 11.4 mV
+     - X-loop unity gain 26.8 to 18 MHz at tt, zphase -0.81 deg at tt and -1.74 deg at fast_hot; with the Miller cap cut to 150 fF the margin fell to 52.7 deg at slow_cold. Reverted.
+   * - 3
+     - PMOS loads 72 um / 4 um (288 um2), bias diode 12 um / 4 um to keep the ratio of 6
+     - 13.9 mV
+     - none seen: margins, zphase and f0 unchanged, noise at slow_hot 161.6 to 156.0 uV. Kept.
+
+The figures are from `signoff sim signoff/dibiq.toml offset --corner tt` on the schematic. The stretch row stays unmet at 13.9 mV, and offset trim is the way past it.
+
 Loop probe in the closed filter
 -------------------------------
 
 A first stab bench opened each X loop with a Tian probe inside the whole filter. Below about 10 MHz the return ratio there includes the outer filter loop through the integrators, and it read -37 dB at 10 kHz for DVCC1, so no phase margin of the X loop could be read. The stab bench now places each DVCC with the X resistor, X cap and Z load of its place, holds its Y inputs at VCM and holds the integrating Z nodes at VCM for DC only, through an inductor that is open at every swept frequency.
 
+X-node capacitance of the drawn core
+------------------------------------
+
+The first extraction of the drawn core put about 50 fF on each X node inside the DVCC (41 fF on x and 9 fF on xs) and 22 to 38 fF of core wiring on top of it, against the 10 fF wire load that the schematic had assumed. The X-node caps were still sized for 10 fF, so the lead of the copied X current grew, and zphase_1 read +0.620 deg at slow_cold and zphase_2 +0.748 deg (`signoff run signoff/dibiq.toml` on the extracted layout, first run of 2026-12-24). Row zphase_1, met on the schematic, was then missed.
+
+Fix: the X-node caps are sized with the extracted wiring included. The cap of X1 went from 6.3 um to 3 um a side, and those of X2 to X4 from 15.3 um to 14.5 um, which centres each row's spread on zero. zphase_1 then read +0.391 to -0.398 deg, and zphase_2 to zphase_4 +0.622 to -0.625 deg, which stay pending. The stab and zphase benches carry the core wiring outside the DVCC as cparasitic loads (22, 38, 38 and 26 fF), read from the extraction of `signoff run signoff/dibiq_core.toml`.
+
+Rows moved by the layout
+------------------------
+
+Against `signoff sim ... --schematic` runs of the same circuit, one row moved by more than a third of its margin. zphase_1 went from -0.089 to +0.065 deg at tt, +0.190 to +0.391 deg at slow_cold and -0.495 to -0.398 deg at fast_hot. The schematic DVCC has no X-node wiring, while the extracted DVCC carries 50 fF there, and with R1 of 11.25 kOhm that is about 0.2 deg of lead at 1 MHz. Every other row moved by less than a third of its margin. The largest moves were thd_600k at slow_hot (-53.1 to -52.2 dBc), atten_10m at fast_hot (35.3 to 34.5 dB) and pm_x2 at tt (61.2 to 60.2 deg).
+
+The offset sigma fell from 13.9 mV on the schematic to 8.1 mV on the extracted layout (30 samples at tt). The drawn DVCC splits the pairs, the mirror and the X and Z stages into units, and each unit of the extracted netlist draws its mismatch on its own, while a schematic device with many fingers takes one draw. Which of the two the PDK's statistical model means for a device of many fingers was not analysed further.
+
+Pair-source well capacitance
+----------------------------
+
+Magic's extraction for the PDK gives no n-well junction capacitance, and each pair half sits in its own n-well on its source. The stab bench was run once on the schematic with 40 fF from each of sa1, sa2, sb1 and sb2 to VSS in a scratch copy of the DVCC (`signoff sim signoff/dibiq.toml stab --schematic` at the four corners, 2026-12-24, with the first X caps and the X wiring of the first extraction). The X-loop margins pm_x1 to pm_x4 rose by 0.4 to 1.2 deg, and pm_xpeak_source fell by 0.3 to 0.45 deg, the largest fall at fast_hot (69.2 to 68.7 deg). Every margin stays above 58 deg, so the wells were left out of the benches.
+
+Operating point of the extracted core
+-------------------------------------
+
+The bias block folds its 62 kOhm and 68 kOhm rppd resistors into 20 um strips. In one extracted run, ngspice reported a singular matrix at the junctions of those strips, and the operating points of the ac, noise and thd benches were reached only through the transient fallback. The LP gain at 10 kHz read -0.003 dB, so no node of the filter path floated. In the final run the operating points converged without the fallback. Every DC figure of the project comes from a transient.
+
+Area
+----
+
+The DVCC is 8,670 um2 against the 4,000 um2 a DVCC of the plan's budget. Its PMOS X and Z loads carry 288 um2 each for matching, each pair half sits in its own n-well, and the HV devices need wider spacing. The core is 91,648 um2, under the 0.1 mm2 of its row, because the capacitor array has no dummy units and the X caps, resistors and bias block share the space beside it.
+
 Figures away from the plan's budgets
 ------------------------------------
 
 - The supply current is 0.82 mA at tt against the 600 uA budget (limit 1 mA), because the X and Z stages carry 60 uA instead of 40 uA.
-- The LP noise is 161.6 uV at slow_hot against the 120 uV budget (limit 200 uV). At slow_hot the PMOS loads of the X and Z stages give the largest share, then the NMOS common-source devices and the mirror. Source degeneration of the pairs (gm Rs of about 1.1) roughly doubles the mirror noise referred to the inputs, and it was kept for the linear range.
-- The offset sigma is 15.0 mV against the 9 mV expected. The sinks are not yet sized for matching.
+- The LP noise is 156.0 uV at slow_hot against the 120 uV budget (limit 200 uV). At slow_hot the PMOS loads of the X and Z stages give the largest share, then the NMOS common-source devices and the mirror. Source degeneration of the pairs (gm Rs of about 1.1) roughly doubles the mirror noise referred to the inputs, and it was kept for the linear range.
 - The bias lines differ from the plan. The plan names vbn, vbnc, vbp and vbpc, but the DVCC has no NMOS current source, since its tails are PMOS. The tail gate line is vbt instead of vbn.

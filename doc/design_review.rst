@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 1 pF load on HP puts a pole at 1/(2 pi R5 C_HP) inside the loop and raises Q to about 0.86 at fast_hot.
      - serious
      - Only LP carries the 1 pF load. HP and BP see at most 50 fF in every bench, and the HP wire load is 20 fF.
-     - Row q at four corners, run: 0.703 to 0.708. The crossing of slow MOS, hot, low R and low C is not run yet (pending crossings).
+     - Row q at four corners, run: 0.703 to 0.708. The crossing of slow MOS, hot, low R and low C, run in `make crossings`: 0.709.
    * - 2
      - Z copies the capacitive current that leaves X, so i(Z)/v(Y) leads by several degrees at f0 and Q falls below 0.60.
      - serious
@@ -77,3 +77,44 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Both pairs are degenerated equally (5.7 kOhm a side), and the X and Z stages run at 60 uA.
      - Project row thd_600k, run: -53.1 dBc at slow_hot, met. Row noise, run: met.
+
+Second review
+-------------
+
+After the whole filter ran on transistors at the four locked corners on the schematic, the plan for the crossings, mismatch, layout and model was given to one reviewer who had no part in it, together with the specification, the circuit and its benches. Findings 1, 3 and 4 were confirmed by one-bench simulations, and 2 and 5 by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and whether run
+   * - 1
+     - `signoff sim --at vdd=3.0` keeps the corner's vcm of 1.8 V, so the input swings 1.4 to 2.2 V on a 3.0 V supply, and THD reads -71.5 dBc at a bias the product never sees. A row with `at = {vdd = 3.6}` has the same trap.
+     - moderate
+     - Every supply crossing also sets VCM to half its supply, and the crossing table records the VCM used.
+     - Crossing table of `make crossings`, run on the schematic with VCM given in every case. Row device_voltage sets vdd = 3.6 and vcm = 1.8 together, run.
+   * - 2
+     - A model fault that widens the Z stage of the shared DVCC moves the transistors and the block runs alike, so the model's f0 error stays near zero, and after layout a patch to the schematic alone moves no simulated figure.
+     - serious
+     - The model bench also prints the model's own f0 and Q as project rows. The fault patches the DVCC schematic and its layout script together and rebuilds the layout.
+     - The model and its fault are not built yet (pending model, model_f0 and fault_circuit_model). Not run.
+   * - 3
+     - At slow_cold THD goes -77.5, -64.5 and -51.4 dBc at 0.8, 1.0 and 1.2 Vpp as DVCC1's pair-A tail current falls to 0.97, 0.84 and 0.57 of its mid-swing value. A model with the pairs' transfer from one DC sweep would plot THD tens of dB better than the transistors above 0.8 Vpp.
+     - serious
+     - The model carries the tail current against the pairs' common mode, the cascode ranges and the class-A limits from block sweeps at the corner, and is compared with transistor transients where these act.
+     - Not built yet, with the model. Not run.
+   * - 4
+     - With every X and Z stage device free of mismatch the offset sigma is still 9.7 mV (30 samples at tt). Reaching 5 mV by sizing alone needs several times the area on the X loop's high-impedance node.
+     - moderate
+     - The analysis is recorded as an attempt on the stretch row, and the X and Z stages are sized for matching only as far as phase margin and area allow. Offset trim is the way past it.
+     - Design notes, offset under mismatch (three attempts). Stretch row offset_sigma, run: 13.9 mV on the schematic.
+   * - 5
+     - C1 and C2 as a 2 x 4 array of 57 um units with a ring of unit-size dummies need a 4 x 6 array of 83,000 um2, and the core exceeds 0.1 mm2 before routing.
+     - moderate
+     - One unit size for both, interleaved in two rows without dummy units. The 1 pF difference is a separate unit on C1.
+     - Row core_area in signoff/dibiq_core.toml, run: 91,648 um2.
+

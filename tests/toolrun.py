@@ -16,6 +16,7 @@ def run(tool, *args, cwd=None):
 def figures(stdout):
     found = {}
     for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name.strip()] = float(value)
+        name, separator, value = line.partition(" = ")
+        if separator:
+            found[name.strip()] = float(value)
     return found

@@ -1,0 +1,28 @@
+dibiq device voltages in steady state with the 100 khz 0.8 vpp signal
+
+xcore vin lp bp hp vcm iref vdd vss dibiq_core
+.include cells/dibiq_core.sp
+
+* supply, mid-rail and reference ramp in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 dc 0
+vcm vcm 0 pwl(0 0 10u {vcm})
+iref vdd iref pwl(0 0 10u 10u)
+
+* 0.8 vpp about mid-rail through 1 kohm, loads
+vsig src vcm dc 0 sin(0 0.4 100k 0 0 0)
+rsrc src vin 1k
+clp lp 0 1p
+chp hp 0 50f
+cbp bp 0 50f
+
+* every node over the last two signal periods, and the flat device list
+.control
+set wr_singlescale
+set wr_vecnames
+save all
+tran 20n 60u 40u 20n uic
+listing e > devices.lst
+wrdata device_voltage.txt all
+.endc
+.end

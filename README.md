@@ -40,9 +40,9 @@ Each DVCC obeys v(X) - v(VCM) = v(Y1) - v(Y2) and i(Z) = i(X). With C1 = C2 = C,
 |---|---|---|
 | cells/dvcc.sp | dvcc | two source-degenerated PMOS pairs with bodies on their sources, one cascoded NMOS mirror, matched cascoded common-source X and Z stages at 60 uA, Miller compensation with a nulling resistor |
 | cells/dibiq_bias.sp | dibiq_bias | cascoded mirror from IREF to the tail line vbt, the load line vbp and the cascode lines vbpc and vbnc, each decoupled with cap_cmim |
-| cells/dibiq_core.sp | dibiq_core | four DVCCs, the bias block, R1 to R5 in rppd, C1 and C2 in cap_cmim, X-node phase caps and estimated wire loads |
+| cells/dibiq_core.sp | dibiq_core | four DVCCs, the bias block, and the load subcircuits of the core: R1 to R4 with the X-node caps, R5 on HP, C1 on BP and C2 on LP |
 
-The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 and R5 11.25 kOhm). Devices are sized from the gm/ID table tools/gmid_sg13_hv.csv, which `make gmid` generates with tools/gmid.py.
+The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 and R5 11.25 kOhm). Devices are sized from the gm/ID table tools/gmid_sg13_hv.csv, which `make gmid` generates with tools/gmid.py. The X-node caps are sized with the wiring of the drawn core included, so that the lead of the copied X current cancels the X-loop lag at f0.
 
 ## Changes from the published design
 
@@ -55,39 +55,59 @@ The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 
 | current-source gate line vbn | PMOS tail line vbt | the pairs are PMOS with PMOS tails, so no DVCC device takes an NMOS current-source gate |
 | no X-node capacitance | cap_cmim at each X node | the lead of the copied X current cancels the X-loop lag at f0 |
 
+## Layout
+
+Each cell is drawn by a short KLayout script in layout/ from the PDK's PCells, with straight metal placed by the script. `make layout` builds all three into build/gds/ in one run, and the core script draws its DVCC and bias cells into its own layout, so no parent carries a stale child.
+
+| cell | size | area | drawn as |
+|---|---|---|---|
+| dvcc | 100 x 86.7 um | 8,670 um2 | pairs A and B each ABBA from half devices, each half in its own n-well tied to its source; tails, mirror, cascodes and the X and Z stages interdigitated with a dummy at each row end; degeneration resistors side by side |
+| dibiq_bias | 95 x 24 um | 2,280 um2 | the four NMOS sinks in one row with end dummies, cascodes above them, long rppd resistors folded into 20 um strips, decoupling caps over the devices |
+| dibiq_core | 400 x 229.1 um | 91,648 um2 | the four DVCCs abutted in one row on shared metal3 straps, a channel of metal3 tracks above it, C1 and C2 as eight 56 um units in two rows (ABBA over BAAB, no dummy units) on one metal5 VSS sheet with the 1 pF difference as a separate unit on C1, the X-node caps in one column, R1 to R5 in one row of 1 um rppd strips with a dummy at each end, and the bias block with its lines dropped on metal4 to the DVCC straps |
+
+Substrate ties on VSS lie within 20 um of every N+ area outside a well, and every n-well is tied. Every core port is labelled on metal in the top cell. doc/layout.png is drawn from the GDS by `make doc/layout.png`.
+
+![layout](doc/layout.png)
+
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, no layout yet), in `signoff run signoff/dibiq.toml` of 2026-12-24. Corners are those of signoff/dibiq.limits.toml: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, R and C high), slow_hot (ss, 3.0 V, 105 C, R high, C low) and fast_hot (ff, 3.6 V, 105 C, R and C low).
+Every figure below is from the extracted layout in `signoff run signoff/dibiq.toml` of 2026-12-24, in which the filter benches simulate the extracted core and the stab and zphase benches the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. The schematic column gives the worst corner of `signoff sim signoff/dibiq.toml BENCH --schematic` runs of the same date. Corners are those of signoff/dibiq.limits.toml: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, R and C high), slow_hot (ss, 3.0 V, 105 C, R high, C low) and fast_hot (ff, 3.6 V, 105 C, R and C low).
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot | unit |
-|---|---|---|---|---|---|---|
-| lp_f0 | 0.65 to 1.35 | 1.006 | 0.836 | 1.003 | 1.239 | MHz |
-| q | 0.60 to 0.85 | 0.704 | 0.703 | 0.704 | 0.708 | |
-| lp_gain_10k | -0.5 to 0.5 | -0.003 | -0.002 | -0.007 | -0.008 | dB |
-| atten_10m | at least 30 | 38.7 | 41.7 | 38.5 | 35.0 | dB |
-| noise (1 kHz to 1 MHz) | at most 200 | 138.8 | 133.3 | 161.6 | 141.3 | uV rms |
-| thd (100 kHz, 0.8 Vpp) | at most -50 | -83.4 | -77.5 | -71.1 | -76.0 | dBc |
-| idd | at most 1.0, tt only | 0.820 | | | | mA |
-| function (ripple attenuation) | at least 30 | 38.7 | 41.8 | 38.6 | 35.1 | dB |
-| pm_x1 | at least 50 | 68.3 | 72.8 | 65.1 | 62.2 | deg |
-| pm_x2 to pm_x4 | at least 50 | 60.9 | 62.5 | 59.6 | 59.1 | deg |
-| startup | at most 50 | 1.30 | 1.37 | 1.29 | 1.24 | us |
-| model_f0 | at most 3 | not built | | | | % |
-| offset_sigma (stretch) | at most 5 | 15.0 (30 samples) | | | | mV |
-| noise_120 (stretch) | at most 120 | 138.8 | 133.3 | 161.6 | 141.3 | uV rms |
+| row | limit | tt | slow_cold | slow_hot | fast_hot | schematic, worst | unit |
+|---|---|---|---|---|---|---|---|
+| lp_f0 | 0.65 to 1.35 | 1.006 | 0.835 | 1.004 | 1.242 | 0.839 to 1.246 | MHz |
+| q | 0.60 to 0.85 | 0.703 | 0.702 | 0.702 | 0.706 | 0.705 to 0.710 | |
+| lp_gain_10k | -0.5 to 0.5 | -0.003 | -0.002 | -0.006 | -0.008 | -0.008 | dB |
+| atten_10m | at least 30 | 38.1 | 41.0 | 37.8 | 34.5 | 35.3 | dB |
+| noise (1 kHz to 1 MHz) | at most 200 | 133.4 | 126.8 | 155.4 | 137.1 | 156.2 | uV rms |
+| thd (100 kHz, 0.8 Vpp) | at most -50 | -82.9 | -77.5 | -70.8 | -75.9 | -70.8 | dBc |
+| idd | at most 1.0, tt only | 0.822 | | | | 0.822 | mA |
+| function (ripple attenuation) | at least 30 | 38.1 | 41.1 | 37.9 | 34.6 | 35.4 | dB |
+| pm_x1 | at least 50 | 70.5 | 76.4 | 67.0 | 64.1 | 64.1 | deg |
+| pm_x2, pm_x3 | at least 50 | 60.2 | 61.6 | 58.9 | 59.0 | 59.3 | deg |
+| pm_x4 | at least 50 | 62.8 | 65.0 | 61.4 | 60.9 | 59.7 | deg |
+| startup | at most 50 | 1.30 | 1.37 | 1.30 | 1.24 | 1.37 | us |
+| model_f0 | at most 3 | not built | | | | | % |
+| offset_sigma (stretch) | at most 5 | 8.1 (30 samples) | | | | 13.9 | mV |
+| noise_120 (stretch) | at most 120 | 133.4 | 126.8 | 155.4 | 137.1 | 156.2 | uV rms |
 
 Project rows from the same run:
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot | unit |
-|---|---|---|---|---|---|---|
-| tran_gain (100 kHz after power-up) | -0.5 to 0.5 | -0.005 | -0.005 | -0.009 | -0.008 | dB |
-| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -55.3 | -57.9 | -53.1 | -53.7 | dBc |
-| pm_xpeak_source (DVCC1, 31 uA out of X) | at least 50 | 72.1 | 75.8 | 68.1 | 69.5 | deg |
-| pm_xpeak_sink (DVCC1, 31 uA into X) | at least 50 | 78.2 | 85.0 | 72.0 | 71.9 | deg |
-| zphase_1 (DVCC1, R1) | -0.5 to 0.5 | 0.05 | 0.36 | -0.09 | -0.37 | deg |
-| zphase_2 to zphase_4 (R2 to R4) | -0.5 to 0.5 | 0.10 | 0.57 | -0.13 | -0.54 | deg |
+| row | limit | tt | slow_cold | slow_hot | fast_hot | schematic, worst | unit |
+|---|---|---|---|---|---|---|---|
+| tran_gain (100 kHz after power-up) | -0.5 to 0.5 | -0.005 | -0.005 | -0.009 | -0.008 | -0.009 | dB |
+| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -53.9 | -56.3 | -52.2 | -52.9 | -53.1 | dBc |
+| pm_xpeak_source (DVCC1, 31 uA out of X) | at least 50 | 72.7 | 76.2 | 69.0 | 70.5 | 69.8 | deg |
+| pm_xpeak_sink (DVCC1, 31 uA into X) | at least 50 | 79.5 | 86.4 | 73.3 | 73.3 | 73.2 | deg |
+| zphase_1 (DVCC1, R1) | -0.5 to 0.5 | 0.07 | 0.39 | -0.08 | -0.40 | -0.495 | deg |
+| zphase_2, zphase_3 (R2, R3) | -0.5 to 0.5 | 0.11 | 0.62 | -0.14 | -0.59 | -0.57 | deg |
+| zphase_4 (R4) | -0.5 to 0.5 | 0.07 | 0.57 | -0.18 | -0.62 | -0.60 | deg |
+| q_mismatch, lp_f0_mismatch (30 samples at tt) | 0.60 to 0.85, 0.65 to 1.35 | Q 0.688 to 0.715, f0 0.997 to 1.019 | | | | | |
+| recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.004 | -0.004 | -0.009 | -0.008 | | dB |
+| recovery_iref (settled after IREF returns and VIN steps) | at most 50 | 0.43 | 0.51 | 0.43 | 0.35 | | us |
+| device_voltage (at 3.6 V, VCM 1.8 V) | at most 3.3 | 2.17 | 2.02 | 2.13 | 2.34 | | V |
 
-The rows that are not met yet, and every part not built yet, are listed in signoff/pending.
+`signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for dvcc, dibiq_bias and dibiq_core, and tools/rules.py found no violation of LU.b or of the wide-metal spacing rules in any of the three. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners, run once outside CI on the schematic, are in doc/crossings.rst.
 
 ## Verification
 
@@ -103,23 +123,31 @@ Each bench in benches/ is a plain ngspice deck, and each prints the figures of i
 | supply | supply ramp, then idle, mean VDD current | idd_ma |
 | startup | supply ramp from discharged capacitors, VIN 100 mV above VCM; no figure unless LP ends within 50 mV of VIN | settle_us |
 | offset | supply ramp, then the mean of LP - VIN at DC, one value per mismatch sample | lp_offset_mv |
-| stab | each DVCC with the X resistor and Z load of its place, loop opened between x and xs by a Tian probe, and DVCC1 at its largest X current in either direction | pm_x1_deg to pm_x4_deg, pm_xpeak_source_deg, pm_xpeak_sink_deg |
-| zphase | each DVCC with the X resistor of its place, phase of i(Z) over v(Y1) - v(Y2) at 1 MHz | zphase_1_deg to zphase_4_deg |
+| stab | each DVCC with the X resistor, X cap and Z load of its place, loop opened between x and xs by a Tian probe, and DVCC1 at its largest X current in either direction | pm_x1_deg to pm_x4_deg, pm_xpeak_source_deg, pm_xpeak_sink_deg |
+| zphase | each DVCC with the X resistor and X cap of its place, phase of i(Z) over v(Y1) - v(Y2) at 1 MHz | zphase_1_deg to zphase_4_deg |
+| recovery_overload | two cores, VIN held at 0.2 V and at VDD - 0.2 V through 1 kOhm for 20 us, then 100 kHz 0.8 Vpp; gain over two periods from 20 us after the release | recovery_low_gain_db, recovery_high_gain_db |
+| recovery_iref | IREF off for 20 us, then VIN stepped by 100 mV 5 us after it returns; no figure unless LP ends within 10 mV of VIN | iref_recovery_us |
+| device_voltage | 100 kHz 0.8 Vpp in steady state at 3.6 V and VCM 1.8 V; tools/devvolt.py takes every MOS from ngspice's device listing | device_v_max |
+
+signoff/dibiq.toml (kind models) holds every row at the four locked corners and plants a circuit fault (tests/faults/r4_as_r1.patch, DVCC4 given the X load of DVCC1 in the schematic and the layout script, caught by row q). signoff/dibiq_core.toml (kind analog) runs DRC, LVS and extraction on the three drawn cells at tt and the two extreme corners, holds their areas, and plants a layout fault (tests/faults/pair_b_gate_open.patch, one pair-B gate left without its via, caught by LVS).
 
 ## Tools and setup
 
-The project needs the sign-off command `signoff`, which runs every bench at every corner and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Besides signoff, the project needs ngspice with the IHP SG13G2 PDK under $PDK_ROOT, GNU make, Python 3 with numpy, and pytest for the tests.
+The project needs the sign-off command `signoff`, which runs every bench at every corner and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Besides signoff, the project needs ngspice, KLayout, Magic and Netgen with the IHP SG13G2 PDK under $PDK_ROOT, GNU make, and Python 3 with numpy, the klayout module, matplotlib and pytest.
 
 On a fresh machine with these installed:
 
 ```
-make sim     # the whole filter at tt: f0, Q, the LP figures, noise and the function transient
-make test    # pytest, then signoff run on every configuration in signoff/, then the pending list
+make layout     # build/gds/dvcc.gds, dibiq_bias.gds and dibiq_core.gds
+make sim        # the whole filter at tt: f0, Q, the LP figures, noise and the function transient
+make test       # pytest, tools/rules.py on every cell, then signoff run on every configuration in signoff/, then the pending list
+make crossings  # the crossings of doc/crossings.rst, outside CI
 ```
 
-`.ci/run` installs the Python and Debian packages it uses and then calls `make test`. `make gmid` regenerates the gm/ID table.
+`.ci/run` installs the Python and Debian packages it uses, builds the layout and then calls `make test`. `make gmid` regenerates the gm/ID table.
 
 ## Documents
 
-- doc/design_review.rst holds the findings of the design review with their fixes and the runs that cover them.
+- doc/design_review.rst holds the findings of both design reviews with their fixes and the runs that cover them.
 - doc/design_notes.rst records each design failure met during the work, with its cause and fix.
+- doc/crossings.rst holds the crossing table.
