@@ -13,13 +13,11 @@ build:
 	$(PYTHON) -m py_compile tools/*.py
 	test -s tools/gmid_sg13_hv.csv
 
-# every cell from one run, so that no parent carries a stale child
+# the core's script draws its children into its own layout and writes every cell
 layout:
 	@mkdir -p build/gds
-	@for cell in $(CELLS); do \
-		KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/$$cell.py || exit 1; \
-		test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; \
-	done
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/dibiq_core.py
+	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
 
 rules: layout
 	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done

@@ -207,12 +207,3 @@ def draw(layout):
         rect("topmetal1", x + 20.0, y - 0.82, island + 0.63, y + 0.82)
 
     return top
-
-
-if __name__ == "__main__":
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(f"{gds}/dibiq_bias.gds", options)

@@ -209,10 +209,13 @@ def draw(layout):
     return top
 
 
+# one run writes every cell, so that no parent carries a stale child
 if __name__ == "__main__":
     layout = pya.Layout()
     layout.dbu = 0.001
     draw(layout)
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(f"{gds}/dibiq_core.gds", options)
+    for name in ("dvcc", "dibiq_bias", "dibiq_core"):
+        options = pya.SaveLayoutOptions()
+        options.write_context_info = False
+        options.select_cell(layout.cell(name).cell_index())
+        layout.write(f"{gds}/{name}.gds", options)  # noqa: F821

@@ -387,12 +387,3 @@ def draw(layout):
     for n, px_ in list(port_x.items()) + [("x", col["x"]), ("z", col["z"])]:
         cl.text("M2T", n, px_, H - 0.5)
     return cl.c
-
-
-if __name__ == "__main__":
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(f"{gds}/dvcc.gds", options)  # noqa: F821

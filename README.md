@@ -57,7 +57,7 @@ The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 
 
 ## Layout
 
-Each cell is drawn by a short KLayout script in layout/ from the PDK's PCells, with straight metal placed by the script. `make layout` builds all three into build/gds/ in one run, and the core script draws its DVCC and bias cells into its own layout, so no parent carries a stale child.
+Each cell is drawn by a short KLayout script in layout/ from the PDK's PCells, with straight metal placed by the script. `make layout` runs the core's script, which draws the DVCC and bias cells into its own layout and writes all three into build/gds/, so no parent carries a stale child.
 
 | cell | size | area | drawn as |
 |---|---|---|---|
