@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand calculation, with no circuit simulation. A second reading of the plan against the specification added two cases (12 and 13). Each row gives the failing case, its severity, the fix and the run in this project that covers it. Runs named "signoff run" are `signoff run signoff/dibiq.toml` of 2026-12-24 on the schematic.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand calculation, with no circuit simulation. A second reading of the plan against the specification added two cases (12 and 13). Each row gives the failing case, its severity, the fix and the run in this project that covers it. Runs named "signoff run" are `signoff run signoff/dibiq.toml` of 2026-12-24 on the extracted layout, and crossings are the schematic runs of `make crossings` of the same date.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 1 pF load on HP puts a pole at 1/(2 pi R5 C_HP) inside the loop and raises Q to about 0.86 at fast_hot.
      - serious
      - Only LP carries the 1 pF load. HP and BP see at most 50 fF in every bench, and the HP wire load is 20 fF.
-     - Row q at four corners, run: 0.703 to 0.708. The crossing of slow MOS, hot, low R and low C, run in `make crossings`: 0.709.
+     - Row q at four corners, run: 0.702 to 0.706. The crossing of slow MOS, hot, low R and low C, run: 0.709.
    * - 2
      - Z copies the capacitive current that leaves X, so i(Z)/v(Y) leads by several degrees at f0 and Q falls below 0.60.
      - serious
      - Miller compensation keeps fu independent of R. A cap_cmim at each X node is sized so that the copied lead cancels the X-loop lag at f0.
-     - Rows zphase_1 to zphase_4, run: DVCC1 within 0.37 deg, DVCC2 to DVCC4 reach +0.57 and -0.54 deg and stay pending. Row q, run, met.
+     - Rows zphase_1 to zphase_4, run: DVCC1 within 0.40 deg, DVCC2 to DVCC4 reach +0.62 and -0.63 deg and stay pending. Row q, run, met.
    * - 3
      - Reading f0 at -90 deg and Q from the gain at f0 is exact only for two poles, and misreads a third-order response by 13 %.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The output stages' current noise was left out of the noise budget, and at 10 pF it leaves 7 % margin on the 200 uV row.
      - serious
      - C = 20 pF with R halved. Output devices run at gm/ID of about 3.3 with 48 um2 of gate.
-     - Row noise, run: 161.6 uV at slow_hot, met. Stretch row noise_120, run: missed.
+     - Row noise, run: 155.4 uV at slow_hot, met. Stretch row noise_120, run: missed.
    * - 5
      - The worst noise and Q case (hot, high R, low C) was in no locked corner.
      - serious
@@ -41,27 +41,27 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Sources large enough for the flicker budget put the second pole of the X loop near its unity gain.
      - serious
      - The output stages are sized from the gm/ID table, and an 18 kOhm nulling resistor adds a left-half-plane zero that lifted the margin by 12 to 15 deg at tt.
-     - Rows pm_x1 to pm_x4, run: at least 59.1 deg. Row noise, run.
+     - Rows pm_x1 to pm_x4, run: at least 58.9 deg. Row noise, run.
    * - 7
      - A 30 uA class-A X stage nears cut-off at 31 uA and loses its phase margin.
      - moderate
      - The X and Z stages run at 60 uA.
-     - Rows pm_xpeak_source and pm_xpeak_sink, run: at least 68.1 deg. Overload recovery is not built yet (pending recovery_overload).
+     - Rows pm_xpeak_source and pm_xpeak_sink, run: at least 69.0 deg. Rows recovery_overload_low and recovery_overload_high, run: within 0.01 dB of 0 dB 20 us after the release.
    * - 8
      - The offset budget did not add up, giving about 13 mV against the 5 mV stretch row.
      - moderate
      - Halving R halves the offset per uA of Z - X mismatch. The stretch row is expected unmet.
-     - Stretch row offset_sigma, 30 samples, run: 15.0 mV sigma, missed and listed.
+     - Stretch row offset_sigma, 30 samples, run: 8.1 mV sigma, missed and listed.
    * - 9
      - Loads and parasitics on BP and LP moved f0 by about -10 %.
      - moderate
      - C2 is drawn smaller by the 1 pF load, and wire loads are in the schematic.
-     - Row lp_f0, run: 0.836 to 1.239 MHz. The crossing of resistor corner against temperature is not run yet.
+     - Row lp_f0, run: 0.835 to 1.242 MHz. The crossings of the resistor corner against temperature, run: 0.836 MHz (fast MOS, -40 C, R and C high) and 1.243 MHz (slow MOS, 105 C, R and C low).
    * - 10
      - With pair bodies on VSS, pair A's gm moves with VIN and HD2 reaches about -55 dBc.
      - moderate
      - Both pairs have their bodies on their own sources.
-     - Row thd, run: -71.1 dBc at slow_hot.
+     - Row thd, run: -70.8 dBc at slow_hot.
    * - 11
      - A "source device" read as a follower would make the X loop positive.
      - moderate
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At 0.6 f0 and 0.8 Vpp, |VIN - LP| reaches 0.35 V, and DVCC1 must carry 31 uA in X, which a 40 uA class-A stage barely gives.
      - serious
      - Both pairs are degenerated equally (5.7 kOhm a side), and the X and Z stages run at 60 uA.
-     - Project row thd_600k, run: -53.1 dBc at slow_hot, met. Row noise, run: met.
+     - Project row thd_600k, run: -52.2 dBc at slow_hot, met. Row noise, run: met.
 
 Second review
 -------------
@@ -111,7 +111,7 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - With every X and Z stage device free of mismatch the offset sigma is still 9.7 mV (30 samples at tt). Reaching 5 mV by sizing alone needs several times the area on the X loop's high-impedance node.
      - moderate
      - The analysis is recorded as an attempt on the stretch row, and the X and Z stages are sized for matching only as far as phase margin and area allow. Offset trim is the way past it.
-     - Design notes, offset under mismatch (three attempts). Stretch row offset_sigma, run: 13.9 mV on the schematic.
+     - Design notes, offset under mismatch (three attempts). Stretch row offset_sigma, run: 13.9 mV on the schematic and 8.1 mV on the extracted layout.
    * - 5
      - C1 and C2 as a 2 x 4 array of 57 um units with a ring of unit-size dummies need a 4 x 6 array of 83,000 um2, and the core exceeds 0.1 mm2 before routing.
      - moderate
