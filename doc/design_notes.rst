@@ -92,6 +92,11 @@ The first extraction of the drawn core put about 50 fF on each X node inside the
 
 Fix: the X-node caps are sized with the extracted wiring included. The cap of X1 went from 6.3 um to 3 um a side, and those of X2 to X4 from 15.3 um to 14.5 um, which centres each row's spread on zero. zphase_1 then read +0.391 to -0.398 deg, and zphase_2 to zphase_4 +0.622 to -0.625 deg, which stay pending. The stab and zphase benches carry the core wiring outside the DVCC as cparasitic loads (22, 38, 38 and 26 fF), read from the extraction of `signoff run signoff/dibiq_core.toml`.
 
+DRC of the first core layout
+----------------------------
+
+The first drawn core passed LVS but failed the PDK's DRC deck in `signoff run signoff/dibiq_core.toml` with 29 errors. The one-column via stacks from the resistor heads to metal4 left their metal2 and metal3 pads under the minimum area of 0.144 um2 (M2.d, M3.d, 14 each), and the top-plate tab of the X2 cap came within 1.64 um of the TopMetal1 plate of the 1 pF unit (TM1.b). Fix: each such stack gets 0.6 x 0.8 um pads on metal2 and metal3, and the 1 pF unit moved 1.2 um to the left. The next run found zero errors.
+
 Rows moved by the layout
 ------------------------
 
@@ -112,7 +117,7 @@ The bias block folds its 62 kOhm and 68 kOhm rppd resistors into 20 um strips. I
 Area
 ----
 
-The DVCC is 8,670 um2 against the 4,000 um2 a DVCC of the plan's budget. Its PMOS X and Z loads carry 288 um2 each for matching, each pair half sits in its own n-well, and the HV devices need wider spacing. The core is 91,648 um2, under the 0.1 mm2 of its row, because the capacitor array has no dummy units and the X caps, resistors and bias block share the space beside it.
+The DVCC is 8,670 um2 (`signoff run signoff/dibiq_core.toml` of 2026-12-24) against the 4,000 um2 a DVCC of the plan's budget. Its PMOS X and Z loads carry 288 um2 each for matching, each pair half sits in its own n-well, and the HV devices need wider spacing. The core is 91,648 um2, under the 0.1 mm2 of its row, because the capacitor array has no dummy units and the X caps, resistors and bias block share the space beside it.
 
 Figures away from the plan's budgets
 ------------------------------------

@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 Second review
 -------------
 
-After the whole filter ran on transistors at the four locked corners on the schematic, the plan for the crossings, mismatch, layout and model was given to one reviewer who had no part in it, together with the specification, the circuit and its benches. Findings 1, 3 and 4 were confirmed by one-bench simulations, and 2 and 5 by reading.
+After the whole filter ran on transistors at the four locked corners on the schematic, the plan for the crossings, mismatch, layout and model was given to one reviewer who had no part in it, together with the specification, the circuit and its benches. Findings 1, 3 and 4 were confirmed by the reviewer's one-bench simulations on the schematic, which were not repeated here, and 2 and 5 by reading.
 
 .. list-table::
    :header-rows: 1

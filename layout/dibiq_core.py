@@ -92,12 +92,12 @@ def draw(layout):
         stack(x, y, "Metal3", "Metal4")
         taps[net].append(x)
 
-    def island(x, y, plate_edge):
-        # top plate to metal4 through a metal5 island outside the plate
+    def plate_exit(x, y, net):
+        # top plate down to a track through a metal5 island outside the plate
         rect("metal5", x - 0.6, y - 0.82, x + 0.6, y + 0.82)
         rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
         stack(x, y, "Metal4", "Metal5")
-        return x, y, plate_edge
+        drop(x, y, net)
 
     # dvcc row, pins up to their tracks on metal2
     dvcc_cell = dvcc.draw(layout)
@@ -125,8 +125,7 @@ def draw(layout):
             else:
                 exit_x, exit_y = x + 36.0, y + UNIT + 2.3
                 rect("topmetal1", exit_x - 0.82, y + UNIT - 1.0, exit_x + 0.82, exit_y + 0.82)
-            island(exit_x, exit_y, None)
-            drop(exit_x, exit_y, net)
+            plate_exit(exit_x, exit_y, net)
     sheet_right = ARRAY_LEFT + 3 * ARRAY_PITCH + UNIT + 0.6
     sheet_top = ARRAY_BOTTOM + ARRAY_PITCH + UNIT + 0.6
     rect("metal5", ARRAY_LEFT - 0.6, ARRAY_BOTTOM - 0.6, sheet_right, sheet_top)
@@ -137,8 +136,7 @@ def draw(layout):
     rect("metal5", sheet_right - 1.0, y + 2.0, x, y + size - 2.0)
     exit_x, exit_y = x + size / 2, y - 3.2
     rect("topmetal1", exit_x - 0.82, exit_y - 0.82, exit_x + 0.82, y + 1.0)
-    island(exit_x, exit_y, None)
-    drop(exit_x, exit_y, "bp")
+    plate_exit(exit_x, exit_y, "bp")
 
     # sheet to the vss strap of the dvcc row
     gap_y = ARRAY_BOTTOM + UNIT + (ARRAY_PITCH - UNIT) / 2
@@ -152,8 +150,7 @@ def draw(layout):
         pcell("cmim", X_CAP_LEFT, y, w=f"{size:g}u", l=f"{size:g}u")
         exit_y = y + size / 2
         rect("topmetal1", exit_x - 0.82, exit_y - 0.82, X_CAP_LEFT + 1.0, exit_y + 0.82)
-        island(exit_x, exit_y, None)
-        drop(exit_x, exit_y, net)
+        plate_exit(exit_x, exit_y, net)
     column_top = X_CAPS[-1][2] + X_CAPS[-1][1] + 0.6
     rect("metal5", X_CAP_LEFT - 0.6, ARRAY_BOTTOM - 0.6, X_CAP_LEFT + 2.0, column_top + 3.0)
     rect("metal5", sheet_right - 1.0, column_top + 1.0, X_CAP_LEFT + 2.0, column_top + 3.0)

@@ -65,7 +65,7 @@ Each cell is drawn by a short KLayout script in layout/ from the PDK's PCells, w
 | dibiq_bias | 95 x 24 um | 2,280 um2 | the four NMOS sinks in one row with end dummies, cascodes above them, long rppd resistors folded into 20 um strips, decoupling caps over the devices |
 | dibiq_core | 400 x 229.1 um | 91,648 um2 | the four DVCCs abutted in one row on shared metal3 straps, a channel of metal3 tracks above it, C1 and C2 as eight 56 um units in two rows (ABBA over BAAB, no dummy units) on one metal5 VSS sheet with the 1 pF difference as a separate unit on C1, the X-node caps in one column, R1 to R5 in one row of 1 um rppd strips with a dummy at each end, and the bias block with its lines dropped on metal4 to the DVCC straps |
 
-Substrate ties on VSS lie within 20 um of every N+ area outside a well, and every n-well is tied. Every core port is labelled on metal in the top cell. doc/layout.png is drawn from the GDS by `make doc/layout.png`.
+Sizes and areas are those of the drawn cells in `signoff run signoff/dibiq_core.toml` of 2026-12-24. Substrate ties on VSS lie within 20 um of every N+ area outside a well, and every n-well is tied. Every core port is labelled on metal in the top cell. doc/layout.png is drawn from the GDS by `make doc/layout.png`.
 
 ![layout](doc/layout.png)
 
