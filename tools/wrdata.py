@@ -9,11 +9,12 @@ class WaveError(Exception):
     pass
 
 
-def read(path, complex_data=False):
+def read(path, complex_data=False, nested=False):
     """Return (names, columns) of one wrdata file.
 
     With complex_data, every vector after the scale takes two columns (real and
     imaginary) under one repeated name and comes back as one complex array.
+    With nested, the scale of a nested dc sweep may restart.
     """
     path = Path(path)
     if not path.is_file():
@@ -45,7 +46,7 @@ def read(path, complex_data=False):
         for index in range(1, width):
             columns[header[index]] = data[:, index]
     scale = data[:, 0]
-    if np.any(np.diff(scale) < 0):
+    if not nested and np.any(np.diff(scale) < 0):
         raise WaveError(f"{path}: scale {header[0]} goes backwards")
     return list(columns), columns
 

@@ -1,0 +1,457 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import wrdata
+from wrdata import WaveError
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ROOT / "cells" / "dibiq_core.sp"
+BENCHES = ROOT / "benches" / "model"
+DECKS = ("dvcc_pairs", "dvcc_stage", "dvcc_range", "dvcc_ac")
+PLACES = (1, 2, 3, 4)
+
+# fit windows
+LOOP_BAND = (10e3, 2e6)
+PORT_BAND = (100e3, 3e6)
+MAX_LOOP_RESIDUAL = 0.01
+X_RANGE_ERROR = 0.02
+PAIR_SPAN = 0.5
+PAIR_LEAST_TAIL = 0.25
+
+DESCRIPTION = """\
+DVCC port parameters for models/dvcc.va from block runs of the dvcc at one
+corner. run composes the decks dvcc_pairs, dvcc_stage, dvcc_range and
+dvcc_ac of benches/model with the corner's header and the cells' netlist, runs them in --dir, fits, and writes
+the model cards of the four places (dvcc_place1 to dvcc_place4) and the core's
+wiring capacitances as .param lines. fit does the same from the wrdata files
+already in --dir.
+"""
+
+
+# decks
+
+def subcircuits(text):
+    """Every .subckt block of a netlist, by name, with its lines."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = [line]
+        elif current:
+            found[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    if current:
+        raise WaveError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def loads():
+    """The core's loads (x, hp, c1 and c2), every subcircuit of the core's netlist but the core."""
+    blocks = subcircuits(CORE.read_text())
+    blocks.pop("dibiq_core", None)
+    if "dibiq_xload" not in blocks or "dibiq_x1load" not in blocks:
+        raise WaveError(f"{CORE}: no x load subcircuits")
+    return "\n".join("\n".join(lines) for lines in blocks.values())
+
+
+def compose(deck, header, netlist, osdi=None, extra=""):
+    """A runnable deck: header, cells, loads, extra lines, then the bench without its title and includes."""
+    lines = Path(deck).read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include cells/")]
+    control = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise WaveError(f"{deck}: needs exactly one .control section")
+    head = [lines[0], f".include {header}"]
+    if netlist:
+        head.append(f".include {netlist}")
+    head += [loads(), extra]
+    start = control[0] + 1
+    setup = [f"pre_osdi {osdi}"] if osdi else []
+    return "\n".join(head + body[:start] + setup + body[start:]) + "\n"
+
+
+def run_deck(text, name, directory):
+    """Run one composed deck with ngspice in directory; fail on any error."""
+    directory = Path(directory)
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True,
+                            timeout=1800)
+    log = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {result.returncode}"
+        raise WaveError(f"{name}: ngspice failed ({detail}); see {directory / (name + '.log')}")
+
+
+# fits
+
+def fit_first_order(frequency, response):
+    """Gain a and time constant tau of a / (1 + j w tau), fitted to 1 / response."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    inverse = 1 / np.asarray(response)
+    if len(omega) < 3:
+        raise WaveError("first-order fit needs at least three frequencies")
+    u = np.mean(inverse.real)
+    v = np.sum(inverse.imag * omega) / np.sum(omega ** 2)
+    if not (u > 0 and v > 0):
+        raise WaveError(f"response is not a first-order low-pass (1/a = {u:.4g}, tau/a = {v:.4g})")
+    model = u + 1j * omega * v
+    residual = math.sqrt(np.mean(np.abs(model - inverse) ** 2 / np.abs(inverse) ** 2))
+    if residual > MAX_LOOP_RESIDUAL:
+        raise WaveError(f"first-order fit misses by {100 * residual:.2g} % rms")
+    return 1 / u, v / u
+
+
+def fit_tanh(x, y):
+    """Amplitude and scale of y = amplitude tanh(x / scale), least squares."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < 5 or np.ptp(x) <= 0:
+        raise WaveError("tanh fit needs at least five distinct points")
+
+    def best(scale):
+        shape = np.tanh(x / scale)
+        amplitude = np.dot(shape, y) / np.dot(shape, shape)
+        return np.sum((y - amplitude * shape) ** 2), amplitude
+
+    span = np.max(np.abs(x))
+    scales = span * np.logspace(-2, 2, 401)
+    errors = [best(scale)[0] for scale in scales]
+    index = int(np.argmin(errors))
+    if index in (0, len(scales) - 1):
+        raise WaveError("tanh scale at the edge of its search range")
+    low, high = scales[index - 1], scales[index + 1]
+    for _ in range(60):
+        one, two = low + (high - low) / 3, high - (high - low) / 3
+        if best(one)[0] < best(two)[0]:
+            high = two
+        else:
+            low = one
+    scale = (low + high) / 2
+    error, amplitude = best(scale)
+    if math.sqrt(error / len(x)) > 0.05 * np.max(np.abs(y)):
+        raise WaveError("tanh fit misses by more than 5 % of the largest value")
+    return amplitude, scale
+
+
+def softplus(value, width=0.01):
+    return np.where(value > 0, value + width * np.log1p(np.exp(-np.abs(value) / width)),
+                    width * np.log1p(np.exp(-np.abs(value) / width)))
+
+
+def tail_shape(headroom, vhead, vknee):
+    return np.tanh(softplus(headroom - vhead) / vknee)
+
+
+def fit_tail(headroom, current):
+    """it0, vhead and vknee of current = it0 tanh(softplus(headroom - vhead) / vknee)."""
+    headroom, current = np.asarray(headroom, float), np.asarray(current, float)
+    if len(headroom) < 4:
+        raise WaveError("tail fit needs at least four common modes")
+    best = None
+    for vknee in np.logspace(-2, 0, 81):
+        for vhead in np.arange(-0.5, float(np.max(headroom)), 0.005):
+            shape = tail_shape(headroom, vhead, vknee)
+            norm = np.dot(shape, shape)
+            if norm <= 0:
+                continue
+            it0 = np.dot(shape, current) / norm
+            error = np.sum((current - it0 * shape) ** 2)
+            if best is None or error < best[0]:
+                best = (error, it0, vhead, vknee)
+    error, it0, vhead, vknee = best
+    if math.sqrt(error / len(current)) > 0.03 * np.max(current):
+        raise WaveError("tail fit misses by more than 3 % of the largest current")
+    return it0, vhead, vknee
+
+
+def fit_line(x, y):
+    slope, intercept = np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)
+    return slope, intercept
+
+
+def fit_admittance(frequency, admittance):
+    """Conductance and capacitance of g + j w c."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    admittance = np.asarray(admittance)
+    conductance = float(np.mean(admittance.real))
+    capacitance = float(np.sum(admittance.imag * omega) / np.sum(omega ** 2))
+    return conductance, capacitance
+
+
+def fit_copy(frequency, load_current, x_voltage, z_current):
+    """beta and cxz of i(z) = beta (i(load) + j w cxz v(x)), least squares."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    weight = 1 / np.abs(z_current)
+    columns = np.stack([load_current, 1j * omega * x_voltage], axis=1) * weight[:, None]
+    target = np.asarray(z_current) * weight
+    matrix = np.concatenate([columns.real, columns.imag])
+    rhs = np.concatenate([target.real, target.imag])
+    (beta, product), *_ = np.linalg.lstsq(matrix, rhs, rcond=None)
+    if beta <= 0:
+        raise WaveError(f"z copies x with gain {beta:.4g}")
+    return beta, product / beta
+
+
+def plateau(values, what):
+    """The limit a sweep saturates at, which must be flat over its last tenth."""
+    values = np.asarray(values)
+    end = values[-max(3, len(values) // 10):]
+    if np.ptp(end) > 0.05 * abs(end[-1]):
+        raise WaveError(f"{what} does not saturate inside the sweep")
+    return float(end[-1])
+
+
+def crossing(x, y, level):
+    """First x at which y crosses level, by linear interpolation."""
+    x, y = np.asarray(x), np.asarray(y)
+    sign = np.sign(y - level)
+    changes = np.nonzero(sign[1:] != sign[:-1])[0]
+    if not changes.size:
+        raise WaveError(f"no crossing of {level:.4g}")
+    index = changes[0]
+    return float(np.interp(level, sorted([y[index], y[index + 1]]),
+                           [x[index], x[index + 1]] if y[index] < y[index + 1] else [x[index + 1], x[index]]))
+
+
+# parameters from the runs
+
+def band(frequency, low, high):
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 5:
+        raise WaveError(f"fewer than five points between {low:g} and {high:g} Hz")
+    return inside
+
+
+def pair_parameters(directory, vdd, vcm):
+    path = Path(directory) / "pairs.txt"
+    names, columns = wrdata.read(path, nested=True)
+    vd = columns[names[0]]
+    offset, ta, sa1, sa2, rdeg = (wrdata.column(columns, name, path)
+                                  for name in ("v(co)", "v(xa.ta)", "v(xa.sa1)", "v(xa.sa2)", "rdeg"))
+    groups = np.round(offset, 6)
+    tail_at_zero = {}
+    for value in np.unique(groups):
+        rows = groups == value
+        middle = np.argmin(np.abs(vd[rows]))
+        tail_at_zero[value] = ((2 * ta[rows] - sa1[rows] - sa2[rows]) / rdeg[rows])[middle]
+
+    # a tail in deep triode grows with the difference, so those common modes are left out
+    largest = max(tail_at_zero.values())
+    headroom, tails, scales = [], [], []
+    for value in np.unique(groups):
+        if tail_at_zero[value] < PAIR_LEAST_TAIL * largest:
+            continue
+        rows = (groups == value) & (np.abs(vd) <= PAIR_SPAN + 1e-9)
+        difference = (sa1[rows] - sa2[rows]) / rdeg[rows]
+        amplitude, scale = fit_tanh(vd[rows], difference)
+        headroom.append(vdd - (vcm + value))
+        tails.append(amplitude)
+        scales.append(scale)
+    it0, vhead, vknee = fit_tail(headroom, tails)
+    rdeg_fit, vdeg = fit_line(tails, scales)
+    if vdeg <= 0:
+        raise WaveError(f"pair scale against tail current gives vdeg = {vdeg:.4g} V")
+    return {"it0": it0, "vhead": vhead, "vknee": vknee, "rdeg": max(rdeg_fit, 0.0), "vdeg": vdeg}, \
+        {"headroom": headroom, "tail": tails, "scale": scales,
+         "tail_at_zero": {f"{vcm + value:.3f}": current for value, current in tail_at_zero.items()}}
+
+
+def stage_parameters(directory, vdd, vcm):
+    directory = Path(directory)
+    names, columns = wrdata.read(directory / "stage.txt")
+    ix = wrdata.column(columns, "i(vlx)", "stage.txt")
+    isrc = plateau(ix, "x source current")
+    isnk = -plateau(ix[::-1], "x sink current")
+
+    names, columns = wrdata.read(directory / "range.txt")
+    error = wrdata.column(columns, "v(xr)", "range.txt") - wrdata.column(columns, "v(refr)", "range.txt")
+    ref = columns[names[0]]
+    middle = int(np.argmin(np.abs(ref - vcm)))
+    if abs(error[middle]) > X_RANGE_ERROR:
+        raise WaveError(f"x misses ref by {error[middle]:.3g} V at vcm")
+    good = np.abs(error) <= X_RANGE_ERROR
+    low = middle
+    while low > 0 and good[low - 1]:
+        low -= 1
+    high = middle
+    while high < len(ref) - 1 and good[high + 1]:
+        high += 1
+    vxlo, vxhi = float(ref[low]), float(vdd - ref[high])
+
+    names, columns = wrdata.read(directory / "zrange.txt")
+    vz = columns[names[0]]
+    iz = wrdata.column(columns, "i(vzz)", "zrange.txt")
+    middle = int(np.argmin(np.abs(vz - vcm)))
+    gz_dc = -float(np.polyfit(vz[middle - 5:middle + 6], iz[middle - 5:middle + 6], 1)[0])
+    flat = iz + gz_dc * (vz - vz[middle])
+    vzlo = crossing(vz[:middle + 1], flat[:middle + 1], (flat[0] + flat[middle]) / 2)
+    vzhi = vdd - crossing(vz[middle:], flat[middle:], (flat[-1] + flat[middle]) / 2)
+    if not (0 < vzlo < vcm and 0 < vzhi < vdd - vcm):
+        raise WaveError(f"z range {vzlo:.3g} V above vss to {vzhi:.3g} V below vdd is not about vcm")
+
+    # a logistic step of height h has slope h / (4 vzk) at its middle
+    slope = np.gradient(flat, vz)
+    widths = []
+    for edge, end in ((vzlo, 0), (vdd - vzhi, -1)):
+        height = abs(flat[end] - flat[middle])
+        widths.append(height / (4 * abs(np.interp(edge, vz, slope))))
+    vzk = float(np.mean(widths))
+
+    names, columns = wrdata.read(directory / "rx.txt")
+    test = columns[names[0]]
+    rx = -fit_line(test, wrdata.column(columns, "v(xo)", "rx.txt") - wrdata.column(columns, "v(vcm)", "rx.txt"))[0]
+    if rx < 0:
+        raise WaveError(f"x output resistance {rx:.4g} ohm is negative")
+    return {"isrc": isrc, "isnk": isnk, "vxlo": vxlo, "vxhi": vxhi, "vzlo": vzlo, "vzhi": vzhi, "vzk": vzk,
+            "rx": rx}
+
+
+def place_parameters(directory, rx):
+    directory = Path(directory)
+    path = directory / "places.txt"
+    names, columns = wrdata.read(path, complex_data=True)
+    frequency = columns[names[0]].real
+    loop = band(frequency, *LOOP_BAND)
+    port = band(frequency, *PORT_BAND)
+    places = {}
+    for place in PLACES:
+        found = {}
+        for side, sign in (("a", 1), ("b", -1)):
+            vx = sign * wrdata.column(columns, f"v(x{place}{side})", path)
+            gain, tau = fit_first_order(frequency[loop], vx[loop])
+            found[side] = (gain, tau)
+        vx = wrdata.column(columns, f"v(x{place}a)", path)
+        load = wrdata.column(columns, f"i(vl{place}a)", path)
+        z = wrdata.column(columns, f"i(vz{place}a)", path)
+        beta, cxz = fit_copy(frequency[port], load[port], vx[port], z[port])
+
+        # the gains are read through the place's load, so the model takes them back to no load
+        resistance = float((vx[0] / load[0]).real)
+        unloaded = 1 + rx / resistance
+        places[place] = {"a1": found["a"][0] * unloaded, "a2": found["b"][0] * unloaded, "tx": found["a"][1],
+                         "beta": beta, "cxz": cxz}
+
+    path = directory / "ports.txt"
+    names, columns = wrdata.read(path, complex_data=True)
+    frequency = columns[names[0]].real
+    port = band(frequency, *PORT_BAND)
+    _, cy = fit_admittance(frequency[port], -wrdata.column(columns, "i(vpy)", path)[port])
+    gz, cz = fit_admittance(frequency[port], -wrdata.column(columns, "i(vpz)", path)[port])
+    if cy <= 0 or cz <= 0 or gz < 0:
+        raise WaveError(f"port admittances out of sign: cy {cy:.3g} F, cz {cz:.3g} F, gz {gz:.3g} S")
+    return places, {"cy": cy, "gz": gz, "cz": cz}
+
+
+# wiring of the drawn core beyond the dvccs' own ports
+
+CORE_NETS = {"hp": {"z": 2, "y1": 1}, "bp": {"z": 1, "y1": 1, "y2": 1}, "lp": {"z": 1, "y2": 1},
+             "vin": {"y1": 1}}
+
+
+def capacitance_by_net(lines):
+    total = {}
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise WaveError(f"unreadable capacitor: {line}")
+        value = float(words[3].lower().replace("f", "e-15") if words[3].lower().endswith("f") else words[3])
+        for net in words[1:3]:
+            total[net.lower()] = total.get(net.lower(), 0.0) + value
+    return total
+
+
+def wiring(netlist):
+    blocks = subcircuits(Path(netlist).read_text())
+    if "dvcc" not in blocks or "dibiq_core" not in blocks:
+        raise WaveError(f"{netlist}: needs the dvcc and dibiq_core subcircuits")
+    own = capacitance_by_net(blocks["dvcc"])
+    core = capacitance_by_net(blocks["dibiq_core"])
+    found = {}
+    for net, ports in CORE_NETS.items():
+        value = core.get(net, 0.0) - sum(count * own.get(port, 0.0) for port, count in ports.items())
+        if value < -10e-15:
+            raise WaveError(f"wiring of {net} comes out at {value * 1e15:.1f} fF")
+        found[f"cw_{net}"] = max(value, 0.0)
+    return found
+
+
+# the model's cards
+
+def cards(common, places, corner):
+    lines = [f"* dvcc port parameters fitted by tools/dvcc_params.py at {corner}"]
+    for place, own in places.items():
+        values = dict(common, **own)
+        text = " ".join(f"{name}={value:.6g}" for name, value in values.items())
+        lines.append(f".model dvcc_place{place} dvcc {text}")
+    return lines
+
+
+def fit(directory, vdd, vcm, netlist, corner):
+    pairs, pair_table = pair_parameters(directory, vdd, vcm)
+    stage = stage_parameters(directory, vdd, vcm)
+    places, ports = place_parameters(directory, stage["rx"])
+    common = dict(pairs, **stage, **ports)
+    caps = wiring(netlist) if netlist else {}
+    lines = cards(common, places, corner)
+    lines += [f".param {name}={value:.6g}" for name, value in caps.items()]
+    record = {"corner": corner, "common": common, "places": places, "wiring": caps, "pairs": pair_table}
+    return "\n".join(lines) + "\n", record
+
+
+def run(directory, header, netlist, vdd, vcm, corner):
+    directory = Path(directory)
+    for name in DECKS:
+        run_deck(compose(BENCHES / f"{name}.sp", header, netlist), name, directory)
+    return fit(directory, vdd, vcm, netlist, corner)
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("action", choices=("run", "fit"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--vcm", type=float, default=os.environ.get("SIGNOFF_VCM"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    parser.add_argument("--out", default="dvcc_params.sp", help="model cards, in --dir")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(sys.argv[1:] if argv is None else argv)
+    try:
+        for name in ("dir", "vdd", "vcm"):
+            if getattr(args, name) is None:
+                raise WaveError(f"--{name} is not given and its SIGNOFF variable is not set")
+        if args.action == "run":
+            if not (args.header and args.netlist):
+                raise WaveError("run needs --header and --netlist")
+            text, record = run(args.dir, args.header, args.netlist, args.vdd, args.vcm, args.corner)
+        else:
+            text, record = fit(args.dir, args.vdd, args.vcm, args.netlist, args.corner)
+        Path(args.dir, args.out).write_text(text)
+        Path(args.dir, Path(args.out).stem + ".json").write_text(json.dumps(record, indent=1, default=float))
+    except WaveError as error:
+        wrdata.fail(str(error))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
