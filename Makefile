@@ -7,7 +7,7 @@ CELLS := dvcc dibiq_bias dibiq_core
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build layout rules sim test pytest signoff gmid crossings clean
+.PHONY: build layout model rules sim test pytest signoff gmid crossings plots clean
 
 build:
 	$(PYTHON) -m py_compile tools/*.py
@@ -18,6 +18,11 @@ layout:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/dibiq_core.py
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
+
+# the model bench compiles its own copy, so a fault in the source is seen at every corner
+model:
+	@mkdir -p build/model
+	openvaf models/dvcc.va -o build/model/dvcc.osdi
 
 rules: layout
 	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
@@ -34,7 +39,7 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole even after a failed one, and the target fails at the end
-signoff: build layout
+signoff: build layout model
 	@mkdir -p build; status=0; \
 	for config in $(RUNS); do \
 		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).log; \
@@ -68,6 +73,26 @@ crossings: build layout
 			echo "== $$corner vdd=$$supply vcm=$$mid $$bench"; grep -E "^$$bench |^row " $$log; \
 		done; \
 	done; exit $$status
+
+# datasheet curves from the extracted layout; each run empties its spec folder, so its file is copied out first
+PLOT_AC_CORNERS := tt slow_cold fast_hot
+PLOT_NOISE_CORNERS := tt slow_hot
+PLOT_RUNS := $(foreach c,$(PLOT_AC_CORNERS),ac:$(c):ac.txt) $(foreach c,$(PLOT_NOISE_CORNERS),noise:$(c):noise.txt) startup:tt:startup.txt
+
+plots: layout
+	@mkdir -p build/plots doc; \
+	for run in $(PLOT_RUNS); do \
+		IFS=: read bench corner file <<< "$$run"; \
+		rm -f build/plots/$$bench-$$corner.txt; \
+		echo "$(SIGNOFF) sim signoff/dibiq.toml $$bench --corner $$corner --samples 0"; \
+		$(SIGNOFF) sim signoff/dibiq.toml $$bench --corner $$corner --samples 0 > build/plots/$$bench-$$corner.log 2>&1 \
+			|| { tail -n 5 build/plots/$$bench-$$corner.log; exit 1; }; \
+		grep -E "^$$bench |^row " build/plots/$$bench-$$corner.log; \
+		cp build/signoff/dibiq.sim.$$bench/spec/$$bench/$$corner/$$file build/plots/$$bench-$$corner.txt || exit 1; \
+	done
+	$(PYTHON) tools/plots.py lp doc/lp_response.png $(foreach c,$(PLOT_AC_CORNERS),$(c)=build/plots/ac-$(c).txt) --date $$(date +%F)
+	$(PYTHON) tools/plots.py noise doc/noise_density.png $(foreach c,$(PLOT_NOISE_CORNERS),$(c)=build/plots/noise-$(c).txt) --date $$(date +%F)
+	$(PYTHON) tools/plots.py startup doc/startup.png tt=build/plots/startup-tt.txt --date $$(date +%F)
 
 gmid:
 	$(PYTHON) tools/gmid.py

@@ -21,5 +21,9 @@ noise v(lp) vsrc dec 50 1k 1meg
 setplot noise2
 let lp_noise_uv = onoise_total * 1e6
 print lp_noise_uv
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
 .endc
 .end

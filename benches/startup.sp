@@ -19,8 +19,8 @@ cbp bp 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(lp)
+save v(vin) v(lp) v(vdd)
 tran 10n 80u 0 20n uic
-wrdata startup.txt v(vin) v(lp)
+wrdata startup.txt v(vin) v(lp) v(vdd)
 .endc
 .end
