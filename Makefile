@@ -7,7 +7,7 @@ CELLS := dvcc dibiq_bias dibiq_core
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build layout model rules sim test pytest signoff gmid crossings plots clean
+.PHONY: build layout model rules sim test pytest signoff gmid crossings plots sweeps clean
 
 build:
 	$(PYTHON) -m py_compile tools/*.py
@@ -93,6 +93,30 @@ plots: layout
 	$(PYTHON) tools/plots.py lp doc/lp_response.png $(foreach c,$(PLOT_AC_CORNERS),$(c)=build/plots/ac-$(c).txt) --date $$(date +%F)
 	$(PYTHON) tools/plots.py noise doc/noise_density.png $(foreach c,$(PLOT_NOISE_CORNERS),$(c)=build/plots/noise-$(c).txt) --date $$(date +%F)
 	$(PYTHON) tools/plots.py startup doc/startup.png tt=build/plots/startup-tt.txt --date $$(date +%F)
+
+# thd of the model at every corner with the transistor points, outside ci; each run empties its spec
+# folder, so the csv files are copied out first, and a failed corner fails the target after the rest
+SWEEP_CORNERS := tt slow_cold slow_hot fast_hot
+SWEEP_RUN := build/signoff/dibiq_sweeps.sim.sweep/spec/sweep
+
+sweeps: layout
+	@mkdir -p build/sweeps doc; rm -f build/sweeps/failed build/sweeps/thd.csv build/sweeps/compare.csv; status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+		rm -f build/sweeps/sweep-$$corner.csv build/sweeps/compare-$$corner.csv; \
+		echo "$(SIGNOFF) sim sweeps/dibiq_sweeps.toml sweep --corner $$corner --samples 0"; \
+		if $(SIGNOFF) sim sweeps/dibiq_sweeps.toml sweep --corner $$corner --samples 0 > build/sweeps/sweep-$$corner.log 2>&1 \
+			&& cp $(SWEEP_RUN)/$$corner/sweep.csv build/sweeps/sweep-$$corner.csv \
+			&& cp $(SWEEP_RUN)/$$corner/compare.csv build/sweeps/compare-$$corner.csv; then \
+			grep -E "^sweep " build/sweeps/sweep-$$corner.log; \
+		else \
+			echo "$$corner: see build/sweeps/sweep-$$corner.log" | tee -a build/sweeps/failed; \
+			tail -n 5 build/sweeps/sweep-$$corner.log; status=1; \
+		fi; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "failed corners:"; cat build/sweeps/failed; exit 1; fi
+	$(PYTHON) tools/sweeps.py merge build/sweeps $(SWEEP_CORNERS) > build/sweeps/compare.md
+	$(PYTHON) tools/sweeps.py plot build/sweeps doc/thd_amplitude.png doc/thd_frequency.png --date $$(date +%F)
+	@cat build/sweeps/compare.md
 
 gmid:
 	$(PYTHON) tools/gmid.py

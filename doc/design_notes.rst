@@ -125,3 +125,8 @@ Figures away from the plan's budgets
 - The supply current is 0.82 mA at tt against the 600 uA budget (limit 1 mA), because the X and Z stages carry 60 uA instead of 40 uA.
 - The LP noise is 156.0 uV at slow_hot against the 120 uV budget (limit 200 uV). At slow_hot the PMOS loads of the X and Z stages give the largest share, then the NMOS common-source devices and the mirror. Source degeneration of the pairs (gm Rs of about 1.1) roughly doubles the mirror noise referred to the inputs, and it was kept for the linear range.
 - The bias lines differ from the plan. The plan names vbn, vbnc, vbp and vbpc, but the DVCC has no NMOS current source, since its tails are PMOS. The tail gate line is vbt instead of vbn.
+
+Model gain taken twice through the X load
+-----------------------------------------
+
+The first fit of the Verilog-A model took the Y gains from v(X)/v(Y) of each DVCC with the resistor of its place, and the model then applied its own X output resistance on top of them. The loaded gain already holds the drop across that resistance (46 Ohm at tt, 63 Ohm at fast_hot, against 7.2 to 11.3 kOhm), so the model's f0 read 1.2 to 1.5 % low at slow_hot and fast_hot (`signoff sim signoff/dibiq.toml model`, 2026-12-25, on the extracted layout). Fix: tools/dvcc_params.py returns each gain to no load with the resistance that the place's load current and X voltage give at 10 kHz. The model's f0 at fast_hot then read 0.24 % from the transistors, and its Q 0.38 %.

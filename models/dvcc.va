@@ -15,12 +15,15 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     parameter real a2 = 1.0 from (0:inf);
     parameter real cy = 50e-15 from [0:inf);
 
-    // degenerated pairs: i = it tanh(vd / vs), vs = rdeg it + vdeg
+    // degenerated pairs: i = it tanh(g vd / it), it and g falling as the tail leaves saturation
     parameter real it0 = 40e-6 from (0:inf);
     parameter real vhead = 1.0;
     parameter real vknee = 0.1 from (0:inf);
-    parameter real rdeg = 5e3 from [0:inf);
-    parameter real vdeg = 0.1 from (0:inf);
+    parameter real sharp = 2 from (0:inf);
+    parameter real g0 = 100e-6 from (0:inf);
+    parameter real vghead = 1.0;
+    parameter real vgknee = 0.1 from (0:inf);
+    parameter real gsharp = 2 from (0:inf);
 
     // x loop and class-a stage
     parameter real tx = 5e-9 from (0:inf);
@@ -40,7 +43,7 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     parameter real vzhi = 0.3;
     parameter real vzk = 0.03 from (0:inf);
 
-    real cma, cmb, ita, itb, vsa, vsb, gref, vda, vdb, ia, ib;
+    real cma, cmb, ita, itb, ga, gb, vda, vdb, ia, ib;
     real ix, ixl, fhi, flo, nlo, nhi;
 
     // vs ln(1 + exp(v / vs)) without overflow
@@ -57,10 +60,11 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
 
     // the tail leaves saturation as the pair's common mode nears vdd
     analog function real tail;
-        input head, it0, vknee;
-        real head, it0, vknee;
+        input head, full, vknee, sharp;
+        real head, full, vknee, sharp, u;
         begin
-            tail = it0 * tanh(softplus(head, 0.01) / vknee) + 1e-9;
+            u = softplus(head, 0.01) / vknee;
+            tail = full * u / pow(1 + pow(u, sharp), 1 / sharp) + 1e-9 * full;
         end
     endfunction
 
@@ -78,11 +82,10 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         // pair currents
         cma = (V(y1) + V(y2)) / 2;
         cmb = (V(xs) + V(ref)) / 2;
-        ita = tail(V(vdd) - cma - vhead, it0, vknee);
-        itb = tail(V(vdd) - cmb - vhead, it0, vknee);
-        vsa = rdeg * ita + vdeg;
-        vsb = rdeg * itb + vdeg;
-        gref = it0 / (rdeg * it0 + vdeg);
+        ita = tail(V(vdd) - cma - vhead, it0, vknee, sharp);
+        itb = tail(V(vdd) - cmb - vhead, it0, vknee, sharp);
+        ga = tail(V(vdd) - cma - vghead, g0, vgknee, gsharp);
+        gb = tail(V(vdd) - cmb - vghead, g0, vgknee, gsharp);
 
         // class-a x stage, a stiff source of limited current
         ix = (V(n) - V(x)) / 1.0;
@@ -90,13 +93,13 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
 
         vda = a1 * V(y1, ref) - a2 * V(y2, ref);
         vdb = V(xs, ref) + rx * ixl;
-        ia = ita * tanh(vda / vsa);
-        ib = itb * tanh(vdb / vsb);
+        ia = ita * tanh(ga * vda / ita);
+        ib = itb * tanh(gb * vdb / itb);
 
-        // x loop: tx dv(n)/dt = (ia - ib) / gref, held inside the cascodes' range
+        // x loop: tx dv(n)/dt = (ia - ib) / g0, held inside the cascodes' range
         nlo = V(vss) + vxlo;
         nhi = V(vdd) - vxhi;
-        I(n) <+ 1e-3 * (-(ia - ib) / gref);
+        I(n) <+ 1e-3 * (-(ia - ib) / g0);
         I(n) <+ ddt(1e-3 * tx * V(n));
         I(n) <+ 1e-3 * V(n, ref) / a0;
         I(n) <+ 1e-3 * 100 * (softplus(V(n) - nhi, 0.005) - softplus(nlo - V(n), 0.005));

@@ -79,13 +79,22 @@ def test_tanh_fit_refuses_a_square_law():
         dvcc_params.fit_tanh(x, x ** 2)
 
 
-def test_tail_fit_returns_its_parameters():
+@pytest.mark.parametrize("sharpness", [1, 4])
+def test_tail_fit_returns_its_parameters(sharpness):
     headroom = np.linspace(0.4, 2.2, 19)
-    current = 40e-6 * dvcc_params.tail_shape(headroom, 0.45, 0.2)
-    it0, vhead, vknee = dvcc_params.fit_tail(headroom, current)
-    assert it0 == pytest.approx(40e-6, rel=2e-3)
+    current = 40e-6 * dvcc_params.tail_shape(headroom, 0.45, 0.2, sharpness)
+    full, vhead, vknee, sharp = dvcc_params.fit_tail(headroom, current)
+    assert full == pytest.approx(40e-6, rel=2e-3)
     assert vhead == pytest.approx(0.45, abs=0.006)
     assert vknee == pytest.approx(0.2, rel=0.05)
+    assert sharp == sharpness
+
+
+def test_tail_shape_is_flat_past_its_knee_and_zero_below_it():
+    shape = dvcc_params.tail_shape(np.array([0.0, 0.45, 2.0]), 0.45, 0.1, 8)
+    assert shape[0] == pytest.approx(0, abs=1e-6)
+    assert shape[2] == pytest.approx(1, rel=1e-6)
+    assert 0 < shape[1] < 0.2
 
 
 def test_copy_fit_returns_gain_and_capacitance():
@@ -170,8 +179,9 @@ def synthetic_runs(directory, beta=1.02, rx=40.0):
     offsets = np.round(np.arange(-0.6, 1.05, 0.1), 3)
     vd = np.tile(np.linspace(-0.5, 0.5, 41), len(offsets))
     offset = np.repeat(offsets, 41)
-    tail = 40e-6 * dvcc_params.tail_shape(VDD - (VCM + offset), 0.5, 0.15)
-    difference = tail * np.tanh(vd / 0.45)
+    tail = 40e-6 * dvcc_params.tail_shape(VDD - (VCM + offset), 0.5, 0.15, 4)
+    gain = 90e-6 * dvcc_params.tail_shape(VDD - (VCM + offset), 0.6, 0.2, 2)
+    difference = tail * np.tanh(gain * vd / tail)
     rdeg = np.full_like(vd, 5.7e3)
     ta = np.full_like(vd, 2.5)
     sa1 = ta - (tail - difference) / 2 * rdeg
@@ -217,7 +227,10 @@ def test_fit_of_known_block_runs(tmp_path):
     common, places = record["common"], record["places"]
     assert common["it0"] == pytest.approx(40e-6, rel=0.01)
     assert common["vhead"] == pytest.approx(0.5, abs=0.01)
-    assert common["vdeg"] + common["rdeg"] * 40e-6 == pytest.approx(0.45, rel=0.01)
+    assert common["sharp"] == 4
+    assert common["g0"] == pytest.approx(90e-6, rel=0.01)
+    assert common["vghead"] == pytest.approx(0.6, abs=0.01)
+    assert common["gsharp"] == 2
     assert common["isrc"] == pytest.approx(58e-6)
     assert common["isnk"] == pytest.approx(160e-6)
     assert common["rx"] == pytest.approx(40.0, rel=1e-6)

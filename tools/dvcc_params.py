@@ -26,6 +26,7 @@ MAX_LOOP_RESIDUAL = 0.01
 X_RANGE_ERROR = 0.02
 PAIR_SPAN = 0.5
 PAIR_LEAST_TAIL = 0.25
+TAIL_SHARPNESS = (1, 1.5, 2, 3, 4, 6, 8)
 
 DESCRIPTION = """\
 DVCC port parameters for models/dvcc.va from block runs of the dvcc at one
@@ -152,30 +153,33 @@ def softplus(value, width=0.01):
                     width * np.log1p(np.exp(-np.abs(value) / width)))
 
 
-def tail_shape(headroom, vhead, vknee):
-    return np.tanh(softplus(headroom - vhead) / vknee)
+def tail_shape(headroom, vhead, vknee, sharpness):
+    """u / (1 + u^p)^(1/p) with u = softplus(headroom - vhead) / vknee: linear, then flat past the knee."""
+    u = softplus(np.asarray(headroom, float) - vhead) / vknee
+    return u / (1 + u ** sharpness) ** (1 / sharpness)
 
 
 def fit_tail(headroom, current):
-    """it0, vhead and vknee of current = it0 tanh(softplus(headroom - vhead) / vknee)."""
+    """full, vhead, vknee and sharpness of current = full tail_shape(headroom, ...)."""
     headroom, current = np.asarray(headroom, float), np.asarray(current, float)
     if len(headroom) < 4:
         raise WaveError("tail fit needs at least four common modes")
+    heads = np.arange(-0.5, float(np.max(headroom)), 0.005)
     best = None
-    for vknee in np.logspace(-2, 0, 81):
-        for vhead in np.arange(-0.5, float(np.max(headroom)), 0.005):
-            shape = tail_shape(headroom, vhead, vknee)
-            norm = np.dot(shape, shape)
-            if norm <= 0:
-                continue
-            it0 = np.dot(shape, current) / norm
-            error = np.sum((current - it0 * shape) ** 2)
-            if best is None or error < best[0]:
-                best = (error, it0, vhead, vknee)
-    error, it0, vhead, vknee = best
+    for sharpness in TAIL_SHARPNESS:
+        for vknee in np.logspace(-2, 0, 81):
+            shapes = tail_shape(headroom[None, :] - heads[:, None], 0.0, vknee, sharpness)
+            norms = np.sum(shapes ** 2, axis=1)
+            norms[norms <= 0] = np.inf
+            fulls = shapes @ current / norms
+            errors = np.sum((current[None, :] - fulls[:, None] * shapes) ** 2, axis=1)
+            index = int(np.argmin(errors))
+            if best is None or errors[index] < best[0]:
+                best = (errors[index], fulls[index], heads[index], vknee, sharpness)
+    error, full, vhead, vknee, sharpness = best
     if math.sqrt(error / len(current)) > 0.03 * np.max(current):
-        raise WaveError("tail fit misses by more than 3 % of the largest current")
-    return it0, vhead, vknee
+        raise WaveError("tail fit misses by more than 3 % of the largest value")
+    return full, vhead, vknee, sharpness
 
 
 def fit_line(x, y):
@@ -251,7 +255,7 @@ def pair_parameters(directory, vdd, vcm):
 
     # a tail in deep triode grows with the difference, so those common modes are left out
     largest = max(tail_at_zero.values())
-    headroom, tails, scales = [], [], []
+    headroom, tails, gains = [], [], []
     for value in np.unique(groups):
         if tail_at_zero[value] < PAIR_LEAST_TAIL * largest:
             continue
@@ -260,13 +264,12 @@ def pair_parameters(directory, vdd, vcm):
         amplitude, scale = fit_tanh(vd[rows], difference)
         headroom.append(vdd - (vcm + value))
         tails.append(amplitude)
-        scales.append(scale)
-    it0, vhead, vknee = fit_tail(headroom, tails)
-    rdeg_fit, vdeg = fit_line(tails, scales)
-    if vdeg <= 0:
-        raise WaveError(f"pair scale against tail current gives vdeg = {vdeg:.4g} V")
-    return {"it0": it0, "vhead": vhead, "vknee": vknee, "rdeg": max(rdeg_fit, 0.0), "vdeg": vdeg}, \
-        {"headroom": headroom, "tail": tails, "scale": scales,
+        gains.append(amplitude / scale)
+    it0, vhead, vknee, sharp = fit_tail(headroom, tails)
+    g0, vghead, vgknee, gsharp = fit_tail(headroom, gains)
+    return {"it0": it0, "vhead": vhead, "vknee": vknee, "sharp": sharp,
+            "g0": g0, "vghead": vghead, "vgknee": vgknee, "gsharp": gsharp}, \
+        {"headroom": headroom, "tail": tails, "gain": gains,
          "tail_at_zero": {f"{vcm + value:.3f}": current for value, current in tail_at_zero.items()}}
 
 

@@ -1,0 +1,465 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import dvcc_params
+import model_bench
+import tranread
+import wrdata
+from wrdata import WaveError
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_DECK = ROOT / "benches" / "model" / "model_thd.sp"
+TRANSISTOR_DECK = ROOT / "benches" / "model" / "transistor_thd.sp"
+MODEL_WAVE = "model_thd.txt"
+TRANSISTOR_WAVE = "transistor_thd.txt"
+
+# both decks measure the last five periods; harmonics 2 to 10
+PERIODS = 5
+HARMONICS = 10
+SIGNAL = "v(lp)"
+REFERENCE = "v(vin)"
+
+AMPLITUDE_F_HZ = 100e3
+AMPLITUDE_VPP = tuple(round(0.1 * step, 1) for step in range(1, 13))
+FREQUENCY_VPP = 0.8
+FREQUENCY_HZ = (10e3, 18e3, 32e3, 56e3, 100e3, 180e3, 320e3, 600e3, 800e3, 1e6)
+
+# a gain outside this at any point means a stuck or railed output, not distortion
+GAIN_SPAN_DB = (-20.0, 6.0)
+
+# the transistor points, each run only at its own corner
+COMPARE = (("tt", 100e3, 0.8), ("slow_cold", 100e3, 1.2), ("slow_hot", 600e3, 0.8))
+
+SWEEP_FIELDS = ("corner", "kind", "vpp", "f_hz", "thd_dbc", "gain_db")
+COMPARE_FIELDS = ("corner", "tag", "vpp", "f_hz", "model_thd_dbc", "transistor_thd_dbc", "difference_db",
+                  "model_gain_db", "transistor_gain_db")
+KINDS = ("amplitude", "frequency")
+MATCH = 1e-6
+CAPTION = "verilog-a model, make sweeps"
+SIZE_IN = (6.0, 4.0)
+DPI = 100
+MAX_PNG_BYTES = 80 * 1024
+
+DESCRIPTION = f"""\
+THD of the verilog-a model of DIBIQ over amplitude and frequency, and of the
+transistors at the datasheet's comparison points.
+
+(no action)  the signoff command bench "sweep" of sweeps/dibiq_sweeps.toml, at the
+        corner of SIGNOFF_CORNER in $SIGNOFF_DIR: fits the dvcc model there
+        (tools/dvcc_params.py), compiles models/dvcc.va, runs
+        benches/model/model_thd.sp at {AMPLITUDE_F_HZ:g} Hz over
+        {AMPLITUDE_VPP[0]:g} to {AMPLITUDE_VPP[-1]:g} Vpp and at {FREQUENCY_VPP:g} Vpp over
+        {FREQUENCY_HZ[0]:g} to {FREQUENCY_HZ[-1]:g} Hz, and benches/model/transistor_thd.sp at
+        the comparison points of its corner ({', '.join(f'{c} {f:g} Hz {v:g} Vpp' for c, f, v in COMPARE)}).
+        THD is harmonics 2 to {HARMONICS} of {SIGNAL} over the last {PERIODS} periods, in dBc, and
+        the gain is {SIGNAL} over {REFERENCE} at the fundamental, in dB. Writes
+        sweep.csv and compare.csv, prints model_thd_TAG, transistor_thd_TAG and
+        thd_diff_TAG_db (model - transistors) at each comparison point and the
+        worst (highest) THD of each sweep; exits non-zero if any point fails.
+merge   sweep-CORNER.csv and compare-CORNER.csv of each corner in a folder into
+        thd.csv and compare.csv there, checking every file; prints the table.
+plot    thd.csv and compare.csv of a folder into the amplitude and frequency PNGs.
+"""
+
+
+# reading a run
+
+def thd_and_gain(path, frequency, periods=PERIODS, harmonics=HARMONICS, signal=SIGNAL, reference=REFERENCE):
+    """THD of signal (harmonics 2 to harmonics, dBc) and its gain over reference at frequency (dB),
+    over the last whole periods, read as tools/tranread.py thd reads them."""
+    if not 2 <= harmonics < tranread.THD_POINTS / 2:
+        raise WaveError(f"harmonics {harmonics} must lie from 2 to {tranread.THD_POINTS // 2 - 1}")
+    time, columns = tranread.load(path)
+    samples = tranread.last_periods(time, tranread.pick(columns, [signal, reference], path), frequency, periods,
+                                    tranread.THD_POINTS, harmonics * frequency)
+    output, source = (tranread.amplitudes(vector) for vector in samples)
+    fundamental = abs(output[periods]) ** 2
+    if fundamental == 0:
+        raise WaveError(f"{path}: {signal} has no component at {frequency:g} Hz")
+    gain = tranread.signal_gain_db(output, source, periods, frequency, reference)
+    harmonic = sum(abs(output[order * periods]) ** 2 for order in range(2, harmonics + 1))
+    if harmonic == 0:
+        raise WaveError(f"{path}: {signal} has no harmonic content at all, THD is not finite")
+    thd = 10 * math.log10(harmonic / fundamental)
+    if not (math.isfinite(thd) and math.isfinite(gain)):
+        raise WaveError(f"{path}: THD {thd} or gain {gain} is not finite")
+    if not GAIN_SPAN_DB[0] <= gain <= GAIN_SPAN_DB[1]:
+        raise WaveError(f"{path}: gain {gain:.3g} dB at {frequency:g} Hz is outside {GAIN_SPAN_DB[0]:g} to "
+                        f"{GAIN_SPAN_DB[1]:g} dB, so the output is stuck or railed")
+    return thd, gain
+
+
+def tag(corner, frequency, vpp):
+    """Name of a point in figures: tt_100k_0p8vpp."""
+    if frequency >= 1e6 and frequency % 1e6 == 0:
+        text = f"{frequency / 1e6:g}meg"
+    else:
+        text = f"{frequency / 1e3:g}k"
+    return f"{corner}_{text}_{vpp:g}vpp".replace(".", "p")
+
+
+def same(a, b):
+    return abs(a - b) <= MATCH * max(abs(a), abs(b))
+
+
+def find_point(rows, frequency, vpp):
+    """The first sweep row at frequency and vpp."""
+    for row in rows:
+        if same(row["f_hz"], frequency) and same(row["vpp"], vpp):
+            return row
+    raise WaveError(f"no sweep point at {frequency:g} Hz and {vpp:g} Vpp")
+
+
+def worst(rows, kind):
+    """The row of one kind with the highest THD."""
+    chosen = [row for row in rows if row["kind"] == kind]
+    if not chosen:
+        raise WaveError(f"no {kind} points")
+    return max(chosen, key=lambda row: row["thd_dbc"])
+
+
+def points():
+    return [("amplitude", vpp, AMPLITUDE_F_HZ) for vpp in AMPLITUDE_VPP] + \
+           [("frequency", FREQUENCY_VPP, frequency) for frequency in FREQUENCY_HZ]
+
+
+# the command bench
+
+def simulate(deck, wave, name, directory, header, netlist, vpp, frequency, osdi=None, extra=""):
+    """Compose one deck at vpp and frequency, run it and read THD and gain from its own copy of the wave."""
+    directory = Path(directory)
+    result = directory / wave
+    result.unlink(missing_ok=True)
+    params = f".param amp={vpp / 2:.10g} freq={frequency:.10g}\n"
+    text = dvcc_params.compose(deck, header, netlist, osdi=osdi, extra=params + extra)
+    dvcc_params.run_deck(text, name, directory)
+    if not result.is_file():
+        raise WaveError(f"{name}: ngspice wrote no {wave}")
+    kept = directory / f"{name}.txt"
+    os.replace(result, kept)
+    return thd_and_gain(kept, frequency)
+
+
+def write_csv(path, fields, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: (f"{row[name]:.6g}" if isinstance(row[name], float) else row[name])
+                             for name in fields})
+
+
+def bench(directory, header, netlist, vdd, vcm, corner):
+    directory = Path(directory)
+    text, _ = dvcc_params.run(directory, header, netlist, vdd, vcm, corner)
+    (directory / "dvcc_params.sp").write_text(text)
+    osdi = model_bench.compile_model(directory)
+    extra = model_bench.model_extra(directory)
+
+    # every point is run; any failure fails the bench at the end, with every failed point named
+    rows, failures = [], []
+    for index, (kind, vpp, frequency) in enumerate(points()):
+        name = f"model_thd_{kind}_{index:02d}"
+        try:
+            thd, gain = simulate(MODEL_DECK, MODEL_WAVE, name, directory, header, None, vpp, frequency,
+                                 osdi=osdi, extra=extra)
+        except WaveError as error:
+            failures.append(f"model {kind} {vpp:g} Vpp {frequency:g} Hz: {error}")
+            continue
+        rows.append({"corner": corner, "kind": kind, "vpp": vpp, "f_hz": frequency, "thd_dbc": thd,
+                     "gain_db": gain})
+
+    compared = []
+    for place, frequency, vpp in COMPARE:
+        if place != corner:
+            continue
+        name = f"transistor_thd_{tag(corner, frequency, vpp)}"
+        try:
+            model = find_point(rows, frequency, vpp)
+            thd, gain = simulate(TRANSISTOR_DECK, TRANSISTOR_WAVE, name, directory, header, netlist, vpp,
+                                 frequency)
+        except WaveError as error:
+            failures.append(f"transistors {vpp:g} Vpp {frequency:g} Hz ({tag(corner, frequency, vpp)}): {error}")
+            continue
+        compared.append({"corner": corner, "tag": tag(corner, frequency, vpp), "vpp": vpp, "f_hz": frequency,
+                         "model_thd_dbc": model["thd_dbc"], "transistor_thd_dbc": thd,
+                         "difference_db": model["thd_dbc"] - thd, "model_gain_db": model["gain_db"],
+                         "transistor_gain_db": gain})
+
+    if failures:
+        raise WaveError(f"{len(failures)} point(s) failed at {corner}:\n  " + "\n  ".join(failures))
+    write_csv(directory / "sweep.csv", SWEEP_FIELDS, rows)
+    write_csv(directory / "compare.csv", COMPARE_FIELDS, compared)
+    for row in compared:
+        wrdata.figure(f"model_thd_{row['tag']}", row["model_thd_dbc"])
+        wrdata.figure(f"transistor_thd_{row['tag']}", row["transistor_thd_dbc"])
+        wrdata.figure(f"thd_diff_{row['tag']}_db", row["difference_db"])
+    for kind in KINDS:
+        wrdata.figure(f"model_thd_worst_{kind}", worst(rows, kind)["thd_dbc"])
+
+
+# merging the corners
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise WaveError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise WaveError(f"{what}: {text!r} is not finite")
+    return value
+
+
+def read_csv(path, fields):
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        lines = [line for line in reader if line]
+    if not lines or tuple(lines[0]) != tuple(fields):
+        raise WaveError(f"{path}: header is not {','.join(fields)}")
+    rows = []
+    for number_, line in enumerate(lines[1:], start=2):
+        if len(line) != len(fields):
+            raise WaveError(f"{path}:{number_}: {len(line)} fields, not {len(fields)}")
+        rows.append(dict(zip(fields, line)))
+    return rows
+
+
+def read_sweep(path, corner=None):
+    rows = []
+    seen = set()
+    for index, raw in enumerate(read_csv(path, SWEEP_FIELDS), start=2):
+        where = f"{path}:{index}"
+        if corner is not None and raw["corner"] != corner:
+            raise WaveError(f"{where}: corner {raw['corner']!r}, expected {corner}")
+        if not raw["corner"]:
+            raise WaveError(f"{where}: no corner")
+        if raw["kind"] not in KINDS:
+            raise WaveError(f"{where}: kind {raw['kind']!r} is not {' or '.join(KINDS)}")
+        row = {"corner": raw["corner"], "kind": raw["kind"]}
+        for name in ("vpp", "f_hz", "thd_dbc", "gain_db"):
+            row[name] = number(raw[name], f"{where} {name}")
+        if row["vpp"] <= 0 or row["f_hz"] <= 0:
+            raise WaveError(f"{where}: vpp and f_hz must be positive")
+        key = (row["corner"], row["kind"], row["vpp"], row["f_hz"])
+        if key in seen:
+            raise WaveError(f"{where}: point repeated")
+        seen.add(key)
+        rows.append(row)
+    for kind in KINDS:
+        if corner is not None and not any(row["kind"] == kind for row in rows):
+            raise WaveError(f"{path}: no {kind} points")
+    return rows
+
+
+def read_compare(path, corner=None):
+    rows = []
+    for index, raw in enumerate(read_csv(path, COMPARE_FIELDS), start=2):
+        where = f"{path}:{index}"
+        if corner is not None and raw["corner"] != corner:
+            raise WaveError(f"{where}: corner {raw['corner']!r}, expected {corner}")
+        row = {"corner": raw["corner"], "tag": raw["tag"]}
+        for name in COMPARE_FIELDS[2:]:
+            row[name] = number(raw[name], f"{where} {name}")
+        if row["tag"] != tag(row["corner"], row["f_hz"], row["vpp"]):
+            raise WaveError(f"{where}: tag {row['tag']!r} does not name {row['corner']} {row['f_hz']:g} Hz "
+                            f"{row['vpp']:g} Vpp")
+        if abs(row["difference_db"] - (row["model_thd_dbc"] - row["transistor_thd_dbc"])) > 1e-3:
+            raise WaveError(f"{where}: difference_db is not model - transistor THD")
+        rows.append(row)
+    return rows
+
+
+def expected_compare(corner):
+    return sorted(tag(place, frequency, vpp) for place, frequency, vpp in COMPARE if place == corner)
+
+
+def merge(folder, corners):
+    """Every corner's sweep and comparison, checked, as two lists."""
+    folder = Path(folder)
+    if len(set(corners)) != len(corners):
+        raise WaveError(f"corners repeated: {' '.join(corners)}")
+    sweep, compared = [], []
+    for corner in corners:
+        sweep += read_sweep(folder / f"sweep-{corner}.csv", corner)
+        rows = read_compare(folder / f"compare-{corner}.csv", corner)
+        found = sorted(row["tag"] for row in rows)
+        if found != expected_compare(corner):
+            raise WaveError(f"{folder / f'compare-{corner}.csv'}: holds {found or 'no points'}, "
+                            f"expected {expected_compare(corner) or 'no points'}")
+        compared += rows
+    return sweep, compared
+
+
+def table(compared):
+    lines = ["| point | model THD (dBc) | transistor THD (dBc) | model - transistors (dB) | model gain (dB) "
+             "| transistor gain (dB) |", "|---|---|---|---|---|---|"]
+    for row in compared:
+        lines.append(f"| {row['corner']}, {row['f_hz'] / 1e3:g} kHz, {row['vpp']:g} Vpp | {row['model_thd_dbc']:.1f} "
+                     f"| {row['transistor_thd_dbc']:.1f} | {row['difference_db']:+.1f} | {row['model_gain_db']:.3f} "
+                     f"| {row['transistor_gain_db']:.3f} |")
+    return "\n".join(lines)
+
+
+def merge_action(args):
+    sweep, compared = merge(args.folder, args.corners)
+    write_csv(Path(args.folder) / "thd.csv", SWEEP_FIELDS, sweep)
+    write_csv(Path(args.folder) / "compare.csv", COMPARE_FIELDS, compared)
+    print(table(compared))
+
+
+# plots
+
+def sweep_value(rows, kind, name):
+    """The one value of name (f_hz or vpp) that a sweep of kind holds fixed."""
+    values = sorted({row[name] for row in rows if row["kind"] == kind})
+    if not values:
+        raise WaveError(f"no {kind} points")
+    if not all(same(value, values[0]) for value in values):
+        raise WaveError(f"the {kind} sweep is not at one {name}: {', '.join(f'{v:g}' for v in values)}")
+    return values[0]
+
+
+def curves(rows, kind, axis):
+    """Each corner's points of one kind, sorted along axis, in the order the corners first appear."""
+    found = {}
+    for row in rows:
+        if row["kind"] == kind:
+            found.setdefault(row["corner"], []).append(row)
+    return [(corner, sorted(points, key=lambda row: row[axis])) for corner, points in found.items()]
+
+
+def check_date(text):
+    if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", text or ""):
+        raise WaveError(f"--date {text!r} is not YYYY-MM-DD")
+    return text
+
+
+def prepare(rows, compared, kind, axis, fixed_name):
+    """What one plot draws, checked: the fixed value, each corner's curve and colour, and the
+    transistor points that lie on the sweep (same fixed value)."""
+    fixed = sweep_value(rows, kind, fixed_name)
+    corners = curves(rows, kind, axis)
+    colours = {corner: f"C{index}" for index, (corner, _) in enumerate(corners)}
+    marked = [row for row in compared if same(row[fixed_name], fixed)]
+    for row in marked:
+        if row["corner"] not in colours:
+            raise WaveError(f"transistor point {row['tag']} has no model curve of its corner")
+    return {"kind": kind, "axis": axis, "fixed": fixed, "corners": corners, "colours": colours, "marked": marked}
+
+
+def draw(png, plan, date):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import matplotlib.ticker
+    plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
+
+    axis, fixed, colours = plan["axis"], plan["fixed"], plan["colours"]
+    fig, axes = plt.subplots(figsize=SIZE_IN)
+    scale = 1e-3 if axis == "f_hz" else 1.0
+    for corner, points in plan["corners"]:
+        x = np.array([row[axis] for row in points]) * scale
+        y = [row["thd_dbc"] for row in points]
+        axes.plot(x, y, marker=".", markersize=4, linewidth=1, color=colours[corner], label=f"model, {corner}")
+    marker = {"linestyle": "none", "marker": "X", "markersize": 8, "markerfacecolor": "none", "markeredgewidth": 1.2}
+    for row in plan["marked"]:
+        axes.plot(row[axis] * scale, row["transistor_thd_dbc"], markeredgecolor=colours[row["corner"]], **marker)
+    if plan["marked"]:
+        axes.plot([], [], markeredgecolor="0.2", label="transistors (extracted), in the corner's colour", **marker)
+    if axis == "f_hz":
+        axes.set_xscale("log")
+        axes.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+        axes.set_xlabel("frequency (kHz)")
+        axes.set_title(f"DIBIQ LP THD (harmonics 2 to {HARMONICS}) against frequency, {fixed:g} Vpp")
+    else:
+        axes.set_xlabel("input (Vpp about VCM, through 1 kOhm)")
+        axes.set_title(f"DIBIQ LP THD (harmonics 2 to {HARMONICS}) against amplitude, {fixed / 1e3:g} kHz")
+    axes.set_ylabel("THD (dBc)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="upper left")
+    fig.text(0.5, 0.01, f"{CAPTION}, {date}", ha="center", va="bottom", fontsize=7, color="0.3")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    # written beside and renamed, so a failed draw leaves no half PNG
+    partial = png.with_name(png.name + ".part")
+    fig.savefig(partial, dpi=DPI, format="png", metadata={"Software": None})
+    plt.close(fig)
+    size = partial.stat().st_size
+    if size > MAX_PNG_BYTES:
+        partial.unlink()
+        raise WaveError(f"{png}: {size} bytes, more than {MAX_PNG_BYTES}")
+    os.replace(partial, png)
+
+
+def plot_action(args):
+    date = check_date(args.date)
+    folder = Path(args.folder)
+    rows = read_sweep(folder / "thd.csv")
+    compared = read_compare(folder / "compare.csv")
+    for kind in KINDS:
+        if not any(row["kind"] == kind for row in rows):
+            raise WaveError(f"{folder / 'thd.csv'}: no {kind} points")
+    # both are checked before either is drawn
+    plans = [prepare(rows, compared, "amplitude", "vpp", "f_hz"), prepare(rows, compared, "frequency", "f_hz", "vpp")]
+    drawn = {row["tag"] for plan in plans for row in plan["marked"]}
+    for row in compared:
+        if row["tag"] not in drawn:
+            raise WaveError(f"transistor point {row['tag']} lies on neither sweep")
+    for png, plan in zip((args.amplitude_png, args.frequency_png), plans):
+        draw(png, plan, date)
+
+
+# command line
+
+def bench_action(args):
+    for name in ("dir", "header", "netlist", "vdd", "vcm"):
+        if getattr(args, name) is None:
+            raise WaveError(f"--{name} is not given and its SIGNOFF variable is not set")
+    bench(args.dir, args.header, args.netlist, args.vdd, args.vcm, args.corner)
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="sweeps.py", description=DESCRIPTION,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--vcm", type=float, default=os.environ.get("SIGNOFF_VCM"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    parser.set_defaults(run=bench_action)
+    commands = parser.add_subparsers(dest="command")
+
+    merged = commands.add_parser("merge", help="merge each corner's CSVs in a folder and print the table")
+    merged.add_argument("folder", help="holds sweep-CORNER.csv and compare-CORNER.csv")
+    merged.add_argument("corners", nargs="+")
+    merged.set_defaults(run=merge_action)
+
+    plot = commands.add_parser("plot", help="draw thd.csv and compare.csv of a folder")
+    plot.add_argument("folder", help="holds thd.csv and compare.csv")
+    plot.add_argument("amplitude_png")
+    plot.add_argument("frequency_png")
+    plot.add_argument("--date", required=True, help="date of the runs, YYYY-MM-DD, for the caption")
+    plot.set_defaults(run=plot_action)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    return wrdata.run_command(parse, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
