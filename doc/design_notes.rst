@@ -130,3 +130,8 @@ Model gain taken twice through the X load
 -----------------------------------------
 
 The first fit of the Verilog-A model took the Y gains from v(X)/v(Y) of each DVCC with the resistor of its place, and the model then applied its own X output resistance on top of them. The loaded gain already holds the drop across that resistance (46 Ohm at tt, 63 Ohm at fast_hot, against 7.2 to 11.3 kOhm), so the model's f0 read 1.2 to 1.5 % low at slow_hot and fast_hot (`signoff sim signoff/dibiq.toml model`, 2026-12-25, on the extracted layout). Fix: tools/dvcc_params.py returns each gain to no load with the resistance that the place's load current and X voltage give at 10 kHz. The model's f0 at fast_hot then read 0.24 % from the transistors, and its Q 0.38 %.
+
+Model distortion at slow_cold from the pair fit
+-----------------------------------------------
+
+The first large-signal fit gave each pair i = It tanh(vd / Vs) with Vs = Rdeg It + Vdeg, the tail current It against the pairs' common mode as a tanh knee. The fitted Rdeg came out negative and was held at zero, so the model's pair gain fell in step with the tail, and the soft knee of the fit took 4 % off the tail at 0.4 V above VCM, where the block run shows 2 %. At slow_cold the model read -57.9 dBc at 100 kHz and 0.8 Vpp against -77.5 dBc on the transistors, and -45.7 dBc at 1.2 Vpp against -51.5 dBc (`make sweeps`, 2026-12-25, on the first model). Fix: the small-signal gain and the saturation current of the pair are fitted apart, each against common mode with a knee whose sharpness is fitted too. The model then read -74.2, -62.6 and -50.1 dBc at 0.8, 1.0 and 1.2 Vpp at slow_cold (one model run at each amplitude on the fit of that corner), and its f0 stayed within 0.26 % of the transistors at the four corners.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -46,6 +47,7 @@ def run(directory, header, netlist, vdd, vcm, corner):
     directory = Path(directory)
     text, record = dvcc_params.run(directory, header, netlist, vdd, vcm, corner)
     (directory / "dvcc_params.sp").write_text(text)
+    (directory / "dvcc_params.json").write_text(json.dumps(record, indent=1, default=float))
     osdi = compile_model(directory)
 
     deck = dvcc_params.compose(MODEL_DECK, header, None, osdi=osdi, extra=model_extra(directory))

@@ -1,6 +1,6 @@
 # DIBIQ
 
-DIBIQ is a continuous-time second-order low-pass filter with f0 = 1 MHz and Q = 0.707 for the voltage and current sense paths of a PMIC. It removes buck-converter switching ripple ahead of the housekeeping ADC. The filter is the Kerwin-Huelsman-Newcomb state-variable biquad built from four differential voltage current conveyors (DVCCs), variant C of "Kerwin-Huelsman-Newcomb Filters Using DVCCs" (Section III), with every capacitor returned to VSS and every resistor returned to the mid-rail node VCM. It is designed on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors, for one 3.0 to 3.6 V supply from -40 to 105 C.
+DIBIQ is a continuous-time second-order low-pass filter with f0 = 1 MHz and Q = 0.707 for the voltage and current sense paths of a PMIC. It removes buck-converter switching ripple ahead of the housekeeping ADC. The filter is the Kerwin-Huelsman-Newcomb state-variable biquad built from four differential voltage current conveyors (DVCCs), variant C of "Kerwin-Huelsman-Newcomb Filters Using DVCCs" (Section II, Table I), with every capacitor returned to VSS and every resistor returned to the mid-rail node VCM. It is designed on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors, for one 3.0 to 3.6 V supply from -40 to 105 C.
 
 ## Block diagram
 
@@ -41,6 +41,8 @@ Each DVCC obeys v(X) - v(VCM) = v(Y1) - v(Y2) and i(Z) = i(X). With C1 = C2 = C,
 | cells/dvcc.sp | dvcc | two source-degenerated PMOS pairs with bodies on their sources, one cascoded NMOS mirror, matched cascoded common-source X and Z stages at 60 uA, Miller compensation with a nulling resistor |
 | cells/dibiq_bias.sp | dibiq_bias | cascoded mirror from IREF to the tail line vbt, the load line vbp and the cascode lines vbpc and vbnc, each decoupled with cap_cmim |
 | cells/dibiq_core.sp | dibiq_core | four DVCCs, the bias block, and the load subcircuits of the core: R1 to R4 with the X-node caps, R5 on HP, C1 on BP and C2 on LP |
+| models/dvcc.va | dvcc (model) | Verilog-A port model of the DVCC, compiled by OpenVAF |
+| models/dibiq_model.sp | dibiq_model | the filter of four DVCC models with the core's own load subcircuits and the core's extracted wiring on HP, BP, LP and VIN |
 
 The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 and R5 11.25 kOhm). Devices are sized from the gm/ID table tools/gmid_sg13_hv.csv, which `make gmid` generates with tools/gmid.py. The X-node caps are sized with the wiring of the drawn core included, so that the lead of the copied X current cancels the X-loop lag at f0.
 
@@ -128,12 +130,13 @@ Each bench in benches/ is a plain ngspice deck, and each prints the figures of i
 | recovery_overload | two cores, VIN held at 0.2 V and at VDD - 0.2 V through 1 kOhm for 20 us, then 100 kHz 0.8 Vpp; gain over two periods from 20 us after the release | recovery_low_gain_db, recovery_high_gain_db |
 | recovery_iref | IREF off for 20 us, then VIN stepped by 100 mV 5 us after it returns; no figure unless LP ends within 10 mV of VIN | iref_recovery_us |
 | device_voltage | 100 kHz 0.8 Vpp in steady state at 3.6 V and VCM 1.8 V; tools/devvolt.py takes every MOS from ngspice's device listing | device_v_max |
+| model | tools/model_bench.py: the DVCC block runs of benches/model/ at the corner, the fit of the model parameters, then the model filter's ac and the transistor filter's ac (benches/ac.sp on the extracted core) | model_f0_mhz, model_q, transistor_f0_mhz, transistor_q, f0_error_pct, q_error_pct |
 
-signoff/dibiq.toml (kind models) holds every row at the four locked corners and plants a circuit fault (tests/faults/r4_as_r1.patch, DVCC4 given the X load of DVCC1 in the schematic and the layout script, caught by row q). signoff/dibiq_core.toml (kind analog) runs DRC, LVS and extraction on the three drawn cells at tt and the two extreme corners, holds their areas, and plants a layout fault (tests/faults/pair_b_gate_open.patch, one pair-B gate left without its via, caught by LVS).
+signoff/dibiq.toml (kind models) holds every row at the four locked corners and plants two circuit faults: tests/faults/r4_as_r1.patch (DVCC4 given the X load of DVCC1 in the schematic and the layout script, caught by row q) and tests/faults/z_stage_wide.patch (every Z stage device of the DVCC 10 % wider than its X twin in the schematic and the layout script, caught by the model's own f0 row model_f0_own, because the block runs that the model is fitted from move with it). signoff/dibiq_core.toml (kind analog) runs DRC, LVS and extraction on the three drawn cells at tt and the two extreme corners, holds their areas, and plants a layout fault (tests/faults/pair_b_gate_open.patch, one pair-B gate left without its via, caught by LVS).
 
 ## Tools and setup
 
-The project needs the sign-off command `signoff`, which runs every bench at every corner and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Besides signoff, the project needs ngspice, KLayout, Magic and Netgen with the IHP SG13G2 PDK under $PDK_ROOT, GNU make, and Python 3 with numpy, the klayout module, matplotlib and pytest.
+The project needs the sign-off command `signoff`, which runs every bench at every corner and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Besides signoff, the project needs ngspice, OpenVAF, KLayout, Magic and Netgen with the IHP SG13G2 PDK under $PDK_ROOT, GNU make, and Python 3 with numpy, the klayout module, matplotlib and pytest.
 
 On a fresh machine with these installed:
 
@@ -141,13 +144,17 @@ On a fresh machine with these installed:
 make layout     # build/gds/dvcc.gds, dibiq_bias.gds and dibiq_core.gds
 make sim        # the whole filter at tt: f0, Q, the LP figures, noise and the function transient
 make test       # pytest, tools/rules.py on every cell, then signoff run on every configuration in signoff/, then the pending list
+make model      # build/model/dvcc.osdi from models/dvcc.va
 make crossings  # the crossings of doc/crossings.rst, outside CI
+make sweeps     # THD of the model over amplitude and frequency at the four corners, outside CI
+make plots      # the datasheet's curves from the extracted layout
 ```
 
 `.ci/run` installs the Python and Debian packages it uses, builds the layout and then calls `make test`. `make gmid` regenerates the gm/ID table.
 
 ## Documents
 
+- doc/datasheet.rst is the datasheet: pins, operating conditions, electrical characteristics, typical curves and limits of use.
 - doc/design_review.rst holds the findings of both design reviews with their fixes and the runs that cover them.
 - doc/design_notes.rst records each design failure met during the work, with its cause and fix.
 - doc/crossings.rst holds the crossing table.
