@@ -101,12 +101,12 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - A model fault that widens the Z stage of the shared DVCC moves the transistors and the block runs alike, so the model's f0 error stays near zero, and after layout a patch to the schematic alone moves no simulated figure.
      - serious
      - The model bench also prints the model's own f0 and Q as project rows. The fault patches the DVCC schematic and its layout script together and rebuilds the layout.
-     - The model and its fault are not built yet (pending model, model_f0 and fault_circuit_model). Not run.
+     - Fault tests/faults/z_stage_wide.patch in signoff/dibiq.toml, caught by row model_f0_own. Run: the model bench on a patched copy read f0 = 1.450 MHz at fast_hot (``signoff sim signoff/dibiq.toml model --corner fast_hot``, 2026-12-25), and CI runs the fault at every corner.
    * - 3
      - At slow_cold THD goes -77.5, -64.5 and -51.4 dBc at 0.8, 1.0 and 1.2 Vpp as DVCC1's pair-A tail current falls to 0.97, 0.84 and 0.57 of its mid-swing value. A model with the pairs' transfer from one DC sweep would plot THD tens of dB better than the transistors above 0.8 Vpp.
      - serious
      - The model carries the tail current against the pairs' common mode, the cascode ranges and the class-A limits from block sweeps at the corner, and is compared with transistor transients where these act.
-     - Not built yet, with the model. Not run.
+     - ``make sweeps`` of 2026-12-25, model against transistor transients. At slow_cold, 1.2 Vpp the model reads -50.1 dBc against -51.5 dBc. At tt 100 kHz and at slow_hot 600 kHz, where the tail headroom does not act, the model reads 13.4 and 8.9 dB less distortion than the transistors, as the datasheet states.
    * - 4
      - With every X and Z stage device free of mismatch the offset sigma is still 9.7 mV (30 samples at tt). Reaching 5 mV by sizing alone needs several times the area on the X loop's high-impedance node.
      - moderate

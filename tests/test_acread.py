@@ -20,24 +20,15 @@ VIN = 0.5 * np.exp(0.3j) * np.ones_like(S)
 
 
 def pair(f0, q, s=S):
-    w0 = 2 * math.pi * f0
-    return w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+    return toolrun.pair(f0, q, s)
 
 
 def real_pole(fp, s=S):
-    return 1 / (1 + s / (2 * math.pi * fp))
+    return toolrun.real_pole(fp, s)
 
 
 def write_ac(path, vectors, frequency=FREQUENCY):
-    names = list(vectors)
-    lines = [" frequency " + " ".join(f"{name} {name}" for name in names)]
-    for index, value in enumerate(frequency):
-        words = [f"{value:.12e}"]
-        for name in names:
-            words += [f"{vectors[name][index].real:.12e}", f"{vectors[name][index].imag:.12e}"]
-        lines.append(" ".join(words))
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return toolrun.write_ac(path, vectors, frequency)
 
 
 def write_lp(path, response):

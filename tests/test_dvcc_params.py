@@ -28,14 +28,7 @@ def write_real(path, vectors):
 
 
 def write_complex(path, vectors):
-    names = list(vectors)
-    lines = [" frequency " + " ".join(f"{name} {name}" for name in names)]
-    for index, value in enumerate(FREQUENCY):
-        words = [f"{value:.12e}"]
-        for name in names:
-            words += [f"{vectors[name][index].real:.12e}", f"{vectors[name][index].imag:.12e}"]
-        lines.append(" ".join(words))
-    path.write_text("\n".join(lines) + "\n")
+    toolrun.write_ac(path, vectors, FREQUENCY)
 
 
 # known answers of each fit
@@ -300,21 +293,10 @@ def test_fit_needs_the_corner_supply():
 
 # the model bench's reading and comparison
 
-def pole_pair(f0, q):
-    w0 = 2 * math.pi * f0
-    s = 2j * math.pi * np.logspace(3, 8, 251)
-    return w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
-
-
 def write_lp(path, f0, q):
     frequency = np.logspace(3, 8, 251)
-    response = pole_pair(f0, q)
-    vin = 0.5 * np.exp(0.3j) * np.ones_like(response)
-    lines = [" frequency v(vin) v(vin) v(lp) v(lp)"]
-    for index, value in enumerate(frequency):
-        lp = response[index] * vin[index]
-        lines.append(f"{value:.12e} {vin[index].real:.12e} {vin[index].imag:.12e} {lp.real:.12e} {lp.imag:.12e}")
-    path.write_text("\n".join(lines) + "\n")
+    vin = 0.5 * np.exp(0.3j) * np.ones_like(frequency, dtype=complex)
+    toolrun.write_ac(path, {"v(vin)": vin, "v(lp)": vin * toolrun.pair(f0, q, 2j * math.pi * frequency)}, frequency)
 
 
 def test_response_reads_f0_and_q(tmp_path):

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -20,3 +21,25 @@ def figures(stdout):
         if separator:
             found[name.strip()] = float(value)
     return found
+
+
+def pair(f0, q, s):
+    w0 = 2 * math.pi * f0
+    return w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+def real_pole(fp, s):
+    return 1 / (1 + s / (2 * math.pi * fp))
+
+
+def write_ac(path, vectors, frequency):
+    """A wrdata file of complex vectors over frequency, as ngspice writes it."""
+    names = list(vectors)
+    lines = [" frequency " + " ".join(f"{name} {name}" for name in names)]
+    for index, value in enumerate(frequency):
+        words = [f"{value:.12e}"]
+        for name in names:
+            words += [f"{vectors[name][index].real:.12e}", f"{vectors[name][index].imag:.12e}"]
+        lines.append(" ".join(words))
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -424,15 +424,20 @@ def run(directory, header, netlist, vdd, vcm, corner):
     return fit(directory, vdd, vcm, netlist, corner)
 
 
-def parse(argv):
-    parser = argparse.ArgumentParser(description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("action", choices=("run", "fit"))
+def corner_arguments(parser):
+    """The run folder, deck parts and corner of a signoff command bench, from its environment by default."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vcm", type=float, default=os.environ.get("SIGNOFF_VCM"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("action", choices=("run", "fit"))
+    corner_arguments(parser)
     parser.add_argument("--out", default="dvcc_params.sp", help="model cards, in --dir")
     return parser.parse_args(argv)
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -67,12 +66,7 @@ def run(directory, header, netlist, vdd, vcm, corner):
 
 def parse(argv):
     parser = argparse.ArgumentParser(description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vcm", type=float, default=os.environ.get("SIGNOFF_VCM"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    dvcc_params.corner_arguments(parser)
     return parser.parse_args(argv)
 
 

@@ -11,6 +11,7 @@ import numpy as np
 
 import dvcc_params
 import model_bench
+import plots
 import tranread
 import wrdata
 from wrdata import WaveError
@@ -44,8 +45,6 @@ COMPARE_FIELDS = ("corner", "tag", "vpp", "f_hz", "model_thd_dbc", "transistor_t
 KINDS = ("amplitude", "frequency")
 MATCH = 1e-6
 CAPTION = "verilog-a model, make sweeps"
-SIZE_IN = (6.0, 4.0)
-DPI = 100
 MAX_PNG_BYTES = 80 * 1024
 
 DESCRIPTION = f"""\
@@ -366,7 +365,7 @@ def draw(png, plan, date):
     plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
 
     axis, fixed, colours = plan["axis"], plan["fixed"], plan["colours"]
-    fig, axes = plt.subplots(figsize=SIZE_IN)
+    fig, axes = plt.subplots(figsize=plots.SIZE_IN)
     scale = 1e-3 if axis == "f_hz" else 1.0
     for corner, points in plan["corners"]:
         x = np.array([row[axis] for row in points]) * scale
@@ -388,20 +387,11 @@ def draw(png, plan, date):
     axes.set_ylabel("THD (dBc)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper left")
-    fig.text(0.5, 0.01, f"{CAPTION}, {date}", ha="center", va="bottom", fontsize=7, color="0.3")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    # written beside and renamed, so a failed draw leaves no half PNG
-    partial = png.with_name(png.name + ".part")
-    fig.savefig(partial, dpi=DPI, format="png", metadata={"Software": None})
-    plt.close(fig)
-    size = partial.stat().st_size
+    plots.save(plt, fig, png, f"{CAPTION}, {date}")
+    size = Path(png).stat().st_size
     if size > MAX_PNG_BYTES:
-        partial.unlink()
+        Path(png).unlink()
         raise WaveError(f"{png}: {size} bytes, more than {MAX_PNG_BYTES}")
-    os.replace(partial, png)
 
 
 def plot_action(args):
@@ -434,12 +424,7 @@ def bench_action(args):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="sweeps.py", description=DESCRIPTION,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vcm", type=float, default=os.environ.get("SIGNOFF_VCM"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    dvcc_params.corner_arguments(parser)
     parser.set_defaults(run=bench_action)
     commands = parser.add_subparsers(dest="command")
 

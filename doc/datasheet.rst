@@ -1,0 +1,791 @@
+DIBIQ datasheet
+===============
+
+Description
+-----------
+
+DIBIQ is a continuous-time second-order low-pass filter with f0 = 1 MHz and Q = 0.707. It sits in the voltage and current sense paths of a PMIC and removes buck-converter switching ripple ahead of the housekeeping ADC. Its input drives only a gate, so the sense network sees a high impedance. The filter has no f0 trim.
+
+The filter is the Kerwin-Huelsman-Newcomb state-variable biquad built from four differential voltage current conveyors (DVCCs). It is variant C of Table I in "Kerwin-Huelsman-Newcomb Filters Using DVCCs" (Section II), the variant in which LP, BP and HP all have positive polarity. Every capacitor returns to VSS and every resistor to the mid-rail node VCM. A bias block derives the gate lines of the four DVCCs from a 10 uA reference current. DIBIQ is designed on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors, for one 3.0 to 3.6 V supply from -40 to 105 C. The drawn core measures 400 x 229.1 um.
+
+Block diagram
+-------------
+
+::
+
+                    +-----------+  hp   +-----------+  bp   +-----------+
+     vin ---------->| y1        |------>| y1  dvcc2 |------>| y1  dvcc3 |-----+--> lp
+             +----->| y2 dvcc1 z|   |   |  x      z |   |   |  x      z |     |
+             |      |  x        |   |   +--+--------+   |   +--+--------+     |
+             |      +--+--------+   |      r2     c1 ===|      r3     c2 ===  |
+             |         r1           r5                  |                     |
+             |                      |   +-----------+   |                     |
+             |                      +---|z  dvcc4 y2|<--+                     |
+             |                          |  x        |                         |
+             |                          +--+--------+                         |
+             |                             r4                                 |
+             +----------------------------------------------------------------+
+
+     every r returns to vcm, every c to vss; dibiq_bias feeds vbt, vbp, vbpc, vbnc from iref
+
+Each DVCC obeys the two port relations below, and the four DVCCs are connected as in the table that follows.
+
+::
+
+   v(X) - v(VCM) = v(Y1) - v(Y2)
+   i(Z) = i(X)
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - Y1
+     - Y2
+     - X
+     - Z
+     - role
+   * - DVCC1
+     - VIN
+     - LP
+     - R1 to VCM
+     - HP, with R5 to VCM
+     - input summer
+   * - DVCC2
+     - HP
+     - VCM
+     - R2 to VCM
+     - BP, with C1 to VSS
+     - first integrator
+   * - DVCC3
+     - BP
+     - VCM
+     - R3 to VCM
+     - LP, with C2 to VSS
+     - second integrator
+   * - DVCC4
+     - VCM
+     - BP
+     - R4 to VCM
+     - HP
+     - damping
+
+With voltages taken from VCM and G = 1/R, the network has the transfer functions and design equations below.
+
+::
+
+   LP/IN = G1 G2 G3 / D
+   BP/IN = s C2 G1 G2 / D
+   HP/IN = s^2 C1 C2 G1 / D
+   D     = s^2 C1 C2 G5 + s C2 G2 G4 + G1 G2 G3
+
+   w0 = sqrt(G1 G2 G3 / (C1 C2 G5))
+   Q  = (1/G4) sqrt(C1 G1 G3 G5 / (C2 G2))
+
+The expressions for w0 and Q are equations (6) of "Kerwin-Huelsman-Newcomb Filters Using DVCCs". With C1 = C2 = C, R1 = R5 and R4 held equal to R2, they give R2 = R3 = R4 = 1/(w0 C) and R1 = R5 = R2/Q, so Q = R4/R1. The LP gain at DC is exactly 1, the BP gain at f0 is Q and the HP gain at high frequency is 1. The resistor values below come from tools/khn_size.py at C = 20 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+     - drawn as
+   * - R1, R5
+     - 11.25 kOhm
+     - rppd, 1 um by 43.53 um
+   * - R2, R3, R4
+     - 7.96 kOhm
+     - rppd, 1 um by 30.7 um
+   * - C1 (BP)
+     - 20 pF node total
+     - four cap_cmim units of 56 um by 56 um and one of 21.3 um by 21.3 um for the 1 pF of the LP load
+   * - C2 (LP)
+     - 20 pF node total with the 1 pF LP load
+     - four cap_cmim units of 56 um by 56 um
+   * - X-node cap of DVCC1
+     -
+     - cap_cmim, 3 um by 3 um
+   * - X-node caps of DVCC2 to DVCC4
+     -
+     - cap_cmim, 14.5 um by 14.5 um
+
+Each DVCC contains two source-degenerated PMOS pairs with their bodies on their sources, one cascoded NMOS mirror, and matched cascoded common-source X and Z stages at 60 uA. The X loop is compensated by a Miller capacitor with an 18 kOhm nulling resistor. The Z stage is a copy of the X stage, so i(Z) follows i(X).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+     - limits
+   * - vin
+     - input
+     - sense input, the Y1 gate of DVCC1
+     - 0.8 Vpp about VCM
+   * - lp
+     - output
+     - filter output, the Z node of DVCC3 with C2, high impedance
+     - 1 pF to VSS with no DC path (the ADC driver gate)
+   * - bp
+     - output
+     - band-pass node, the Z node of DVCC2 with C1, for characterization
+     - at most 50 fF
+   * - hp
+     - output
+     - high-pass node, the Z node of DVCC1 and DVCC4 with R5, for characterization
+     - at most 50 fF
+   * - vcm
+     - input
+     - mid-rail from the system, the return of R1 to R5 and the reference of every X voltage
+     - VDD/2
+   * - iref
+     - input
+     - reference current of the bias block
+     - 10 uA into the pin
+   * - vdd
+     - supply
+     - positive supply
+     - 3.0 to 3.6 V
+   * - vss
+     - supply
+     - ground, the return of C1, C2 and the X-node caps
+     - 0 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - note
+   * - VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+     -
+   * - VCM
+     - 1.5
+     - 1.65
+     - 1.8
+     - V
+     - VDD/2 at every supply
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+     - into iref
+   * - temperature
+     - -40
+     - 27
+     - 105
+     - C
+     -
+   * - LP load
+     -
+     - 1
+     -
+     - pF
+     - to VSS, no DC path
+   * - HP load
+     -
+     -
+     - 50
+     - fF
+     -
+   * - BP load
+     -
+     -
+     - 50
+     - fF
+     -
+   * - input signal
+     -
+     -
+     - 0.8
+     - Vpp
+     - about VCM, from a 1 kOhm source in every testbench
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section is from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-24, except the model rows, whose run is named below the table. In that run the filter testbenches simulate the extracted core, and the stab and zphase testbenches simulate the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. In the source column, extracted means this run. Min and max are the least and greatest values over the four locked corners below, and typ is the value at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - VDD (V)
+     - VCM (V)
+     - temperature (C)
+     - R, C
+   * - tt
+     - tt
+     - 3.3
+     - 1.65
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0
+     - 1.5
+     - -40
+     - high, high
+   * - slow_hot
+     - ss
+     - 3.0
+     - 1.5
+     - 105
+     - high, low
+   * - fast_hot
+     - ff
+     - 3.6
+     - 1.8
+     - 105
+     - low, low
+
+The rows from lp_f0 to noise_120 are the specification's locked rows, and the rows from tran_gain on are the project's own rows in signoff/dibiq.toml. The rows offset_sigma and noise_120 are the specification's stretch rows, which gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 7 7 7 11 5 8 9
+
+   * - row
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - unit
+     - status
+     - source
+   * - lp_f0
+     - frequency of the dominant LP pole pair, untrimmed
+     - 0.835
+     - 1.006
+     - 1.242
+     - 0.65 to 1.35
+     - MHz
+     - met
+     - extracted
+   * - q
+     - quality factor of the dominant LP pole pair
+     - 0.702
+     - 0.703
+     - 0.706
+     - 0.60 to 0.85
+     -
+     - met
+     - extracted
+   * - lp_gain_10k
+     - LP gain at 10 kHz
+     - -0.008
+     - -0.003
+     - -0.002
+     - -0.5 to 0.5
+     - dB
+     - met
+     - extracted
+   * - atten_10m
+     - attenuation from VIN to LP at 10 MHz
+     - 34.5
+     - 38.1
+     - 41.0
+     - at least 30
+     - dB
+     - met
+     - extracted
+   * - noise
+     - LP output noise from 1 kHz to 1 MHz, rms, from .noise
+     - 126.8
+     - 133.4
+     - 155.4
+     - at most 200
+     - uV
+     - met
+     - extracted
+   * - thd
+     - THD at 100 kHz with 0.8 Vpp about VCM, from a transient
+     - -82.9
+     - -82.9
+     - -70.8
+     - at most -50
+     - dBc
+     - met
+     - extracted
+   * - idd
+     - idle supply current from VDD, at tt only
+     -
+     - 0.822
+     -
+     - at most 1.0
+     - mA
+     - met
+     - extracted
+   * - function_tt
+     - 10 MHz ripple attenuation in a transient from power-up with a 100 kHz 0.8 Vpp signal passing, at tt only
+     -
+     - 38.1
+     -
+     - at least 30
+     - dB
+     - met
+     - extracted
+   * - function
+     - as function_tt, at every corner
+     - 34.6
+     - 38.1
+     - 41.1
+     - at least 30
+     - dB
+     - met
+     - extracted
+   * - pm_x1
+     - phase margin of the X loop of DVCC1
+     - 64.1
+     - 70.5
+     - 76.4
+     - at least 50
+     - deg
+     - met
+     - extracted
+   * - pm_x2
+     - phase margin of the X loop of DVCC2
+     - 58.9
+     - 60.2
+     - 61.6
+     - at least 50
+     - deg
+     - met
+     - extracted
+   * - pm_x3
+     - phase margin of the X loop of DVCC3
+     - 58.9
+     - 60.2
+     - 61.6
+     - at least 50
+     - deg
+     - met
+     - extracted
+   * - pm_x4
+     - phase margin of the X loop of DVCC4
+     - 60.9
+     - 62.8
+     - 65.0
+     - at least 50
+     - deg
+     - met
+     - extracted
+   * - startup
+     - time from VDD at 90 % until LP stays within 10 mV of its final value, capacitors discharged
+     - 1.24
+     - 1.30
+     - 1.37
+     - at most 50
+     - us
+     - met
+     - extracted
+   * - model_f0
+     - difference of the model's f0 from the transistors' f0, in percent of the latter
+     - 0.08
+     - 0.08
+     - 0.26
+     - at most 3
+     - %
+     - met
+     - model and extracted
+   * - offset_sigma
+     - LP offset from VIN, untrimmed, sigma of 30 mismatch samples at tt
+     -
+     - 8.1
+     -
+     - at most 5
+     - mV
+     - unmet (stretch)
+     - extracted
+   * - noise_120
+     - as noise
+     - 126.8
+     - 133.4
+     - 155.4
+     - at most 120
+     - uV
+     - unmet (stretch)
+     - extracted
+   * - tran_gain
+     - 100 kHz gain to LP in the function transient after power-up
+     - -0.009
+     - -0.004
+     - -0.004
+     - -0.5 to 0.5
+     - dB
+     - met
+     - extracted
+   * - thd_600k
+     - THD at 600 kHz (0.6 f0) with 0.8 Vpp about VCM, from a transient
+     - -56.3
+     - -53.9
+     - -52.2
+     - at most -50
+     - dBc
+     - met
+     - extracted
+   * - pm_xpeak_source
+     - X-loop phase margin of DVCC1 sourcing its largest bench current (0.35 V across R1)
+     - 69.0
+     - 72.7
+     - 76.2
+     - at least 50
+     - deg
+     - met
+     - extracted
+   * - pm_xpeak_sink
+     - X-loop phase margin of DVCC1 sinking its largest bench current (0.35 V across R1)
+     - 73.3
+     - 79.5
+     - 86.4
+     - at least 50
+     - deg
+     - met
+     - extracted
+   * - zphase_1
+     - phase of i(Z) over v(Y1) - v(Y2) at 1 MHz, DVCC1 with R1
+     - -0.398
+     - 0.065
+     - 0.391
+     - -0.5 to 0.5
+     - deg
+     - met
+     - extracted
+   * - zphase_2
+     - as zphase_1, DVCC2 with R2
+     - -0.591
+     - 0.113
+     - 0.622
+     - -0.5 to 0.5
+     - deg
+     - unmet
+     - extracted
+   * - zphase_3
+     - as zphase_1, DVCC3 with R3
+     - -0.591
+     - 0.113
+     - 0.622
+     - -0.5 to 0.5
+     - deg
+     - unmet
+     - extracted
+   * - zphase_4
+     - as zphase_1, DVCC4 with R4
+     - -0.625
+     - 0.074
+     - 0.575
+     - -0.5 to 0.5
+     - deg
+     - unmet
+     - extracted
+   * - q_mismatch
+     - Q of every one of 30 mismatch samples at tt
+     - 0.688
+     -
+     - 0.715
+     - 0.60 to 0.85
+     -
+     - met
+     - extracted
+   * - lp_f0_mismatch
+     - f0 of every one of 30 mismatch samples at tt
+     - 0.997
+     -
+     - 1.018
+     - 0.65 to 1.35
+     - MHz
+     - met
+     - extracted
+   * - recovery_overload_low
+     - 100 kHz gain 20 us after VIN is released from 0.2 V, held there for 20 us through 1 kOhm
+     - -0.009
+     - -0.004
+     - -0.004
+     - -0.5 to 0.5
+     - dB
+     - met
+     - extracted
+   * - recovery_overload_high
+     - as recovery_overload_low, released from VDD - 0.2 V
+     - -0.009
+     - -0.004
+     - -0.004
+     - -0.5 to 0.5
+     - dB
+     - met
+     - extracted
+   * - recovery_iref
+     - time until LP settles within 10 mV of VIN after a 100 mV step 5 us after IREF returns from 20 us off
+     - 0.35
+     - 0.43
+     - 0.51
+     - at most 50
+     - us
+     - met
+     - extracted
+   * - device_voltage
+     - largest steady-state magnitude of Vgs, Vds or Vgd of any MOS, VDD 3.6 V and VCM 1.8 V at every corner, 100 kHz 0.8 Vpp signal
+     - 2.02
+     - 2.17
+     - 2.34
+     - at most 3.3
+     - V
+     - met
+     - extracted
+   * - model_f0_own
+     - f0 of the model with DVCC parameters fitted at the corner
+     - 0.836
+     - 1.006
+     - 1.239
+     - 0.65 to 1.35
+     - MHz
+     - met
+     - model
+   * - model_q_own
+     - Q of the model with DVCC parameters fitted at the corner
+     - 0.701
+     - 0.703
+     - 0.709
+     - 0.60 to 0.85
+     -
+     - met
+     - model
+   * - model_q
+     - difference of the model's Q from the transistors' Q, in percent of the latter
+     - 0.08
+     - 0.10
+     - 0.38
+     - at most 3
+     - %
+     - met
+     - model and extracted
+
+The four model rows are from ``signoff sim signoff/dibiq.toml model`` at each corner on 2026-12-25, which fits the model to block runs of the extracted DVCC and compares it with the extracted core.
+
+Rows zphase_2 to zphase_4 are unmet, and the figures above are their best. They were reached after three recorded attempts on the schematic and X-node caps resized to the extracted wiring (Design notes, section Phase of i(Z) over v(Y) and the X-loop margin). The lag of the X loop moves by about 1.2 deg over the corners, which is wider than the +/-0.5 deg band, while Q stays between 0.702 and 0.706.
+
+The stretch row offset_sigma is unmet at 8.1 mV. On the schematic 30 samples gave 13.9 mV (``signoff sim signoff/dibiq.toml offset --corner tt`` of 2026-12-24), and offset trim is the way past the limit. The stretch row noise_120 is unmet at every corner, with 155.4 uV at slow_hot, where the X and Z stages and the mirror give most of the noise.
+
+Typical curves
+--------------
+
+The curves below are from the extracted layout, drawn by ``make plots`` on 2026-12-25 from ``signoff sim signoff/dibiq.toml BENCH --corner CORNER`` runs of the ac, noise and startup testbenches.
+
+.. figure:: lp_response.png
+
+   LP magnitude and phase from VIN at tt, slow_cold and fast_hot.
+
+.. figure:: noise_density.png
+
+   LP output noise density at tt and slow_hot.
+
+.. figure:: startup.png
+
+   Power-up at tt. VDD, VCM and IREF ramp in 10 us from discharged capacitors, with VIN 100 mV above VCM.
+
+.. figure:: layout.png
+
+   The drawn core, 400 x 229.1 um (91,648 um2 in ``signoff run signoff/dibiq_core.toml`` of 2026-12-24). The four DVCCs are abutted in one row under a channel of metal3 tracks, and C1 and C2 are interleaved as eight 56 um units in two rows.
+
+Changes from the published design
+---------------------------------
+
+The published design is variant C as simulated in Section III of "Kerwin-Huelsman-Newcomb Filters Using DVCCs". It runs on +/-1.5 V with the 0.5 um CMOS DVCC of its Fig. 4 (sizes in its Table III) and the bias voltages VB1 = VB2 = -0.52 V, and it uses C1 = C2 = 10 pF, R2 = R3 = R4 = 15.9 kOhm and R1 = R5 = 22.5 kOhm. DIBIQ keeps the network and its design equations (Section II, equations (6) and (7)). The DVCC is DIBIQ's own circuit, sized from a gm/ID table of sg13_hv. The changes are listed below with their reasons. Simulated figures in the reasons are from the schematic runs recorded in the Design notes (``signoff sim signoff/dibiq.toml BENCH --corner CORNER`` of 2026-12-24), and the others are the design review's hand calculations (Design review, first table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - change
+     - reason
+   * - One 3.0 to 3.6 V supply with sg13_hv MOS, rppd resistors and cap_cmim capacitors, in place of +/-1.5 V and a 0.5 um process.
+     - These are the supply and process of the PMIC.
+   * - Every resistor returns to VCM at VDD/2 and every capacitor to VSS, where the published circuit returns both to ground.
+     - The filter has one supply, so its signals are referred to the mid-rail node that the system provides.
+   * - C = 20 pF with every resistor halved (R2 to R4 7.96 kOhm, R1 and R5 11.25 kOhm).
+     - The class-A output stages inject their current noise into every node through R, so a lower impedance level lowers the LP noise. At 10 pF the design review's hand calculation left 7 % margin on the 200 uV limit.
+   * - The gate lines come from a cascoded mirror driven by a 10 uA reference current, in place of fixed bias voltages.
+     - The specification asks for a cascoded mirror that distributes a 10 uA reference current. Every line is set by IREF alone, so the block has no loop and no zero-current state. A first bias block with such a loop stayed at zero current at slow_cold.
+   * - Each pair half is a PMOS device with its body on its own source, in its own n-well.
+     - Pair A's common mode follows VIN. With its bodies on a rail its gm would move with VIN, and the design review put HD2 near -55 dBc.
+   * - Both pairs are degenerated by 5.7 kOhm a side.
+     - At 0.6 f0 and 0.8 Vpp the pairs carry about 0.35 V of Y1 - Y2, which must stay linear. The degeneration roughly doubles the mirror noise referred to the inputs and was kept for the linear range.
+   * - The X and Z stages are matched cascoded common-source NMOS stages with PMOS current-source loads, at 60 uA each.
+     - The inverting stage makes the X loop negative. The shared cascodes hold both drains at the same voltages and raise the Z output resistance, so i(Z) matches i(X). At 0.6 f0 and 0.8 Vpp DVCC1 must carry 31 uA in X, while a 40 uA stage could source only 38 uA, and the thd600k testbench read -49.6 dBc at tt before the change and -54.8 dBc after it.
+   * - The X loop has Miller compensation with an 18 kOhm nulling resistor.
+     - The Miller capacitor keeps the loop's unity gain independent of R. The resistor places a left-half-plane zero near the second pole and added 12 to 15 deg of margin at tt.
+   * - A cap_cmim sits on each X node, 3 um a side on X1 and 14.5 um a side on X2 to X4, sized with the wiring of the drawn core included.
+     - Z copies every current that leaves X, including the capacitive current, so i(Z) leads v(Y1) - v(Y2) while the finite X loop lags. The caps set the copied lead to cancel the X-loop lag at f0, and R1, the larger resistor, needs the smaller cap.
+   * - C1 and C2 are drawn from one unit size, and C1 carries an extra unit for 1 pF.
+     - LP carries the 1 pF gate of the ADC driver, so C2 is drawn smaller by that 1 pF and both integrating nodes carry the same total, as the design equations assume.
+   * - Only LP is a product output. HP and BP reach pins for characterization alone.
+     - A load on HP places a pole at 1/(2 pi R5 C_HP) inside the loop and raises Q, to about 0.86 at fast_hot with 1 pF by the design review's hand calculation.
+
+Limits of use
+-------------
+
+LP must be loaded by the 1 pF gate of the ADC driver with no DC path. C2 is drawn for that load, and a different load changes the LP node's total capacitance and so f0 and Q. HP and BP must see at most 50 fF each, which is the load of every testbench. A larger load on HP raises Q, and a load on BP adds to C1.
+
+The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner.
+
+IREF must be 10 uA into iref. Other values are not characterized. With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
+
+The supply range is 3.0 to 3.6 V with VCM at half the supply. Every testbench drives VDD and VCM from ideal sources, so the rejection of supply and mid-rail disturbances and the source impedance that VCM may have are not characterized. At 3.6 V with the 100 kHz 0.8 Vpp signal, no MOS sees more than 2.34 V in steady state, against the 3.3 V rating of sg13_hv.
+
+The following are not characterized:
+
+- Density rules and antenna rules. ``signoff run signoff/dibiq_core.toml`` of 2026-12-24 ran density rules only on cells marked for them, and none is, and it did not run antenna rules. That run found zero errors in the PDK's DRC deck and an LVS match for dvcc, dibiq_bias and dibiq_core.
+- Wire resistance. The extractions of that run and of ``signoff run signoff/dibiq.toml`` carry wiring capacitance only, because neither configuration asks for resistance.
+- The n-well junction capacitance of the pair sources, which Magic's extraction for the PDK does not give. One schematic run with 40 fF on each pair-source well moved the X-loop margins by at most 1.2 deg, so the wells are left out of the testbenches.
+- Mismatch at any corner other than tt. Each mismatch row uses 30 samples at tt. The extracted netlist draws mismatch for each unit of a device while the schematic draws it once per device, and which of the two the PDK's statistical model intends was not analyzed.
+- The crossings of process, supply, temperature and passives that the locked corners leave out, on the extracted layout. They were run once on the schematic, as recorded in Crossings.
+
+Behavioural model
+-----------------
+
+models/dvcc.va is a Verilog-A model of the DVCC, compiled by OpenVAF. models/dibiq_model.sp builds the filter from four of them with the core's own load subcircuits, so R1 to R5, C1, C2 and the X-node caps are the PDK's rppd and cap_cmim at the corner, and adds the wiring capacitance of HP, BP, LP and VIN that the extracted core carries beyond the DVCCs' own ports. The model is continuous-time. Its small-signal port equations are
+
+::
+
+   v(X) - v(VCM) = (a1 (v(Y1) - v(VCM)) - a2 (v(Y2) - v(VCM))) / (1 + s tx) - rx i(X)
+   i(Z)          = beta (i(X) + s cxz v(X)) - (gz + s cz) (v(Z) - v(VCM))
+
+where i(X) is the current that X delivers into its load, and cxz is the X-node capacitance inside the DVCC and on the core's X wiring, whose current Z copies. Together with the X-node cap of each place it sets the lead that cancels the lag of the X loop. Internally the X loop integrates the difference of the two pair currents. Each pair gives i = It tanh(G vd / It), and It and G fall as the pair's common mode rises into the tail's headroom. The class-A X stage sources at most isrc and sinks at most isnk, the X voltage stays inside the range of its cascodes, and Z loses its source current within vzhi of VDD and its sink current within vzlo of VSS.
+
+tools/dvcc_params.py fits every parameter at the corner from block runs of the extracted DVCC (benches/model): DC sweeps of the pair current against difference and common mode, of the class-A limits, of the X and Z ranges and of the X output resistance, and AC runs of each DVCC with the X load of its place and of the Y and Z port admittances. The values at tt are below (``signoff sim signoff/dibiq.toml model --corner tt``, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - tt
+   * - a1, a2
+     - Y1 and Y2 gains to X, without load
+     - 1.000 to 1.001
+   * - tx
+     - time constant of the closed X loop with the load of its place
+     - 5.04 ns (DVCC1), 6.24 ns (DVCC2 to DVCC4)
+   * - rx
+     - X output resistance
+     - 45.7 Ohm
+   * - beta
+     - Z current gain
+     - 1.001
+   * - cxz
+     - X-node capacitance copied to Z
+     - 447 fF (DVCC1), 493 to 505 fF (DVCC2 to DVCC4)
+   * - gz, cz
+     - Z output conductance and capacitance
+     - 35 nS, 84 fF
+   * - cy
+     - Y input capacitance
+     - 18 fF
+   * - it0, g0
+     - pair saturation current and gain with the tail in saturation
+     - 51.9 uA, 106.8 uS
+   * - vhead, vghead
+     - headroom from VDD to the pair's common mode at which It and G start to fall
+     - 0.71 V, 0.43 V
+   * - isrc, isnk
+     - class-A source and sink limits of X
+     - 58.6 uA, 163 uA
+   * - vxlo, vxhi
+     - X range from VSS and from VDD
+     - 0.68 V, 0.34 V
+   * - vzlo, vzhi
+     - Z range from VSS and from VDD
+     - 0.13 V, 0.13 V
+
+The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted core), and takes f0 and Q of both from the dominant pole pair. The results of ``signoff sim signoff/dibiq.toml model`` at each corner on 2026-12-25 are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model f0 (MHz)
+     - transistor f0 (MHz)
+     - f0 difference (%)
+     - model Q
+     - transistor Q
+     - Q difference (%)
+   * - tt
+     - 1.0055
+     - 1.0064
+     - 0.08
+     - 0.7034
+     - 0.7027
+     - 0.10
+   * - slow_cold
+     - 0.8355
+     - 0.8349
+     - 0.08
+     - 0.7012
+     - 0.7018
+     - 0.08
+   * - slow_hot
+     - 1.0021
+     - 1.0035
+     - 0.14
+     - 0.7037
+     - 0.7022
+     - 0.21
+   * - fast_hot
+     - 1.2387
+     - 1.2419
+     - 0.26
+     - 0.7090
+     - 0.7063
+     - 0.38
+
+A slip in the DVCC that moves its block runs moves the model too. With every Z stage device drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.450 MHz at fast_hot against 1.454 MHz on the transistors (one run of the model bench on a patched copy, 2026-12-25). The model's own f0 row then fails, and CI plants this slip as a fault.
+
+Distortion
+----------
+
+The THD curves come from the model, run by ``make sweeps`` on 2026-12-25 at the four locked corners, at 100 kHz from 0.1 to 1.2 Vpp and at 0.8 Vpp from 10 kHz to 1 MHz. THD is taken over harmonics 2 to 10 of LP in the last five periods. The same run simulates the transistors (the extracted core) at three points.
+
+.. figure:: thd_amplitude.png
+
+   THD against input amplitude at 100 kHz, model at the four corners, transistor points marked.
+
+.. figure:: thd_frequency.png
+
+   THD against frequency at 0.8 Vpp, model at the four corners, transistor point marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - model THD (dBc)
+     - transistor THD (dBc)
+     - model less transistors (dB)
+   * - tt, 100 kHz, 0.8 Vpp
+     - -96.4
+     - -82.9
+     - -13.4
+   * - slow_cold, 100 kHz, 1.2 Vpp
+     - -50.1
+     - -51.5
+     - +1.4
+   * - slow_hot, 600 kHz, 0.8 Vpp
+     - -61.1
+     - -52.2
+     - -8.9
+
+At slow_cold and 1.2 Vpp the tail of DVCC1's input pair runs out of headroom on the positive peaks, and the model follows the transistors within 1.4 dB. Away from that limit the model reads 9 to 13 dB less distortion than the transistors. The transistors' THD at tt grows by about 13 dB for four times the amplitude, so it is mostly second order, and it does not move with a tighter simulator tolerance (one transistor run at tt with reltol 1e-6 on 2026-12-25 read -82.94 dBc, as with 1e-4). Its source was not identified. The model's X stage is a stiff source inside the loop, so the stage's own nonlinearity at 600 kHz is not carried either. The model's THD is therefore a lower bound except where the tail headroom sets it, and the THD rows of this datasheet come from the transistors.

@@ -89,7 +89,7 @@ Every figure below is from the extracted layout in `signoff run signoff/dibiq.to
 | pm_x2, pm_x3 | at least 50 | 60.2 | 61.6 | 58.9 | 59.0 | 59.3 | deg |
 | pm_x4 | at least 50 | 62.8 | 65.0 | 61.4 | 60.9 | 59.7 | deg |
 | startup | at most 50 | 1.30 | 1.37 | 1.30 | 1.24 | 1.37 | us |
-| model_f0 | at most 3 | not built | | | | | % |
+| model_f0 | at most 3 | 0.08 | 0.08 | 0.14 | 0.26 | | % |
 | offset_sigma (stretch) | at most 5 | 8.1 (30 samples) | | | | 13.9 | mV |
 | noise_120 (stretch) | at most 120 | 133.4 | 126.8 | 155.4 | 137.1 | 156.2 | uV rms |
 
@@ -108,6 +108,11 @@ Project rows from the same run:
 | recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.004 | -0.004 | -0.009 | -0.008 | | dB |
 | recovery_iref (settled after IREF returns and VIN steps) | at most 50 | 0.43 | 0.51 | 0.43 | 0.35 | | us |
 | device_voltage (at 3.6 V, VCM 1.8 V) | at most 3.3 | 2.17 | 2.02 | 2.13 | 2.34 | | V |
+| model_f0_own (f0 of the model) | 0.65 to 1.35 | 1.006 | 0.836 | 1.002 | 1.239 | | MHz |
+| model_q_own (Q of the model) | 0.60 to 0.85 | 0.703 | 0.701 | 0.704 | 0.709 | | |
+| model_q (model against transistors) | at most 3 | 0.10 | 0.08 | 0.21 | 0.38 | | % |
+
+The model rows (model_f0 and the last three) are from `signoff sim signoff/dibiq.toml model` at each corner on 2026-12-25: the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
 
 `signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for dvcc, dibiq_bias and dibiq_core, and tools/rules.py found no violation of LU.b or of the wide-metal spacing rules in any of the three. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners, run once outside CI on the schematic, are in doc/crossings.rst.
 
