@@ -1,10 +1,6 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// differential voltage current conveyor, port model of cells/dvcc.sp
-//   v(x) - v(ref) = a1 (v(y1) - v(ref)) - a2 (v(y2) - v(ref)) - rx i(x)
-//   i(z) = beta (i(x) + cxz dv(x)/dt)
-// with the x loop as an integrator of the two pairs' current difference
 module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     inout y1, y2, x, xs, z, ref, vdd, vss;
     electrical y1, y2, x, xs, z, ref, vdd, vss;
@@ -27,6 +23,7 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
 
     // x loop and class-a stage
     parameter real tx = 5e-9 from (0:inf);
+    // a finite dc loop gain, so that the operating point converges
     parameter real a0 = 1e4 from (1:inf);
     parameter real rx = 0 from [0:inf);
     parameter real isrc = 60e-6 from (0:inf);
@@ -87,10 +84,11 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         ga = tail(V(vdd) - cma - vghead, g0, vgknee, gsharp);
         gb = tail(V(vdd) - cmb - vghead, g0, vgknee, gsharp);
 
-        // class-a x stage, a stiff source of limited current
-        ix = (V(n) - V(x)) / 1.0;
+        // class-a x stage, a 1 ohm source of limited current
+        ix = V(n, x) / 1.0;
         ixl = climit(ix, isrc, isnk);
 
+        // v(x) - v(ref) = a1 v(y1, ref) - a2 v(y2, ref) - rx i(x) once the loop settles
         vda = a1 * V(y1, ref) - a2 * V(y2, ref);
         vdb = V(xs, ref) + rx * ixl;
         ia = ita * tanh(ga * vda / ita);
