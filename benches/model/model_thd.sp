@@ -3,10 +3,7 @@ dibiq model thd, {amp} V peak at {freq} Hz about vcm through 1 kohm
 xmodel vin lp bp hp vcm vdd vss dibiq_model
 .include cells/dibiq_core.sp
 
-* amp (V peak) and freq (Hz) come from the composing tool (tools/sweeps.py) as .param lines.
-* 10 us or two periods to settle, whichever is longer, then the five periods that are measured;
-* the step is a thousandth of a period: v(vin) reads -155 dBc, and lp moves under 0.002 dB
-* at 0.8 Vpp from a step twice as coarse to one four times finer
+* amp (v peak) and freq come as params; 10 us or two periods to settle, then five measured periods
 .param tsettle={max(10u, 2/freq)}
 .param tstop={tsettle + 5/freq}
 .param tmax={1/(1000*freq)}

@@ -3,10 +3,7 @@ dibiq transistor thd, {amp} V peak at {freq} Hz about vcm through 1 kohm
 xcore vin lp bp hp vcm iref vdd vss dibiq_core
 .include cells/dibiq_core.sp
 
-* amp (V peak) and freq (Hz) come from the composing tool (tools/sweeps.py) as .param lines.
-* 10 us or two periods to settle, whichever is longer, then the five periods that are measured
-* (70 us at 100 kHz as in benches/thd.sp); the step is a 500th of a period as in benches/thd.sp,
-* which on the model reads within 0.002 dB of a step four times finer
+* amp (v peak) and freq come as params; 10 us or two periods to settle, then five measured periods
 .param tsettle={max(10u, 2/freq)}
 .param tstop={tsettle + 5/freq}
 .param tmax={1/(500*freq)}
