@@ -639,6 +639,8 @@ The published design is variant C as simulated in Section III of "Kerwin-Huelsma
 Limits of use
 -------------
 
+The figures in this section are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-24.
+
 LP must be loaded by the 1 pF gate of the ADC driver with no DC path. C2 is drawn for that load, and a different load changes the LP node's total capacitance and so f0 and Q. HP and BP must see at most 50 fF each, which is the load of every testbench. A larger load on HP raises Q, and a load on BP adds to C1.
 
 The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner.

@@ -126,6 +126,16 @@ Figures away from the plan's budgets
 - The LP noise is 156.0 uV at slow_hot against the 120 uV budget (limit 200 uV). At slow_hot the PMOS loads of the X and Z stages give the largest share, then the NMOS common-source devices and the mirror. Source degeneration of the pairs (gm Rs of about 1.1) roughly doubles the mirror noise referred to the inputs, and it was kept for the linear range.
 - The bias lines differ from the plan. The plan names vbn, vbnc, vbp and vbpc, but the DVCC has no NMOS current source, since its tails are PMOS. The tail gate line is vbt instead of vbn.
 
+Model filter settled with LP at VSS
+-----------------------------------
+
+The first Verilog-A model had an ideal integrator in its X loop and cut the Z current to zero near either rail. In a first KHN deck of four models with ideal R and C (2026-12-25, outside signoff) the operating point failed every stepping and settled with LP and BP at 0 V and HP at 2.92 V. At VSS the Z stage of DVCC3 could neither source nor sink, so nothing lifted LP. Fix: Z now loses only its sink current near VSS and only its source current near VDD, as a class-A stage does, and the X loop has a finite DC gain of 1e4. The same deck then settled at VCM and read f0 = 0.978 MHz with the default parameters.
+
+Pair fit in deep triode
+-----------------------
+
+The pair sweep, once extended to 1.1 V above VCM at tt, reached a common mode where the tail runs in deep triode (2.1 uA at zero difference) and the pair current grows with the difference instead of saturating. The tanh fit of that common mode failed at the edge of its search range. Fix: tools/dvcc_params.py leaves out each common mode whose tail current at zero difference is below a quarter of the largest, and keeps the tail current of every common mode in its record.
+
 Model gain taken twice through the X load
 -----------------------------------------
 

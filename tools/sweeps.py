@@ -80,14 +80,8 @@ def thd_and_gain(path, frequency, periods=PERIODS, harmonics=HARMONICS, signal=S
     samples = tranread.last_periods(time, tranread.pick(columns, [signal, reference], path), frequency, periods,
                                     tranread.THD_POINTS, harmonics * frequency)
     output, source = (tranread.amplitudes(vector) for vector in samples)
-    fundamental = abs(output[periods]) ** 2
-    if fundamental == 0:
-        raise WaveError(f"{path}: {signal} has no component at {frequency:g} Hz")
+    thd = tranread.thd_db(output, periods, harmonics, f"{path}: {signal}", frequency)
     gain = tranread.signal_gain_db(output, source, periods, frequency, reference)
-    harmonic = sum(abs(output[order * periods]) ** 2 for order in range(2, harmonics + 1))
-    if harmonic == 0:
-        raise WaveError(f"{path}: {signal} has no harmonic content at all, THD is not finite")
-    thd = 10 * math.log10(harmonic / fundamental)
     if not (math.isfinite(thd) and math.isfinite(gain)):
         raise WaveError(f"{path}: THD {thd} or gain {gain} is not finite")
     if not GAIN_SPAN_DB[0] <= gain <= GAIN_SPAN_DB[1]:

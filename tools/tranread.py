@@ -117,12 +117,19 @@ def thd_figures(args):
         if args.gain_name:
             figures.append((args.gain_name, gain))
 
-    fundamental = abs(spectrum[args.periods]) ** 2
-    if fundamental == 0:
-        raise WaveError(f"{args.signal} has no component at {frequency:g} Hz")
-    harmonics = sum(abs(spectrum[order * args.periods]) ** 2 for order in range(2, args.harmonics + 1))
-    figures.insert(0, (args.name, 10 * math.log10(harmonics / fundamental)))
+    figures.insert(0, (args.name, thd_db(spectrum, args.periods, args.harmonics, args.signal, frequency)))
     report(figures)
+
+
+def thd_db(spectrum, periods, harmonics, signal, frequency):
+    """Harmonics 2 to harmonics against the fundamental of a spectrum over whole periods, in dBc."""
+    fundamental = abs(spectrum[periods]) ** 2
+    if fundamental == 0:
+        raise WaveError(f"{signal} has no component at {frequency:g} Hz")
+    power = sum(abs(spectrum[order * periods]) ** 2 for order in range(2, harmonics + 1))
+    if power == 0:
+        raise WaveError(f"{signal} has no harmonic content at all, so its THD is not finite")
+    return 10 * math.log10(power / fundamental)
 
 
 def ripple_figures(args):
