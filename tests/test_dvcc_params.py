@@ -90,6 +90,90 @@ def test_tail_shape_is_flat_past_its_knee_and_zero_below_it():
     assert 0 < shape[1] < 0.2
 
 
+GAIN = {"gc1": -0.0015, "gc2": -0.0033, "gc3": -0.0024, "vgh": 0.6, "wgh": 0.05, "fgh": 3.0, "vgl": 0.55,
+        "wgl": 0.06, "fgl": 0.5}
+COMMON = np.round(np.arange(-0.6, 1.1001, 0.05), 6)
+
+
+def test_gain_shape_is_one_at_ref_and_falls_at_both_ends():
+    shape = dvcc_params.gain_shape(np.array([0.0, -0.6, 1.0]), **GAIN)
+    assert shape[0] == pytest.approx(1, abs=1e-4)
+    assert shape[1] < 0.99 and shape[2] < 0.3
+
+
+def test_gain_fit_returns_its_parameters():
+    gain = 1.2 * dvcc_params.gain_shape(COMMON, **GAIN)
+    shape, misfit = dvcc_params.fit_gain_shape(COMMON, gain)
+    assert misfit < 0.1
+    for name in ("gc1", "gc2", "gc3"):
+        assert shape[name] == pytest.approx(GAIN[name], rel=0.02, abs=1e-5)
+    for name in ("vgh", "wgh", "fgh", "vgl", "wgl", "fgl"):
+        assert shape[name] == pytest.approx(GAIN[name], rel=0.02)
+
+
+def test_gain_fit_keeps_the_sign_of_the_slope():
+    flipped = dict(GAIN, gc1=-GAIN["gc1"])
+    shape, _ = dvcc_params.fit_gain_shape(COMMON, dvcc_params.gain_shape(COMMON, **flipped))
+    assert shape["gc1"] == pytest.approx(-GAIN["gc1"], rel=0.02)
+
+
+def test_gain_fit_refuses_a_ragged_gain():
+    rng = np.random.default_rng(1)
+    gain = dvcc_params.gain_shape(COMMON, **GAIN) * (1 + 0.01 * rng.standard_normal(len(COMMON)))
+    with pytest.raises(WaveError, match="tolerance"):
+        dvcc_params.fit_gain_shape(COMMON, gain)
+
+
+LOSS = {"zi1": -7.2e4, "zi2": -2.9e8, "zn1": 3e-8, "zn2": -8e-9, "zn3": 2e-9, "zn4": 5e-9, "zn5": -3e-9,
+        "zp2": 7e-10, "zp3": 2.4e-8, "zp4": -4e-9}
+
+
+def copy_sweeps(loss=LOSS, rx=45.0):
+    """i(z) of the z sweep (x at vcm less rx i) and of the x sweep (z at vcm), as the block runs
+    show them: the whole loss, its linear part too."""
+    current = np.repeat(np.arange(-40e-6, 40.1e-6, 4e-6), 25)
+    swept = np.tile(np.arange(-0.6, 0.601, 0.05), 21)
+
+    def whole(v):
+        return dvcc_params.stage_loss(v, current, **loss) + loss["zn1"] * v
+
+    copy = 1.001 * current + 2e-10 + 3e3 * current ** 2
+    held = -rx * current
+    return {"z": (current, held, swept, copy + whole(held) - whole(swept)),
+            "x": (current, swept, np.zeros_like(swept), copy + whole(swept) - whole(0 * swept))}
+
+
+def test_copy_loss_fit_returns_its_parameters():
+    sweeps = copy_sweeps()
+    found, misfit = dvcc_params.fit_copy_loss(*(np.concatenate([a, b]) for a, b in zip(sweeps["z"], sweeps["x"])))
+    assert misfit < 1e-3
+    for name, value in LOSS.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_copy_loss_fit_keeps_the_sign_of_the_loss():
+    turned = {name: (value if name.startswith("zi") else -value) for name, value in LOSS.items()}
+    sweeps = copy_sweeps(loss=turned)
+    found, _ = dvcc_params.fit_copy_loss(*(np.concatenate([a, b]) for a, b in zip(sweeps["z"], sweeps["x"])))
+    for name, value in turned.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_stage_loss_is_held_past_the_block_runs():
+    inside = dvcc_params.stage_loss(0.3, 30e-6, **LOSS)
+    assert inside == pytest.approx(dvcc_params.stage_loss(0.3, 30e-6, **dict(LOSS, zimax=1.0)), rel=1e-3)
+    far = dvcc_params.stage_loss(np.array([0.3, 0.3, 5.0]), np.array([1e-3, 1.0, 0.0]), **LOSS)
+    assert far[0] == pytest.approx(far[1], rel=1e-6)
+    assert far[2] == pytest.approx(dvcc_params.stage_loss(0.85, 0.0, **LOSS), rel=1e-3)
+
+
+def test_copy_loss_with_no_voltage_dependence_fails():
+    current = np.repeat(np.arange(-40e-6, 40.1e-6, 4e-6), 25)
+    swept = np.tile(np.arange(-0.6, 0.601, 0.05), 21)
+    with pytest.raises(WaveError, match="no dependence"):
+        dvcc_params.fit_copy_loss(current, np.zeros_like(swept), swept, current)
+
+
 def test_copy_fit_returns_gain_and_capacitance():
     vx = 0.99 / (1 + 1j * OMEGA * 5e-9)
     load = vx * (1 / 8e3 + 1j * OMEGA * 300e-15)
@@ -187,9 +271,22 @@ def synthetic_runs(directory, beta=1.02, rx=40.0):
     write_real(directory / "stage.txt", {"v-sweep": sweep, "i(vlx)": current, "i(vzl)": current,
                                                     "v(xl)": VCM + sweep})
 
-    test = np.arange(-30e-6, 30.1e-6, 5e-6)
-    write_real(directory / "rx.txt", {"i-sweep": test, "v(xo)": VCM - rx * test,
-                                                 "v(vcm)": np.full_like(test, VCM)})
+    test = np.arange(-40e-6, 40.1e-6, 2e-6)
+    write_real(directory / "rx.txt", {"i-sweep": test, "v(xo)": VCM - rx * test - 2e5 * test ** 2 - 4e9 * test ** 3,
+                                      "v(vcm)": np.full_like(test, VCM)})
+
+    vd = np.tile(np.arange(-0.04, 0.0401, 0.01), len(COMMON))
+    common = np.repeat(COMMON, 9)
+    write_real(directory / "gain.txt", {"v-sweep": vd, "v(co)": common,
+                                        "v(x)": VCM + 0.996 * dvcc_params.gain_shape(common, **GAIN) * vd + 0.01 * vd ** 2,
+                                        "v(vcm)": np.full_like(vd, VCM)})
+
+    sweeps = copy_sweeps(rx=rx)
+    current, held, swept, iz = sweeps["z"]
+    write_real(directory / "zcopy.txt", {"i-sweep": current, "v(zz)": VCM + swept, "v(xz)": VCM + held,
+                                         "i(vzz)": iz})
+    current, swept, _, iz = sweeps["x"]
+    write_real(directory / "xcopy.txt", {"i-sweep": current, "v(co)": swept, "v(xx)": VCM + swept, "i(vzx)": iz})
 
     ref = np.arange(0.1, VDD - 0.1 + 1e-9, 0.02)
     error = np.where(ref < 0.7, 0.1, 0.0) + np.where(ref > VDD - 0.3, -0.1, 0.0)
@@ -221,12 +318,19 @@ def test_fit_of_known_block_runs(tmp_path):
     assert common["it0"] == pytest.approx(40e-6, rel=0.01)
     assert common["vhead"] == pytest.approx(0.5, abs=0.01)
     assert common["sharp"] == 4
-    assert common["g0"] == pytest.approx(90e-6, rel=0.01)
-    assert common["vghead"] == pytest.approx(0.6, abs=0.01)
-    assert common["gsharp"] == 2
+    # g0 times the shape at vcm is the pair gain there
+    gain_at_vcm = 90e-6 * dvcc_params.tail_shape(VDD - VCM, 0.6, 0.2, 2)
+    assert common["g0"] * dvcc_params.gain_shape(0.0, **{name: common[name] for name in GAIN}) == \
+        pytest.approx(gain_at_vcm, rel=1e-3)
+    for name in ("gc1", "gc2", "gc3", "vgh", "fgh", "vgl", "fgl"):
+        assert common[name] == pytest.approx(GAIN[name], rel=0.02), name
+    for name, value in LOSS.items():
+        assert common[name] == pytest.approx(value, rel=0.01), name
     assert common["isrc"] == pytest.approx(58e-6)
     assert common["isnk"] == pytest.approx(160e-6)
     assert common["rx"] == pytest.approx(40.0, rel=1e-6)
+    assert common["rx2"] == pytest.approx(2e5, rel=1e-6)
+    assert common["rx3"] == pytest.approx(4e9, rel=1e-6)
     assert common["vxlo"] == pytest.approx(0.7, abs=0.021)
     assert common["vxhi"] == pytest.approx(0.3, abs=0.021)
     assert common["vzlo"] == pytest.approx(0.3, abs=0.01)
@@ -253,8 +357,8 @@ def test_fit_command_writes_the_cards(tmp_path):
     assert ".model dvcc_place4 dvcc " in cards and " beta=1.02 " in cards
 
 
-@pytest.mark.parametrize("name", ["pairs.txt", "stage.txt", "range.txt", "zrange.txt", "rx.txt", "places.txt",
-                                  "ports.txt"])
+@pytest.mark.parametrize("name", ["pairs.txt", "gain.txt", "stage.txt", "range.txt", "zrange.txt", "rx.txt",
+                                  "zcopy.txt", "xcopy.txt", "places.txt", "ports.txt"])
 def test_fit_fails_on_a_missing_sweep(tmp_path, name):
     synthetic_runs(tmp_path)
     (tmp_path / name).unlink()
@@ -264,7 +368,8 @@ def test_fit_fails_on_a_missing_sweep(tmp_path, name):
     assert not (tmp_path / "dvcc_params.sp").exists()
 
 
-@pytest.mark.parametrize("name", ["pairs.txt", "stage.txt", "places.txt"])
+@pytest.mark.parametrize("name", ["pairs.txt", "gain.txt", "stage.txt", "rx.txt", "zcopy.txt", "xcopy.txt",
+                                  "places.txt"])
 def test_fit_fails_on_a_garbled_sweep(tmp_path, name):
     synthetic_runs(tmp_path)
     path = tmp_path / name
@@ -284,6 +389,34 @@ def test_fit_fails_on_a_sweep_that_never_saturates(tmp_path):
     result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
     assert result.returncode != 0
     assert "saturate" in result.stderr
+
+
+def test_fit_fails_on_a_gain_sweep_short_of_the_window(tmp_path):
+    synthetic_runs(tmp_path)
+    path = tmp_path / "gain.txt"
+    lines = path.read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[1]) >= -0.3]
+    path.write_text("\n".join(kept) + "\n")
+    result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
+    assert result.returncode != 0
+    assert "do not span" in result.stderr
+
+
+def test_fit_fails_on_a_short_rx_sweep(tmp_path):
+    synthetic_runs(tmp_path)
+    test = np.arange(-30e-6, 30.1e-6, 5e-6)
+    write_real(tmp_path / "rx.txt", {"i-sweep": test, "v(xo)": VCM - 40 * test, "v(vcm)": np.full_like(test, VCM)})
+    result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
+    assert result.returncode != 0
+    assert "does not span" in result.stderr
+
+
+def test_failed_runs_are_told_from_warnings():
+    for line in ("Error: no such vector v(lp)", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                 "run simulation(s) aborted", "    Simulation interrupted due to error!"):
+        assert dvcc_params.FAILED_RUN.search(line), line
+    for line in ("Warning: singular matrix:  check nodes xb.net_1 and xb.net_2", "No. of Data Rows : 3010"):
+        assert not dvcc_params.FAILED_RUN.search(line), line
 
 
 def test_fit_needs_the_corner_supply():
@@ -306,14 +439,30 @@ def test_response_reads_f0_and_q(tmp_path):
     assert q == pytest.approx(0.72, rel=1e-6)
 
 
-@pytest.mark.parametrize("model, transistors", [((1.03e6, 0.70), (1.0e6, 0.72)), ((1.0e6, 0.72), (1.03e6, 0.70))])
-def test_comparison_in_both_orders(tmp_path, monkeypatch, capsys, model, transistors):
+def fake_bench(monkeypatch, tmp_path, model, transistors, model_thd=-82.0, transistor_thd=-83.0):
+    """model_bench.run with the fit, compile and simulations replaced: ac files of the given f0 and Q,
+    and THD readings of the given levels, HD2 1 dB and HD3 7 dB under each THD."""
     write_lp(tmp_path / "model_ac.txt", *model)
     write_lp(tmp_path / "ac.txt", *transistors)
     monkeypatch.setattr(model_bench.dvcc_params, "run", lambda *args: ("", {}))
     monkeypatch.setattr(model_bench.dvcc_params, "run_deck", lambda *args: None)
     monkeypatch.setattr(model_bench.dvcc_params, "compose", lambda *args, **kwargs: "")
     monkeypatch.setattr(model_bench, "compile_model", lambda directory: Path(directory) / "dvcc.osdi")
+    monkeypatch.setattr(model_bench, "model_extra", lambda directory: "")
+    calls = []
+
+    def run_thd(deck, wave, name, directory, header, netlist, vpp, frequency, osdi=None, extra=""):
+        calls.append((deck, netlist, vpp, frequency))
+        thd = model_thd if deck == model_bench.MODEL_THD_DECK else transistor_thd
+        return {"thd_dbc": thd, "hd2_dbc": thd - 1, "hd3_dbc": thd - 7, "gain_db": -0.01}
+
+    monkeypatch.setattr(model_bench, "run_thd", run_thd)
+    return calls
+
+
+@pytest.mark.parametrize("model, transistors", [((1.03e6, 0.70), (1.0e6, 0.72)), ((1.0e6, 0.72), (1.03e6, 0.70))])
+def test_comparison_in_both_orders(tmp_path, monkeypatch, capsys, model, transistors):
+    fake_bench(monkeypatch, tmp_path, model, transistors)
     model_bench.run(tmp_path, "header", "netlist", VDD, VCM, "tt")
     figures = toolrun.figures(capsys.readouterr().out)
     assert figures["model_f0_mhz"] == pytest.approx(model[0] / 1e6, rel=1e-5)
@@ -321,6 +470,67 @@ def test_comparison_in_both_orders(tmp_path, monkeypatch, capsys, model, transis
     assert figures["transistor_f0_mhz"] == pytest.approx(transistors[0] / 1e6, rel=1e-5)
     assert figures["f0_error_pct"] == pytest.approx(100 * abs(model[0] - transistors[0]) / transistors[0], rel=1e-4)
     assert figures["q_error_pct"] == pytest.approx(100 * abs(model[1] - transistors[1]) / transistors[1], rel=1e-4)
+
+
+@pytest.mark.parametrize("model_thd, transistor_thd", [(-80.5, -83.0), (-83.0, -80.5)])
+def test_thd_comparison_in_both_orders(tmp_path, monkeypatch, capsys, model_thd, transistor_thd):
+    calls = fake_bench(monkeypatch, tmp_path, (1.0e6, 0.7), (1.0e6, 0.7), model_thd, transistor_thd)
+    model_bench.run(tmp_path, "header", "netlist", VDD, VCM, "tt")
+    figures = toolrun.figures(capsys.readouterr().out)
+    assert figures["thd_error_db"] == pytest.approx(2.5)
+    assert figures["model_thd_dbc"] == pytest.approx(model_thd)
+    assert figures["transistor_thd_dbc"] == pytest.approx(transistor_thd)
+    assert figures["model_hd2_dbc"] == pytest.approx(model_thd - 1)
+    assert figures["transistor_hd3_dbc"] == pytest.approx(transistor_thd - 7)
+    # the model filter runs without the transistor netlist, both at 100 kHz and 0.8 Vpp
+    assert sorted(calls, key=str) == sorted([(model_bench.MODEL_THD_DECK, None, 0.8, 100e3),
+                                             (model_bench.TRANSISTOR_THD_DECK, "netlist", 0.8, 100e3)], key=str)
+
+
+def test_model_bench_prints_nothing_when_a_thd_run_fails(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, tmp_path, (1.0e6, 0.7), (1.0e6, 0.7))
+
+    def failed(*args, **kwargs):
+        raise WaveError("transistor_thd_run: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+
+    monkeypatch.setattr(model_bench, "run_thd", failed)
+    with pytest.raises(WaveError, match="Timestep"):
+        model_bench.run(tmp_path, "header", "netlist", VDD, VCM, "tt")
+    assert toolrun.figures(capsys.readouterr().out) == {}
+
+
+def write_thd_wave(path, gain=1.0, second_dbc=-80.0, third_dbc=-90.0, frequency=100e3, periods=7, steps=1000):
+    time = np.linspace(0, periods / frequency, periods * steps + 1)[1:]
+    phase = 2 * np.pi * frequency * time
+    vin = VCM + 0.4 * np.sin(phase)
+    out = 0.4 * gain
+    lp = VCM + out * (np.sin(phase - 0.2) + 10 ** (second_dbc / 20) * np.sin(2 * phase + 0.3)
+                      + 10 ** (third_dbc / 20) * np.sin(3 * phase + 1.1))
+    lines = [" time v(vin) v(lp)"] + [f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(time, vin, lp)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_thd_reading_gives_each_harmonic(tmp_path):
+    found = model_bench.read_thd(write_thd_wave(tmp_path / "w.txt", gain=0.9), 100e3)
+    assert found["hd2_dbc"] == pytest.approx(-80.0, abs=0.01)
+    assert found["hd3_dbc"] == pytest.approx(-90.0, abs=0.01)
+    assert found["thd_dbc"] == pytest.approx(10 * math.log10(1e-8 + 1e-9), abs=0.01)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-3)
+
+
+def test_thd_reading_of_a_stuck_output_fails(tmp_path):
+    with pytest.raises(WaveError, match="stuck or railed"):
+        model_bench.read_thd(write_thd_wave(tmp_path / "w.txt", gain=0.01), 100e3)
+
+
+def test_thd_run_without_its_wave_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench.dvcc_params, "compose", lambda *args, **kwargs: "")
+    monkeypatch.setattr(model_bench.dvcc_params, "run_deck", lambda *args: None)
+    (tmp_path / "model_thd.txt").write_text("stale")
+    with pytest.raises(WaveError, match="wrote no model_thd.txt"):
+        model_bench.run_thd(model_bench.MODEL_THD_DECK, "model_thd.txt", "model_thd_run", tmp_path, "h", None,
+                            0.8, 100e3)
 
 
 def test_model_bench_fails_on_a_missing_response(tmp_path):

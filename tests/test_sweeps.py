@@ -56,38 +56,40 @@ def write_wave(path, frequency, amplitude=0.4, gain=1.0, second_dbc=None, third_
     return path
 
 
-def test_thd_and_gain_known_answer(tmp_path):
+def test_reading_known_answer(tmp_path):
     wave = write_wave(tmp_path / "w.txt", 100e3, gain=0.5, second_dbc=-40, third_dbc=-50)
-    thd, gain = sweeps.thd_and_gain(wave, 100e3)
-    assert thd == pytest.approx(10 * math.log10(1e-4 + 1e-5), abs=0.01)
-    assert gain == pytest.approx(20 * math.log10(0.5), abs=0.001)
+    found = sweeps.model_bench.read_thd(wave, 100e3)
+    assert found["thd_dbc"] == pytest.approx(10 * math.log10(1e-4 + 1e-5), abs=0.01)
+    assert found["hd2_dbc"] == pytest.approx(-40, abs=0.01)
+    assert found["hd3_dbc"] == pytest.approx(-50, abs=0.01)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.001)
 
 
-def test_thd_and_gain_one_harmonic_above_ten_is_left_out(tmp_path):
-    wave = write_wave(tmp_path / "w.txt", 600e3, second_dbc=-60)
-    thd, gain = sweeps.thd_and_gain(wave, 600e3)
-    assert thd == pytest.approx(-60, abs=0.01)
-    assert gain == pytest.approx(0, abs=0.001)
+def test_reading_one_harmonic_above_ten_is_left_out(tmp_path):
+    wave = write_wave(tmp_path / "w.txt", 600e3, second_dbc=-60, third_dbc=-70)
+    found = sweeps.model_bench.read_thd(wave, 600e3)
+    assert found["thd_dbc"] == pytest.approx(10 * math.log10(1e-6 + 1e-7), abs=0.01)
+    assert found["gain_db"] == pytest.approx(0, abs=0.001)
 
 
-def test_thd_stuck_output_fails(tmp_path):
+def test_reading_stuck_output_fails(tmp_path):
     wave = write_wave(tmp_path / "w.txt", 100e3, gain=0.01, second_dbc=-40)
     with pytest.raises(WaveError, match="stuck or railed"):
-        sweeps.thd_and_gain(wave, 100e3)
+        sweeps.model_bench.read_thd(wave, 100e3)
 
 
-def test_thd_short_run_fails(tmp_path):
+def test_reading_short_run_fails(tmp_path):
     wave = write_wave(tmp_path / "w.txt", 100e3, second_dbc=-40, periods=4)
     with pytest.raises(WaveError, match="shorter than 5 periods"):
-        sweeps.thd_and_gain(wave, 100e3)
+        sweeps.model_bench.read_thd(wave, 100e3)
 
 
-def test_thd_flat_output_fails(tmp_path):
+def test_reading_flat_output_fails(tmp_path):
     wave = tmp_path / "w.txt"
     time = np.linspace(0, 7e-5, 7001)[1:]
     wave.write_text(" time v(vin) v(lp)\n" + "\n".join(f"{t:.12e} 1 1" for t in time) + "\n")
     with pytest.raises(WaveError):
-        sweeps.thd_and_gain(wave, 100e3)
+        sweeps.model_bench.read_thd(wave, 100e3)
 
 
 # points, names, picks
@@ -159,8 +161,8 @@ def fake_bench(monkeypatch, tmp_path, fail_at=None):
             raise WaveError("ngspice failed")
         thd = -100 + 20 * vpp + 10 * math.log10(frequency / 10e3)
         if deck == sweeps.TRANSISTOR_DECK:
-            return thd + 3, -0.5
-        return thd, -0.25
+            return {"thd_dbc": thd + 3, "hd2_dbc": thd + 2, "hd3_dbc": thd - 4, "gain_db": -0.5}
+        return {"thd_dbc": thd, "hd2_dbc": thd - 2, "hd3_dbc": thd - 1, "gain_db": -0.25}
 
     monkeypatch.setattr(sweeps, "simulate", simulate)
     return calls
@@ -181,11 +183,17 @@ def test_bench_at_a_comparison_corner(monkeypatch, tmp_path, capsys):
     assert compared[0]["model_thd_dbc"] == pytest.approx(model)
     assert compared[0]["transistor_thd_dbc"] == pytest.approx(model + 3)
     assert compared[0]["difference_db"] == pytest.approx(-3)
+    assert compared[0]["model_hd2_dbc"] == pytest.approx(model - 2)
+    assert compared[0]["model_hd3_dbc"] == pytest.approx(model - 1)
+    assert compared[0]["transistor_hd2_dbc"] == pytest.approx(model + 2)
+    assert compared[0]["transistor_hd3_dbc"] == pytest.approx(model - 4)
 
     figures = toolrun.figures(capsys.readouterr().out)
     assert figures["model_thd_slow_cold_100k_1p2vpp"] == pytest.approx(model)
     assert figures["transistor_thd_slow_cold_100k_1p2vpp"] == pytest.approx(model + 3)
     assert figures["thd_diff_slow_cold_100k_1p2vpp_db"] == pytest.approx(-3)
+    assert figures["model_hd2_slow_cold_100k_1p2vpp"] == pytest.approx(model - 2)
+    assert figures["transistor_hd3_slow_cold_100k_1p2vpp"] == pytest.approx(model - 4)
     assert figures["model_thd_worst_amplitude"] == pytest.approx(-100 + 24 + 10)
     assert figures["model_thd_worst_frequency"] == pytest.approx(-100 + 16 + 20)
 
@@ -223,7 +231,8 @@ def model_thd(corner, vpp, frequency):
 
 def write_corner(folder, corner, transistor_offset=2.0):
     rows = [{"corner": corner, "kind": kind, "vpp": vpp, "f_hz": f, "thd_dbc": model_thd(corner, vpp, f),
-             "gain_db": -0.01} for kind, vpp, f in sweeps.points()]
+             "hd2_dbc": model_thd(corner, vpp, f) - 1, "hd3_dbc": model_thd(corner, vpp, f) - 6, "gain_db": -0.01}
+            for kind, vpp, f in sweeps.points()]
     sweeps.write_csv(folder / f"sweep-{corner}.csv", sweeps.SWEEP_FIELDS, rows)
     compared = []
     for place, f, vpp in sweeps.COMPARE:
@@ -231,7 +240,9 @@ def write_corner(folder, corner, transistor_offset=2.0):
             model = model_thd(corner, vpp, f)
             compared.append({"corner": corner, "tag": sweeps.tag(corner, f, vpp), "vpp": vpp, "f_hz": f,
                              "model_thd_dbc": model, "transistor_thd_dbc": model - transistor_offset,
-                             "difference_db": transistor_offset, "model_gain_db": -0.01,
+                             "difference_db": transistor_offset, "model_hd2_dbc": model - 1,
+                             "transistor_hd2_dbc": model - transistor_offset - 1.5, "model_hd3_dbc": model - 6,
+                             "transistor_hd3_dbc": model - transistor_offset - 5.5, "model_gain_db": -0.01,
                              "transistor_gain_db": -0.02})
     sweeps.write_csv(folder / f"compare-{corner}.csv", sweeps.COMPARE_FIELDS, compared)
 
@@ -264,6 +275,9 @@ def test_merge_and_plot(tmp_path):
     table = result.stdout
     assert "| slow_cold, 100 kHz, 1.2 Vpp |" in table and "| -4.5 |" in table
     assert "| slow_hot, 600 kHz, 0.8 Vpp |" in table and "| +7.2 |" in table
+    # hd2 and hd3 apart, model then transistors
+    tt = model_thd("tt", 0.8, 100e3)
+    assert f"| {tt - 1:.1f}, {tt - 6:.1f} | {tt - 2 - 1.5:.1f}, {tt - 2 - 5.5:.1f} |" in table
 
     amplitude, frequency = tmp_path / "a.png", tmp_path / "f.png"
     result = run_sweeps("plot", tmp_path, amplitude, frequency, "--date", "2000-01-02")
@@ -276,7 +290,7 @@ def test_merge_and_plot(tmp_path):
 
 def test_plot_marks_each_transistor_point_on_its_sweep():
     rows = [{"corner": corner, "kind": kind, "vpp": vpp, "f_hz": f, "thd_dbc": model_thd(corner, vpp, f),
-             "gain_db": 0.0} for corner in CORNERS for kind, vpp, f in sweeps.points()]
+             "hd2_dbc": -90.0, "hd3_dbc": -95.0, "gain_db": 0.0} for corner in CORNERS for kind, vpp, f in sweeps.points()]
     compared = [{"corner": c, "tag": sweeps.tag(c, f, v), "vpp": v, "f_hz": f, "transistor_thd_dbc": -70.0}
                 for c, f, v in sweeps.COMPARE]
     amplitude = sweeps.prepare(rows, compared, "amplitude", "vpp", "f_hz")

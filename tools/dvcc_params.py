@@ -16,8 +16,12 @@ from wrdata import WaveError
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "cells" / "dibiq_core.sp"
 BENCHES = ROOT / "benches" / "model"
-DECKS = ("dvcc_pairs", "dvcc_stage", "dvcc_range", "dvcc_ac")
+DECKS = ("dvcc_pairs", "dvcc_gain", "dvcc_stage", "dvcc_range", "dvcc_copy", "dvcc_ac")
 PLACES = (1, 2, 3, 4)
+
+# lines of an ngspice log that make its results worthless
+FAILED_RUN = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|interrupted due to error",
+                        re.IGNORECASE)
 
 # fit windows
 LOOP_BAND = (10e3, 2e6)
@@ -28,13 +32,29 @@ PAIR_SPAN = 0.5
 PAIR_LEAST_TAIL = 0.25
 TAIL_SHARPNESS = (1, 1.5, 2, 3, 4, 6, 8)
 
-DESCRIPTION = """\
+# gain against common mode: the cubic is held past GAIN_WINDOW, and each point is fitted to within
+# GAIN_TOLERANCE (absolute, relative) of its log gain
+GAIN_WINDOW = 0.45
+GAIN_EDGE = 0.02
+GAIN_SPAN = 0.04
+GAIN_TOLERANCE = (2e-5, 0.03)
+MAX_GAIN_MISFIT = 4.0
+GAIN_STARTS = [(high, low) for high in (0.3, 0.5, 0.7, 0.9) for low in (0.4, 0.6, 0.8)]
+
+# z copy and x error over the test currents and voltages of the block runs; the model holds the
+# current and voltage of the copy's loss a quarter past them
+COPY_RANGE = (40e-6, 0.6)
+COPY_HOLD = (50e-6, 0.75)
+MAX_COPY_MISFIT = 0.1
+RX_RANGE = 40e-6
+
+DESCRIPTION = f"""\
 DVCC port parameters for models/dvcc.va from block runs of the dvcc at one
-corner. run composes the decks dvcc_pairs, dvcc_stage, dvcc_range and
-dvcc_ac of benches/model with the corner's header and the cells' netlist, runs them in --dir, fits, and writes
-the model cards of the four places (dvcc_place1 to dvcc_place4) and the core's
-wiring capacitances as .param lines. fit does the same from the wrdata files
-already in --dir.
+corner. run composes the decks {', '.join(DECKS)} of benches/model
+with the corner's header and the cells' netlist, runs them in --dir, fits, and
+writes the model cards of the four places (dvcc_place1 to dvcc_place4) and the
+core's wiring capacitances as .param lines. fit does the same from the wrdata
+files already in --dir.
 """
 
 
@@ -92,7 +112,7 @@ def run_deck(text, name, directory):
                             timeout=1800)
     log = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    errors = [line for line in log.splitlines() if FAILED_RUN.search(line)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise WaveError(f"{name}: ngspice failed ({detail}); see {directory / (name + '.log')}")
@@ -182,6 +202,153 @@ def fit_tail(headroom, current):
     return full, vhead, vknee, sharpness
 
 
+GAIN_NAMES = ("gc1", "gc2", "gc3", "vgh", "wgh", "fgh", "vgl", "wgl", "fgl")
+
+
+def held(x, limit, width):
+    """x held within +/-limit by edges of the given width, as models/dvcc.va holds it."""
+    return x - softplus(x - limit, width) + softplus(-x - limit, width)
+
+
+def gain_shape(u, gc1, gc2, gc3, vgh, wgh, fgh, vgl, wgl, fgl, gwin=GAIN_WINDOW, gedge=GAIN_EDGE):
+    """Pair gain over g0 at u volts of common mode from ref, as models/dvcc.va computes it."""
+    u = np.asarray(u, float)
+    window = held(u, gwin, gedge)
+    high = softplus(1 - fgh * softplus(u - vgh, wgh), 1e-3)
+    low = softplus(1 - fgl * softplus(-u - vgl, wgl), 1e-3)
+    return np.exp(gc1 * window + gc2 * window ** 2 + gc3 * window ** 3) * high * low
+
+
+def levenberg_marquardt(residual, start, iterations=300):
+    """Least squares of residual(parameters) from start, with a numerical Jacobian."""
+    values = np.array(start, float)
+    errors = residual(values)
+    cost = errors @ errors
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(errors), len(values)))
+        for index in range(len(values)):
+            step = 1e-6 * max(1.0, abs(values[index]))
+            moved = values.copy()
+            moved[index] += step
+            jacobian[:, index] = (residual(moved) - errors) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ errors
+        while True:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = values + change
+            trial_errors = residual(trial)
+            trial_cost = trial_errors @ trial_errors
+            if trial_cost < cost:
+                converged = cost - trial_cost < 1e-10 * cost
+                values, errors, cost = trial, trial_errors, trial_cost
+                damping /= 3
+                break
+            damping *= 5
+            if damping > 1e12:
+                return values, cost
+        if converged:
+            break
+    return values, cost
+
+
+def fit_gain_shape(u, gain):
+    """gain_shape parameters and a scale fitted to gain against common mode u, each point to within
+    GAIN_TOLERANCE of its log gain."""
+    u, gain = np.asarray(u, float), np.asarray(gain, float)
+    if len(u) < 12 or np.any(gain <= 0):
+        raise WaveError("gain fit needs at least twelve positive gains")
+    target = np.log(gain)
+    tolerance = GAIN_TOLERANCE[0] + GAIN_TOLERANCE[1] * np.abs(target - np.max(target))
+
+    def residual(values):
+        scale, *shape = values
+        shape = dict(zip(GAIN_NAMES, shape))
+        for name in ("wgh", "fgh", "wgl", "fgl"):
+            shape[name] = abs(shape[name])
+        with np.errstate(divide="ignore"):
+            return (scale + np.log(gain_shape(u, **shape)) - target) / tolerance
+
+    best = None
+    for high, low in GAIN_STARTS:
+        values, cost = levenberg_marquardt(residual, [np.max(target), 0, 0, 0, high, 0.05, 1.0, low, 0.05, 0.1])
+        if best is None or cost < best[1]:
+            best = (values, cost)
+    values, cost = best
+    misfit = math.sqrt(cost / len(u))
+    if not math.isfinite(misfit) or misfit > MAX_GAIN_MISFIT:
+        raise WaveError(f"gain against common mode misses by {misfit:.3g} times its tolerance")
+    shape = dict(zip(GAIN_NAMES, (float(value) for value in values[1:])))
+    for name in ("wgh", "fgh", "wgl", "fgl"):
+        shape[name] = abs(shape[name])
+    return shape, misfit
+
+
+COPY_NAMES = ("zi1", "zi2", "zn1", "zn2", "zn3", "zn4", "zn5", "zp2", "zp3", "zp4")
+COPY_CURRENT_GRID = (np.linspace(-2e5, 2e5, 41), np.linspace(-4e9, 4e9, 21))
+
+
+def stage_loss(v, i, zi1, zi2, zn1, zn2, zn3, zn4, zn5, zp2, zp3, zp4, zimax=COPY_HOLD[0], zvmax=COPY_HOLD[1]):
+    """Nonlinear part of the current a class-a stage loses at output v (about ref) with i out of it,
+    as models/dvcc.va computes it."""
+    v = held(np.asarray(v, float), zvmax, 0.02 * zvmax)
+    i = held(np.asarray(i, float), zimax, 0.02 * zimax)
+    sink = np.exp(zi1 * i + zi2 * i ** 2) * v * (zn1 + v * (zn2 + v * (zn3 + v * (zn4 + v * zn5))))
+    return sink + v ** 2 * (zp2 + v * (zp3 + v * zp4)) - zn1 * v
+
+
+def copy_columns(i, vx, vz, zi1, zi2):
+    """Columns of i(z) = f(i) + loss(v(x), i) - loss(v(z), i) for given zi1 and zi2: a cubic f in i,
+    then the sink side's five powers of v and the source side's three, with i and v held as in the model."""
+    hold = held(i, COPY_HOLD[0], 0.02 * COPY_HOLD[0])
+    vx, vz = (held(v, COPY_HOLD[1], 0.02 * COPY_HOLD[1]) for v in (vx, vz))
+    weight = np.exp(zi1 * hold + zi2 * hold ** 2)
+    columns = [np.ones_like(i), i, i ** 2, i ** 3]
+    columns += [weight * (vx ** power - vz ** power) for power in range(1, 6)]
+    columns += [vx ** power - vz ** power for power in range(2, 5)]
+    return np.stack(columns, axis=1)
+
+
+def fit_copy_loss(current, x_voltage, z_voltage, z_current):
+    """stage_loss coefficients of i(z) = f(i) + loss(v(x), i) - loss(v(z), i), with f a cubic in the
+    x current i; and the rms misfit over the rms of the loss."""
+    i, vx, vz, iz = (np.asarray(values, float) for values in (current, x_voltage, z_voltage, z_current))
+    if len(i) < 60:
+        raise WaveError("copy fit needs at least sixty points")
+
+    # columns differ by twelve decades, so each is scaled to unit norm before the solve
+    def solve(zi1, zi2):
+        matrix = copy_columns(i, vx, vz, zi1, zi2)
+        norms = np.linalg.norm(matrix, axis=0)
+        solution, *_ = np.linalg.lstsq(matrix / norms, iz, rcond=None)
+        return matrix, solution / norms
+
+    best = None
+    for zi1 in COPY_CURRENT_GRID[0]:
+        for zi2 in COPY_CURRENT_GRID[1]:
+            matrix, solution = solve(zi1, zi2)
+            cost = np.sum((matrix @ solution - iz) ** 2)
+            if best is None or cost < best[0]:
+                best = (cost, zi1, zi2)
+
+    # refined in units of the grid steps
+    steps = np.array([np.diff(grid[:2])[0] for grid in COPY_CURRENT_GRID])
+
+    def residual(scaled):
+        matrix, solution = solve(*(scaled * steps))
+        return matrix @ solution - iz
+
+    scaled, _ = levenberg_marquardt(residual, np.array(best[1:]) / steps)
+    zi1, zi2 = scaled * steps
+    matrix, solution = solve(zi1, zi2)
+    found = dict(zip(COPY_NAMES, (float(value) for value in [zi1, zi2, *solution[4:]])))
+    loss = stage_loss(vx, i, **found) - stage_loss(vz, i, **found)
+    size = np.sqrt(np.mean(loss ** 2))
+    if size <= 1e-9 * np.sqrt(np.mean(iz ** 2)):
+        raise WaveError("z copy shows no dependence on the x and z voltages")
+    return found, float(np.sqrt(np.mean((matrix @ solution - iz) ** 2)) / size)
+
+
 def fit_line(x, y):
     slope, intercept = np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)
     return slope, intercept
@@ -255,7 +422,7 @@ def pair_parameters(directory, vdd, vcm):
 
     # a tail in deep triode grows with the difference, so those common modes are left out
     largest = max(tail_at_zero.values())
-    headroom, tails, gains = [], [], []
+    headroom, tails, gains, offsets = [], [], [], []
     for value in np.unique(groups):
         if tail_at_zero[value] < PAIR_LEAST_TAIL * largest:
             continue
@@ -265,12 +432,71 @@ def pair_parameters(directory, vdd, vcm):
         headroom.append(vdd - (vcm + value))
         tails.append(amplitude)
         gains.append(amplitude / scale)
+        offsets.append(value)
     it0, vhead, vknee, sharp = fit_tail(headroom, tails)
-    g0, vghead, vgknee, gsharp = fit_tail(headroom, gains)
-    return {"it0": it0, "vhead": vhead, "vknee": vknee, "sharp": sharp,
-            "g0": g0, "vghead": vghead, "vgknee": vgknee, "gsharp": gsharp}, \
+    nearest = int(np.argmin(np.abs(offsets)))
+    if abs(offsets[nearest]) > 0.01:
+        raise WaveError(f"{path}: no pair transfer at vcm")
+    return {"it0": it0, "vhead": vhead, "vknee": vknee, "sharp": sharp}, gains[nearest], \
         {"headroom": headroom, "tail": tails, "gain": gains,
          "tail_at_zero": {f"{vcm + value:.3f}": current for value, current in tail_at_zero.items()}}
+
+
+def gain_parameters(directory, gain_at_vcm):
+    """g0 and the shape of the pair gain against common mode, from the dvcc's gain at each common mode."""
+    path = Path(directory) / "gain.txt"
+    names, columns = wrdata.read(path, nested=True)
+    vd = columns[names[0]]
+    offset = np.round(wrdata.column(columns, "v(co)", path), 6)
+    vx = wrdata.column(columns, "v(x)", path) - wrdata.column(columns, "v(vcm)", path)
+    common, slopes = [], []
+    for value in np.unique(offset):
+        rows = (offset == value) & (np.abs(vd) <= GAIN_SPAN + 1e-9)
+        if np.count_nonzero(rows) < 5:
+            raise WaveError(f"{path}: fewer than five differences at common mode {value:+.3f} V")
+        common.append(float(value))
+        slopes.append(float(np.polyfit(vd[rows], vx[rows], 2)[1]))
+    common, slopes = np.array(common), np.array(slopes)
+    middle = int(np.argmin(np.abs(common)))
+    if abs(common[middle]) > 0.01 or slopes[middle] <= 0:
+        raise WaveError(f"{path}: no positive gain at vcm")
+    gain = slopes / slopes[middle]
+    if not (np.any(common <= -GAIN_WINDOW) and np.any(common >= GAIN_WINDOW)):
+        raise WaveError(f"{path}: common modes do not span +/-{GAIN_WINDOW:g} V about vcm")
+
+    # as in the pair fit, common modes where the tail has all but stopped are left out
+    alive = gain >= PAIR_LEAST_TAIL * np.max(gain)
+    shape, misfit = fit_gain_shape(common[alive], gain[alive])
+    g0 = gain_at_vcm / float(gain_shape(0.0, **shape))
+    return dict(g0=g0, **shape, gwin=GAIN_WINDOW, gedge=GAIN_EDGE), \
+        {"common": common.tolist(), "gain": gain.tolist(), "misfit": misfit}
+
+
+def copy_parameters(directory, vcm):
+    """Coefficients of the current the x and z stages lose at their outputs, from i(z) with z swept
+    (x held at vcm) and with x moved (z at vcm), each against a test current out of x."""
+    directory = Path(directory)
+    currents, x_voltages, z_voltages, z_currents = [], [], [], []
+    for name, vz_name, vx_name, iz_name in (("zcopy.txt", "v(zz)", "v(xz)", "i(vzz)"),
+                                            ("xcopy.txt", None, "v(xx)", "i(vzx)")):
+        path = directory / name
+        names, columns = wrdata.read(path, nested=True)
+        current = columns[names[0]]
+        vx = wrdata.column(columns, vx_name, path) - vcm
+        vz = wrdata.column(columns, vz_name, path) - vcm if vz_name else np.zeros_like(vx)
+        rows = (np.abs(current) <= COPY_RANGE[0] * (1 + 1e-9)) & (np.abs(vx) <= COPY_RANGE[1] + 0.01) & \
+            (np.abs(vz) <= COPY_RANGE[1] + 0.01)
+        if np.ptp(vx[rows] if vz_name is None else vz[rows]) < COPY_RANGE[1]:
+            raise WaveError(f"{path}: the swept voltage covers less than {COPY_RANGE[1]:g} V")
+        currents.append(current[rows])
+        x_voltages.append(vx[rows])
+        z_voltages.append(vz[rows])
+        z_currents.append(wrdata.column(columns, iz_name, path)[rows])
+    found, misfit = fit_copy_loss(*(np.concatenate(values) for values in
+                                    (currents, x_voltages, z_voltages, z_currents)))
+    if misfit > MAX_COPY_MISFIT:
+        raise WaveError(f"z copy misses by {100 * misfit:.3g} % of its nonlinear part")
+    return dict(found, zimax=COPY_HOLD[0], zvmax=COPY_HOLD[1]), misfit
 
 
 def stage_parameters(directory, vdd, vcm):
@@ -316,11 +542,14 @@ def stage_parameters(directory, vdd, vcm):
 
     names, columns = wrdata.read(directory / "rx.txt")
     test = columns[names[0]]
-    rx = -fit_line(test, wrdata.column(columns, "v(xo)", "rx.txt") - wrdata.column(columns, "v(vcm)", "rx.txt"))[0]
+    if np.min(test) > -RX_RANGE * (1 - 1e-6) or np.max(test) < RX_RANGE * (1 - 1e-6):
+        raise WaveError(f"rx.txt: test current does not span +/-{RX_RANGE * 1e6:g} uA")
+    error = wrdata.column(columns, "v(xo)", "rx.txt") - wrdata.column(columns, "v(vcm)", "rx.txt")
+    rx3, rx2, rx, _ = -np.polyfit(test, error, 3)
     if rx < 0:
         raise WaveError(f"x output resistance {rx:.4g} ohm is negative")
     return {"isrc": isrc, "isnk": isnk, "vxlo": vxlo, "vxhi": vxhi, "vzlo": vzlo, "vzhi": vzhi, "vzk": vzk,
-            "rx": rx}
+            "rx": float(rx), "rx2": float(rx2), "rx3": float(rx3)}
 
 
 def place_parameters(directory, rx):
@@ -406,14 +635,17 @@ def cards(common, places, corner):
 
 
 def fit(directory, vdd, vcm, netlist, corner):
-    pairs, pair_table = pair_parameters(directory, vdd, vcm)
+    pairs, gain_at_vcm, pair_table = pair_parameters(directory, vdd, vcm)
+    gain, gain_table = gain_parameters(directory, gain_at_vcm)
     stage = stage_parameters(directory, vdd, vcm)
+    copy, copy_misfit = copy_parameters(directory, vcm)
     places, ports = place_parameters(directory, stage["rx"])
-    common = dict(pairs, **stage, **ports)
+    common = dict(pairs, **gain, **stage, **copy, **ports)
     caps = wiring(netlist) if netlist else {}
     lines = cards(common, places, corner)
     lines += [f".param {name}={value:.6g}" for name, value in caps.items()]
-    record = {"corner": corner, "common": common, "places": places, "wiring": caps, "pairs": pair_table}
+    record = {"corner": corner, "common": common, "places": places, "wiring": caps, "pairs": pair_table,
+              "gain": gain_table, "copy_misfit": copy_misfit}
     return "\n".join(lines) + "\n", record
 
 

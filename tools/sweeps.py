@@ -2,7 +2,6 @@
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -12,7 +11,6 @@ import numpy as np
 import dvcc_params
 import model_bench
 import plots
-import tranread
 import wrdata
 from wrdata import WaveError
 
@@ -22,25 +20,22 @@ TRANSISTOR_DECK = ROOT / "benches" / "model" / "transistor_thd.sp"
 MODEL_WAVE = "model_thd.txt"
 TRANSISTOR_WAVE = "transistor_thd.txt"
 
-# both decks measure the last five periods; harmonics 2 to 10
-PERIODS = 5
-HARMONICS = 10
-SIGNAL = "v(lp)"
-REFERENCE = "v(vin)"
+PERIODS = model_bench.PERIODS
+HARMONICS = model_bench.HARMONICS
+SIGNAL = model_bench.SIGNAL
+REFERENCE = model_bench.REFERENCE
 
 AMPLITUDE_F_HZ = 100e3
 AMPLITUDE_VPP = tuple(round(0.1 * step, 1) for step in range(1, 13))
 FREQUENCY_VPP = 0.8
 FREQUENCY_HZ = (10e3, 18e3, 32e3, 56e3, 100e3, 180e3, 320e3, 600e3, 800e3, 1e6)
 
-# a gain outside this at any point means a stuck or railed output, not distortion
-GAIN_SPAN_DB = (-20.0, 6.0)
-
 # the transistor points, each run only at its own corner
 COMPARE = (("tt", 100e3, 0.8), ("slow_cold", 100e3, 1.2), ("slow_hot", 600e3, 0.8))
 
-SWEEP_FIELDS = ("corner", "kind", "vpp", "f_hz", "thd_dbc", "gain_db")
+SWEEP_FIELDS = ("corner", "kind", "vpp", "f_hz", "thd_dbc", "hd2_dbc", "hd3_dbc", "gain_db")
 COMPARE_FIELDS = ("corner", "tag", "vpp", "f_hz", "model_thd_dbc", "transistor_thd_dbc", "difference_db",
+                  "model_hd2_dbc", "transistor_hd2_dbc", "model_hd3_dbc", "transistor_hd3_dbc",
                   "model_gain_db", "transistor_gain_db")
 KINDS = ("amplitude", "frequency")
 MATCH = 1e-6
@@ -58,10 +53,11 @@ transistors at the datasheet's comparison points.
         {AMPLITUDE_VPP[0]:g} to {AMPLITUDE_VPP[-1]:g} Vpp and at {FREQUENCY_VPP:g} Vpp over
         {FREQUENCY_HZ[0]:g} to {FREQUENCY_HZ[-1]:g} Hz, and benches/model/transistor_thd.sp at
         the comparison points of its corner ({', '.join(f'{c} {f:g} Hz {v:g} Vpp' for c, f, v in COMPARE)}).
-        THD is harmonics 2 to {HARMONICS} of {SIGNAL} over the last {PERIODS} periods, in dBc, and
-        the gain is {SIGNAL} over {REFERENCE} at the fundamental, in dB. Writes
-        sweep.csv and compare.csv, prints model_thd_TAG, transistor_thd_TAG and
-        thd_diff_TAG_db (model - transistors) at each comparison point and the
+        THD is harmonics 2 to {HARMONICS} of {SIGNAL} over the last {PERIODS} periods, in dBc, HD2
+        and HD3 are the second and third alone, and the gain is {SIGNAL} over
+        {REFERENCE} at the fundamental, in dB. Writes sweep.csv and compare.csv,
+        prints model_thd_TAG, transistor_thd_TAG, thd_diff_TAG_db (model -
+        transistors) and the HD2 and HD3 of both at each comparison point, and the
         worst (highest) THD of each sweep; exits non-zero if any point fails.
 merge   sweep-CORNER.csv and compare-CORNER.csv of each corner in a folder into
         thd.csv and compare.csv there, checking every file; prints the table.
@@ -69,26 +65,7 @@ plot    thd.csv and compare.csv of a folder into the amplitude and frequency PNG
 """
 
 
-# reading a run
-
-def thd_and_gain(path, frequency, periods=PERIODS, harmonics=HARMONICS, signal=SIGNAL, reference=REFERENCE):
-    """THD of signal (harmonics 2 to harmonics, dBc) and its gain over reference at frequency (dB),
-    over the last whole periods, read as tools/tranread.py thd reads them."""
-    if not 2 <= harmonics < tranread.THD_POINTS / 2:
-        raise WaveError(f"harmonics {harmonics} must lie from 2 to {tranread.THD_POINTS // 2 - 1}")
-    time, columns = tranread.load(path)
-    samples = tranread.last_periods(time, tranread.pick(columns, [signal, reference], path), frequency, periods,
-                                    tranread.THD_POINTS, harmonics * frequency)
-    output, source = (tranread.amplitudes(vector) for vector in samples)
-    thd = tranread.thd_db(output, periods, harmonics, f"{path}: {signal}", frequency)
-    gain = tranread.signal_gain_db(output, source, periods, frequency, reference)
-    if not (math.isfinite(thd) and math.isfinite(gain)):
-        raise WaveError(f"{path}: THD {thd} or gain {gain} is not finite")
-    if not GAIN_SPAN_DB[0] <= gain <= GAIN_SPAN_DB[1]:
-        raise WaveError(f"{path}: gain {gain:.3g} dB at {frequency:g} Hz is outside {GAIN_SPAN_DB[0]:g} to "
-                        f"{GAIN_SPAN_DB[1]:g} dB, so the output is stuck or railed")
-    return thd, gain
-
+# names and picks
 
 def tag(corner, frequency, vpp):
     """Name of a point in figures: tt_100k_0p8vpp."""
@@ -127,18 +104,9 @@ def points():
 # the command bench
 
 def simulate(deck, wave, name, directory, header, netlist, vpp, frequency, osdi=None, extra=""):
-    """Compose one deck at vpp and frequency, run it and read THD and gain from its own copy of the wave."""
-    directory = Path(directory)
-    result = directory / wave
-    result.unlink(missing_ok=True)
-    params = f".param amp={vpp / 2:.10g} freq={frequency:.10g}\n"
-    text = dvcc_params.compose(deck, header, netlist, osdi=osdi, extra=params + extra)
-    dvcc_params.run_deck(text, name, directory)
-    if not result.is_file():
-        raise WaveError(f"{name}: ngspice wrote no {wave}")
-    kept = directory / f"{name}.txt"
-    os.replace(result, kept)
-    return thd_and_gain(kept, frequency)
+    """THD, HD2, HD3 and gain of one deck run at vpp and frequency."""
+    return model_bench.run_thd(deck, wave, name, directory, header, netlist, vpp, frequency, osdi=osdi,
+                               extra=extra)
 
 
 def write_csv(path, fields, rows):
@@ -162,13 +130,12 @@ def bench(directory, header, netlist, vdd, vcm, corner):
     for index, (kind, vpp, frequency) in enumerate(points()):
         name = f"model_thd_{kind}_{index:02d}"
         try:
-            thd, gain = simulate(MODEL_DECK, MODEL_WAVE, name, directory, header, None, vpp, frequency,
-                                 osdi=osdi, extra=extra)
+            found = simulate(MODEL_DECK, MODEL_WAVE, name, directory, header, None, vpp, frequency, osdi=osdi,
+                             extra=extra)
         except WaveError as error:
             failures.append(f"model {kind} {vpp:g} Vpp {frequency:g} Hz: {error}")
             continue
-        rows.append({"corner": corner, "kind": kind, "vpp": vpp, "f_hz": frequency, "thd_dbc": thd,
-                     "gain_db": gain})
+        rows.append(dict(corner=corner, kind=kind, vpp=vpp, f_hz=frequency, **found))
 
     compared = []
     for place, frequency, vpp in COMPARE:
@@ -177,15 +144,16 @@ def bench(directory, header, netlist, vdd, vcm, corner):
         name = f"transistor_thd_{tag(corner, frequency, vpp)}"
         try:
             model = find_point(rows, frequency, vpp)
-            thd, gain = simulate(TRANSISTOR_DECK, TRANSISTOR_WAVE, name, directory, header, netlist, vpp,
-                                 frequency)
+            found = simulate(TRANSISTOR_DECK, TRANSISTOR_WAVE, name, directory, header, netlist, vpp, frequency)
         except WaveError as error:
             failures.append(f"transistors {vpp:g} Vpp {frequency:g} Hz ({tag(corner, frequency, vpp)}): {error}")
             continue
-        compared.append({"corner": corner, "tag": tag(corner, frequency, vpp), "vpp": vpp, "f_hz": frequency,
-                         "model_thd_dbc": model["thd_dbc"], "transistor_thd_dbc": thd,
-                         "difference_db": model["thd_dbc"] - thd, "model_gain_db": model["gain_db"],
-                         "transistor_gain_db": gain})
+        row = {"corner": corner, "tag": tag(corner, frequency, vpp), "vpp": vpp, "f_hz": frequency,
+               "difference_db": model["thd_dbc"] - found["thd_dbc"]}
+        for name in ("thd_dbc", "hd2_dbc", "hd3_dbc", "gain_db"):
+            row[f"model_{name}"] = model[name]
+            row[f"transistor_{name}"] = found[name]
+        compared.append(row)
 
     if failures:
         raise WaveError(f"{len(failures)} point(s) failed at {corner}:\n  " + "\n  ".join(failures))
@@ -195,6 +163,9 @@ def bench(directory, header, netlist, vdd, vcm, corner):
         wrdata.figure(f"model_thd_{row['tag']}", row["model_thd_dbc"])
         wrdata.figure(f"transistor_thd_{row['tag']}", row["transistor_thd_dbc"])
         wrdata.figure(f"thd_diff_{row['tag']}_db", row["difference_db"])
+        for order in ("hd2", "hd3"):
+            wrdata.figure(f"model_{order}_{row['tag']}", row[f"model_{order}_dbc"])
+            wrdata.figure(f"transistor_{order}_{row['tag']}", row[f"transistor_{order}_dbc"])
     for kind in KINDS:
         wrdata.figure(f"model_thd_worst_{kind}", worst(rows, kind)["thd_dbc"])
 
@@ -240,7 +211,7 @@ def read_sweep(path, corner=None):
         if raw["kind"] not in KINDS:
             raise WaveError(f"{where}: kind {raw['kind']!r} is not {' or '.join(KINDS)}")
         row = {"corner": raw["corner"], "kind": raw["kind"]}
-        for name in ("vpp", "f_hz", "thd_dbc", "gain_db"):
+        for name in SWEEP_FIELDS[2:]:
             row[name] = number(raw[name], f"{where} {name}")
         if row["vpp"] <= 0 or row["f_hz"] <= 0:
             raise WaveError(f"{where}: vpp and f_hz must be positive")
@@ -295,12 +266,15 @@ def merge(folder, corners):
 
 
 def table(compared):
-    lines = ["| point | model THD (dBc) | transistor THD (dBc) | model - transistors (dB) | model gain (dB) "
-             "| transistor gain (dB) |", "|---|---|---|---|---|---|"]
+    lines = ["| point | model THD (dBc) | transistor THD (dBc) | model - transistors (dB) | model HD2, HD3 (dBc) "
+             "| transistor HD2, HD3 (dBc) | model gain (dB) | transistor gain (dB) |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in compared:
         lines.append(f"| {row['corner']}, {row['f_hz'] / 1e3:g} kHz, {row['vpp']:g} Vpp | {row['model_thd_dbc']:.1f} "
-                     f"| {row['transistor_thd_dbc']:.1f} | {row['difference_db']:+.1f} | {row['model_gain_db']:.3f} "
-                     f"| {row['transistor_gain_db']:.3f} |")
+                     f"| {row['transistor_thd_dbc']:.1f} | {row['difference_db']:+.1f} "
+                     f"| {row['model_hd2_dbc']:.1f}, {row['model_hd3_dbc']:.1f} "
+                     f"| {row['transistor_hd2_dbc']:.1f}, {row['transistor_hd3_dbc']:.1f} "
+                     f"| {row['model_gain_db']:.3f} | {row['transistor_gain_db']:.3f} |")
     return "\n".join(lines)
 
 

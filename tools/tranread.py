@@ -132,6 +132,32 @@ def thd_db(spectrum, periods, harmonics, signal, frequency):
     return 10 * math.log10(power / fundamental)
 
 
+def harmonic_db(spectrum, periods, order, signal, frequency):
+    """One harmonic against the fundamental of a spectrum over whole periods, in dBc."""
+    fundamental, harmonic = abs(spectrum[periods]), abs(spectrum[order * periods])
+    if fundamental == 0:
+        raise WaveError(f"{signal} has no component at {frequency:g} Hz")
+    if harmonic == 0:
+        raise WaveError(f"{signal} has no harmonic {order} at all, so its level is not finite")
+    return 20 * math.log10(harmonic / fundamental)
+
+
+def distortion(path, frequency, periods, harmonics, signal, reference):
+    """THD (harmonics 2 to harmonics), HD2 and HD3 of signal in dBc, and its gain over reference at
+    frequency in dB, over the last whole periods of a wrdata file."""
+    if not 3 <= harmonics < THD_POINTS / 2:
+        raise WaveError(f"harmonics {harmonics} must lie from 3 to {THD_POINTS // 2 - 1}")
+    time, columns = load(path)
+    samples = last_periods(time, pick(columns, [signal, reference], path), frequency, periods, THD_POINTS,
+                           harmonics * frequency)
+    output, source = (amplitudes(vector) for vector in samples)
+    what = f"{path}: {signal}"
+    return {"thd_dbc": thd_db(output, periods, harmonics, what, frequency),
+            "hd2_dbc": harmonic_db(output, periods, 2, what, frequency),
+            "hd3_dbc": harmonic_db(output, periods, 3, what, frequency),
+            "gain_db": signal_gain_db(output, source, periods, frequency, reference)}
+
+
 def ripple_figures(args):
     signal = positive(args.f_signal, "--f-signal")
     ripple = positive(args.f_ripple, "--f-ripple")

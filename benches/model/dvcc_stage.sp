@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 dc vdl -0.5 0.5 0.01
 wrdata stage.txt i(vlx) i(vzl) v(xl)
-dc io -30u 30u 5u
+dc io -40u 40u 2u
 wrdata rx.txt v(xo) v(vcm)
 .endc
 .end
