@@ -145,3 +145,13 @@ Model distortion at slow_cold from the pair fit
 -----------------------------------------------
 
 The first large-signal fit gave each pair i = It tanh(vd / Vs) with Vs = Rdeg It + Vdeg, the tail current It against the pairs' common mode as a tanh knee. The fitted Rdeg came out negative and was held at zero, so the model's pair gain fell in step with the tail, and the soft knee of the fit took 4 % off the tail at 0.4 V above VCM, where the block run shows 2 %. At slow_cold the model read -57.9 dBc at 100 kHz and 0.8 Vpp against -77.5 dBc on the transistors, and -45.7 dBc at 1.2 Vpp against -51.5 dBc (`make sweeps`, 2026-12-25, on the first model). Fix: the small-signal gain and the saturation current of the pair are fitted apart, each against common mode with a knee whose sharpness is fitted too. The model then read -74.2, -62.6 and -50.1 dBc at 0.8, 1.0 and 1.2 Vpp at slow_cold (one model run at each amplitude on the fit of that corner), and its f0 stayed within 0.26 % of the transistors at the four corners.
+
+Z copy fit bent by the ends of its sweep
+----------------------------------------
+
+The first fit of the Z copy's even-order terms took the current a class-A stage loses at its output as one cubic in its output voltage and current, over the whole block run (plus and minus 40 uA out of X, Z and X each moved 0.6 V about VCM). The loss grows steeply where the stage sinks 40 uA with its output 0.6 V below VCM, and the cubic bent its middle to follow. It missed the block runs by 16 to 25 % of the loss at tt, slow_cold and slow_hot, and on the path of DVCC3 at 100 kHz (5 uA out of X, 0.4 V on Z) it gave 6.8 dB more second harmonic in i(Z) than the block run at tt (tools/dvcc_params.py on the block runs of benches/model/dvcc_copy.sp at each corner, 2026-12-25). Fix: the loss is split into a sink side, a polynomial in the output voltage scaled by exp(zi1 i + zi2 i^2), and a source side that does not depend on the current. The block run at tt factors this way (singular values of 1127, 12 and 0.35 nA). The fit then misses by 1.7 to 3.9 %, and the second harmonic on DVCC3's path is within 0.8 dB of the block runs at every corner.
+
+Pair gain against common mode fitted in stages
+----------------------------------------------
+
+The pair gain that the tanh fit of the pair sweep gives moves by 0.04 % at 0.4 V above VCM at tt, while the gain of the whole DVCC falls by 0.13 % there, and at slow_hot by 0.40 % at 0.4 V below VCM. The model's gain shape is therefore taken from the DVCC's own gain (benches/model/dvcc_gain.sp). A first fit took the knee from the common modes more than 0.45 V above VCM and a cubic from those inside. At slow_cold the knee starts inside that window, and the fit missed the gain sweep by 0.28 % at 0.35 V above VCM, about as much as the gain falls there (tools/dvcc_params.py on the block runs of 2026-12-25). Fix: the cubic and both knees are fitted together, each common mode to within 2e-5 plus 3 % of its log gain. The fit then misses by less than 0.01 % within 0.3 V of VCM and by 0.06 % at 0.4 V above it at slow_cold, and the second and third harmonics that DVCC1's gain makes at 0.8 Vpp, read from the gain sweep and from the fit along the filter's path, agree within 0.5 dB at every corner.

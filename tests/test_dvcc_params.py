@@ -111,6 +111,15 @@ def test_gain_fit_returns_its_parameters():
         assert shape[name] == pytest.approx(GAIN[name], rel=0.02)
 
 
+def test_gain_fit_takes_the_best_start_in_either_order(monkeypatch):
+    gain = dvcc_params.gain_shape(COMMON, **GAIN)
+    forward, _ = dvcc_params.fit_gain_shape(COMMON, gain)
+    monkeypatch.setattr(dvcc_params, "GAIN_STARTS", dvcc_params.GAIN_STARTS[::-1])
+    backward, _ = dvcc_params.fit_gain_shape(COMMON, gain)
+    for name in GAIN:
+        assert backward[name] == pytest.approx(forward[name], rel=1e-3, abs=1e-6), name
+
+
 def test_gain_fit_keeps_the_sign_of_the_slope():
     flipped = dict(GAIN, gc1=-GAIN["gc1"])
     shape, _ = dvcc_params.fit_gain_shape(COMMON, dvcc_params.gain_shape(COMMON, **flipped))
@@ -402,6 +411,17 @@ def test_fit_fails_on_a_gain_sweep_short_of_the_window(tmp_path):
     assert "do not span" in result.stderr
 
 
+def test_fit_fails_on_a_z_sweep_short_of_its_range(tmp_path):
+    synthetic_runs(tmp_path)
+    path = tmp_path / "zcopy.txt"
+    lines = path.read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[1]) <= VCM + 0.3]
+    path.write_text("\n".join(kept) + "\n")
+    result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
+    assert result.returncode != 0
+    assert "zcopy.txt" in result.stderr and "does not reach" in result.stderr
+
+
 def test_fit_fails_on_a_short_rx_sweep(tmp_path):
     synthetic_runs(tmp_path)
     test = np.arange(-30e-6, 30.1e-6, 5e-6)
@@ -409,6 +429,15 @@ def test_fit_fails_on_a_short_rx_sweep(tmp_path):
     result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
     assert result.returncode != 0
     assert "does not span" in result.stderr
+
+
+def test_every_block_run_the_fit_reads_is_written_by_a_deck():
+    written = set()
+    for name in dvcc_params.DECKS:
+        text = dvcc_params.compose(dvcc_params.BENCHES / f"{name}.sp", "header.spice", "cells.spice")
+        written |= {line.split()[1] for line in text.splitlines() if line.startswith("wrdata ")}
+    assert written == {"pairs.txt", "gain.txt", "stage.txt", "rx.txt", "range.txt", "zrange.txt", "zcopy.txt",
+                       "xcopy.txt", "places.txt", "ports.txt"}
 
 
 def test_failed_runs_are_told_from_warnings():

@@ -486,8 +486,9 @@ def copy_parameters(directory, vcm):
         vz = wrdata.column(columns, vz_name, path) - vcm if vz_name else np.zeros_like(vx)
         rows = (np.abs(current) <= COPY_RANGE[0] * (1 + 1e-9)) & (np.abs(vx) <= COPY_RANGE[1] + 0.01) & \
             (np.abs(vz) <= COPY_RANGE[1] + 0.01)
-        if np.ptp(vx[rows] if vz_name is None else vz[rows]) < COPY_RANGE[1]:
-            raise WaveError(f"{path}: the swept voltage covers less than {COPY_RANGE[1]:g} V")
+        swept = vz[rows] if vz_name else vx[rows]
+        if not rows.any() or min(-np.min(swept), np.max(swept)) < COPY_RANGE[1] - 0.05:
+            raise WaveError(f"{path}: the swept voltage does not reach {COPY_RANGE[1]:g} V either side of vcm")
         currents.append(current[rows])
         x_voltages.append(vx[rows])
         z_voltages.append(vz[rows])
