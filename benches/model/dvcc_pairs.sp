@@ -12,9 +12,9 @@ vza za vcm dc 0
 vd vd 0 dc 0
 vco co 0 dc 0
 
-* degeneration resistor alone, at the pair's current
-xrr rr vss vss rppd w=1u l=22u b=0
-irr vss rr dc 20u
+* degeneration strip alone, as xra1 of the dvcc, at half the tail current
+xrr rr vss vss rppd w=1u l=16.3u b=0
+irr vss rr dc 27u
 
 * supplies and reference
 vdd vdd 0 dc {vdd}
@@ -26,7 +26,7 @@ iref vdd iref dc 10u
 set wr_singlescale
 set wr_vecnames
 dc vd -0.5 0.5 0.025 vco -0.6 1.1 0.1
-let rdeg = v(rr) / 20u
+let rdeg = v(rr) / 27u
 wrdata pairs.txt v(co) v(xa.ta) v(xa.sa1) v(xa.sa2) rdeg
 .endc
 .end
