@@ -7,7 +7,7 @@ CELLS := dvcc dibiq_bias dibiq_core
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build layout model rules sim test pytest signoff gmid crossings plots sweeps clean
+.PHONY: build layout model rules sim test pytest signoff gmid crossings plots sweeps offset-budget clean
 
 build:
 	$(PYTHON) -m py_compile tools/*.py
@@ -117,6 +117,24 @@ sweeps: layout
 	$(PYTHON) tools/sweeps.py merge build/sweeps $(SWEEP_CORNERS) > build/sweeps/compare.md
 	$(PYTHON) tools/sweeps.py plot build/sweeps doc/thd_amplitude.png doc/thd_frequency.png --date $$(date +%F)
 	@cat build/sweeps/compare.md
+
+# expected lp offset sigma from dc sensitivities at tt, outside ci, on each view; each run empties its
+# spec folder, so its outputs are copied out first
+OFFSET_VIEWS ?= extracted schematic
+OFFSET_RUN := build/signoff/dibiq_offset.sim.offset_budget/spec/offset_budget/tt
+OFFSET_FILES := offset_budget.csv offset_groups.csv offset_budget.md
+
+offset-budget: layout
+	@mkdir -p build/offset; \
+	for view in $(OFFSET_VIEWS); do \
+		case $$view in extracted) flag= ;; schematic) flag=--schematic ;; *) echo "unknown view $$view"; exit 1 ;; esac; \
+		rm -rf build/offset/$$view; mkdir -p build/offset/$$view; \
+		echo "$(SIGNOFF) sim sweeps/dibiq_offset.toml offset_budget --corner tt --samples 0 $$flag"; \
+		$(SIGNOFF) sim sweeps/dibiq_offset.toml offset_budget --corner tt --samples 0 $$flag > build/offset/$$view.log 2>&1 \
+			|| { tail -n 5 build/offset/$$view.log; exit 1; }; \
+		grep -E "^offset_budget " build/offset/$$view.log; \
+		for file in $(OFFSET_FILES); do cp $(OFFSET_RUN)/$$file build/offset/$$view/ || exit 1; done; \
+	done
 
 gmid:
 	$(PYTHON) tools/gmid.py

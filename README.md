@@ -152,6 +152,7 @@ make test       # pytest, tools/rules.py on every cell, then signoff run on ever
 make model      # build/model/dvcc.osdi from models/dvcc.va
 make crossings  # the crossings of doc/crossings.rst, outside CI
 make sweeps     # THD of the model over amplitude and frequency at the four corners, outside CI
+make offset-budget  # expected LP offset sigma from DC sensitivities at tt, each device's share, outside CI
 make plots      # the datasheet's curves from the extracted layout
 ```
 
