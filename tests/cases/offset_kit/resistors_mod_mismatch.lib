@@ -1,0 +1,14 @@
+* the rppd mismatch knobs and coefficients that tools/offset_budget.py reads, for its tests
+.subckt rppd 1 2 bn
+.param w=0.5e-6 l=0.5e-6 mm_ok=1 b=0 m=1
+NR1 1 bn 2 dt res_rppd L=l W=w m=m
++sw_mman=1
++nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))' ; number of standard deviations for rsh
++nsmm_w='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'
++nsmm_l='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'
+.model res_rppd r3_cmc
++rsh=260
++smm_rsh=2.0 ; relative standard deviation for rsh [%]
++smm_w=0.02  ; absolute standard deviation for w [um]
++smm_l=0.01  ; absolute standard deviation for l [um]
+.ends rppd

@@ -1,0 +1,10 @@
+* mismatch coefficients for tests/test_offset_budget.py, deliberately unlike the kit's
+.param sg13g2_hv_nmos_delvto_mm  = 0.010
+.param sg13g2_hv_nmos_factuo_mm  = 0.008
+.param sg13g2_hv_nmos_dw_mm      = 2e-9
+.param sg13g2_hv_nmos_dl_mm      = 4e-9
+
+.param sg13g2_hv_pmos_delvto_mm  = 0.006
+.param sg13g2_hv_pmos_factuo_mm  = 0.005
+.param sg13g2_hv_pmos_dw_mm      = 2e-9
+.param sg13g2_hv_pmos_dl_mm      = 4e-9
