@@ -145,3 +145,16 @@ Model distortion at slow_cold from the pair fit
 -----------------------------------------------
 
 The first large-signal fit gave each pair i = It tanh(vd / Vs) with Vs = Rdeg It + Vdeg, the tail current It against the pairs' common mode as a tanh knee. The fitted Rdeg came out negative and was held at zero, so the model's pair gain fell in step with the tail, and the soft knee of the fit took 4 % off the tail at 0.4 V above VCM, where the block run shows 2 %. At slow_cold the model read -57.9 dBc at 100 kHz and 0.8 Vpp against -77.5 dBc on the transistors, and -45.7 dBc at 1.2 Vpp against -51.5 dBc (`make sweeps`, 2026-12-25, on the first model). Fix: the small-signal gain and the saturation current of the pair are fitted apart, each against common mode with a knee whose sharpness is fitted too. The model then read -74.2, -62.6 and -50.1 dBc at 0.8, 1.0 and 1.2 Vpp at slow_cold (one model run at each amplitude on the fit of that corner), and its f0 stayed within 0.26 % of the transistors at the four corners.
+
+Expected offset from DC sensitivities
+-------------------------------------
+
+A sigma from the 30 mismatch samples of the offset_sigma row carries about 13 % of its own error. `make offset-budget` runs tools/offset_budget.py as the command bench of sweeps/dibiq_offset.toml at tt, on the extracted layout and on the schematic, and writes the expected sigma with the share of every device, role and DVCC to build/offset/. The circuit is benches/budget/offset_op.sp, the settled state of the offset bench.
+
+Every PSP MOS and r3_cmc resistor of the simulated netlist is perturbed alone, so each extracted finger and resistor strip counts with its own area, as in the kit's samples. `alter` raises a MOS's delvto by 1 mV, its factuo by 1 %, and its l and w by one kit sigma. For a resistor it sets the r3_cmc switch sw_mman, with nsmm_rsh chosen for 1 % more sheet resistance, then nsmm_w and nsmm_l at one sigma. Each step is its own operating point at reltol 1e-7, started from node sets of the first. Every altered parameter is read back, the first point must return after the last step, and a stepping failure, transient fallback or ngspice error fails the run.
+
+The sigmas are read from the kit at run time: delvto_mm, factuo_mm, dl_mm and dw_mm from sg13g2_moshv_mismatch.lib, with the 1/sqrt(m l w) law checked in sg13g2_moshv_mod_mismatch.lib, and smm_rsh, smm_w and smm_l of res_rppd from resistors_mod_mismatch.lib. Each change of v(lp) - v(vin) times its sigma is a contribution, and the expected sigma is the root sum of squares of all of them. offset_pelgrom_mv keeps delvto, factuo and sheet resistance alone.
+
+The sum is first order and takes the draws as independent, as the kit makes them. It leaves out capacitor mismatch, which has no DC effect, and the common shift of the resistor draws (nsmm is drawn about 1), which moves the offset by less than 1 uV. The schematic draws dl and dw once for a device of several fingers, the layout once for each finger, so the schematic's geometry part is larger. On five mismatch samples of each view at tt, each device's sensitivity times its drawn deviation (from the listing of the sample) summed to the sample's DC offset within 0.2 mV, for offsets of 5 to 22 mV.
+
+On 2026-12-25 the expected sigma at tt was 10.25 mV on the extracted layout (9.81 mV from delvto, factuo and sheet resistance) and 11.09 mV on the schematic. The 30-sample figures of 8.1 mV and 13.9 mV lie 21 % below and 25 % above, on opposite sides, about 1.6 and 1.9 times the error of a 30-sample sigma. On the extracted layout the X and Z NMOS carry 34 % of the variance, the mirror 29 %, the pairs 28 %, the degeneration resistors 4 % and the PMOS loads 4 %.
