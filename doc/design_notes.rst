@@ -155,3 +155,16 @@ Pair gain against common mode fitted in stages
 ----------------------------------------------
 
 The pair gain that the tanh fit of the pair sweep gives moves by 0.04 % at 0.4 V above VCM at tt, while the gain of the whole DVCC falls by 0.13 % there, and at slow_hot by 0.40 % at 0.4 V below VCM. The model's gain shape is therefore taken from the DVCC's own gain (benches/model/dvcc_gain.sp). A first fit took the knee from the common modes more than 0.45 V above VCM and a cubic from those inside. At slow_cold the knee starts inside that window, and the fit missed the gain sweep by 0.28 % at 0.35 V above VCM, about as much as the gain falls there (tools/dvcc_params.py on the block runs of 2026-12-25). Fix: the cubic and both knees are fitted together, each common mode to within 2e-5 plus 3 % of its log gain. The fit then misses by less than 0.01 % within 0.3 V of VCM and by 0.06 % at 0.4 V above it at slow_cold, and the second and third harmonics that DVCC1's gain makes at 0.8 Vpp, read from the gain sweep and from the fit along the filter's path, agree within 0.5 dB at every corner.
+
+Expected offset from DC sensitivities
+-------------------------------------
+
+A sigma from the 30 mismatch samples of the offset_sigma row carries about 13 % of its own error. `make offset-budget` runs tools/offset_budget.py as the command bench of sweeps/dibiq_offset.toml at tt, on the extracted layout and on the schematic, and writes the expected sigma with the share of every device, role and DVCC to build/offset/. The circuit is benches/budget/offset_op.sp, the settled state of the offset bench.
+
+Every PSP MOS and r3_cmc resistor of the simulated netlist is perturbed alone, so each extracted finger and resistor strip counts with its own area, as in the kit's samples. `alter` raises a MOS's delvto by 1 mV, its factuo by 1 %, and its l and w by one kit sigma. For a resistor it sets the r3_cmc switch sw_mman, with nsmm_rsh chosen for 1 % more sheet resistance, then nsmm_w and nsmm_l at one sigma. Each step is its own operating point at reltol 1e-7, started from node sets of the first. Every altered parameter is read back, the first point must return after the last step, and a stepping failure, transient fallback or ngspice error fails the run.
+
+The sigmas are read from the kit at run time: delvto_mm, factuo_mm, dl_mm and dw_mm from sg13g2_moshv_mismatch.lib, with the 1/sqrt(m l w) law checked in sg13g2_moshv_mod_mismatch.lib, and smm_rsh, smm_w and smm_l of res_rppd from resistors_mod_mismatch.lib. Each change of v(lp) - v(vin) times its sigma is a contribution, and the expected sigma is the root sum of squares of all of them. offset_pelgrom_mv keeps delvto, factuo and sheet resistance alone.
+
+The sum is first order and takes the draws as independent, as the kit makes them. It leaves out capacitor mismatch, which has no DC effect, and the common shift of the resistor draws (nsmm is drawn about 1), which moves the offset by less than 1 uV. The schematic draws dl and dw once for a device of several fingers, the layout once for each finger, so the schematic's geometry part is larger. On five mismatch samples of each view at tt, each device's sensitivity times its drawn deviation (from the listing of the sample) summed to the sample's DC offset within 0.2 mV, for offsets of 5 to 22 mV.
+
+On 2026-12-25 the expected sigma at tt was 10.25 mV on the extracted layout (9.81 mV from delvto, factuo and sheet resistance) and 11.09 mV on the schematic. The 30-sample figures of 8.1 mV and 13.9 mV lie 21 % below and 25 % above, on opposite sides, about 1.6 and 1.9 times the error of a 30-sample sigma. On the extracted layout the X and Z NMOS carry 34 % of the variance, the mirror 29 %, the pairs 28 %, the degeneration resistors 4 % and the PMOS loads 4 %.
