@@ -167,4 +167,103 @@ The sigmas are read from the kit at run time: delvto_mm, factuo_mm, dl_mm and dw
 
 The sum is first order and takes the draws as independent, as the kit makes them. It leaves out capacitor mismatch, which has no DC effect, and the common shift of the resistor draws (nsmm is drawn about 1), which moves the offset by less than 1 uV. The schematic draws dl and dw once for a device of several fingers, the layout once for each finger, so the schematic's geometry part is larger. On five mismatch samples of each view at tt, each device's sensitivity times its drawn deviation (from the listing of the sample) summed to the sample's DC offset within 0.2 mV, for offsets of 5 to 22 mV.
 
-On 2026-12-25 the expected sigma at tt was 10.25 mV on the extracted layout (9.81 mV from delvto, factuo and sheet resistance) and 11.09 mV on the schematic. The 30-sample figures of 8.1 mV and 13.9 mV lie 21 % below and 25 % above, on opposite sides, about 1.6 and 1.9 times the error of a 30-sample sigma. On the extracted layout the X and Z NMOS carry 34 % of the variance, the mirror 29 %, the pairs 28 %, the degeneration resistors 4 % and the PMOS loads 4 %.
+For the circuit before the degeneration described below, the expected sigma at tt on 2026-12-25 was 10.25 mV on the extracted layout (9.81 mV from delvto, factuo and sheet resistance) and 11.09 mV on the schematic. The 30-sample figures of 8.1 mV and 13.9 mV lie 21 % below and 25 % above, on opposite sides, about 1.6 and 1.9 times the error of a 30-sample sigma. On the extracted layout the X and Z NMOS carry 34 % of the variance, the mirror 29 %, the pairs 28 %, the degeneration resistors 4 % and the PMOS loads 4 %.
+
+Noise at slow_hot by source degeneration
+----------------------------------------
+
+The first drawn circuit read 155.4 uV at slow_hot on the extracted layout against the 120 uV stretch row. Per device at slow_hot (`noise v(lp) vsrc dec 50 1k 1meg 1` and `print all`, schematic) the X and Z NMOS, the mirror and the PMOS loads each gave 4,700 to 5,800 uV^2, the pairs 4,100 and their degeneration 2,900. Gate area on the mirror or on the X and Z NMOS sits on nd and n1, the X loop's inner nodes, so each step below adds resistance in a source instead and keeps the gate area on those nodes. Every attempt was run with ``signoff sim signoff/dibiq.toml ac noise stab zphase thd thd600k supply --schematic --samples 0`` at the four corners on 2026-12-25. zphase_2 stands for zphase_2 to zphase_4, which move together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - noise slow_hot, tt (uV)
+     - least PM (deg)
+     - zphase_2 (deg)
+     - f0 fast_hot (MHz)
+     - idd (mA)
+   * - 0
+     - as drawn first
+     - 156.2, 134.1
+     - 59.3
+     - +0.54 to -0.57
+     - 1.246
+     - 0.822
+   * - 1
+     - mirror (16u/2u, 7.4 kOhm) and X and Z NMOS (24u/2u, 4.7 kOhm) degenerated at the same gate area, vbnc 0.08 V higher, NMOS cascodes twice as wide
+     - 140.4, 118.7
+     - 59.6
+     - +0.42 to -0.40
+     - 1.235
+     - not run
+   * - 2
+     - PMOS loads 96u/3u over 4.5 kOhm, the bias diode degenerated six times as much, PMOS cascodes twice as wide, vbpc 0.2 V lower
+     - 131.9, 111.0
+     - 59.4
+     - +0.44 to -0.39
+     - 1.235
+     - 0.823
+   * - 3
+     - pairs twice as wide (80u/0.5u), Miller cap 253 fF, nulling resistor 22 kOhm
+     - 123.6, 104.0
+     - 61.1
+     - +0.60 to -0.26
+     - 1.231
+     - not run
+   * - 4
+     - tails from 40 to 54 uA with their degeneration cut to 4.2 kOhm (same drop), Miller cap 338 fF
+     - 116.8, 98.5
+     - 62.9
+     - +1.31 to +0.35
+     - 1.205
+     - 0.933
+   * - 5
+     - as 4 with the compensation split into Miller and shunt caps, mirror degeneration cut to 4.2 kOhm with 23u/2.8u devices and wide cascodes (see the two notes below), X caps re-taken
+     - 117.9, 99.4
+     - 55.4
+     - +0.40 to -0.40
+     - 1.236
+     - 0.934
+
+Attempt 5 is the circuit as built. Two other steps were tried and dropped. PMOS loads at a quarter of their W/L with the same area (36u/8u) need about 0.95 V across them at 105 C, and the cascode leaves 0.5 V at VDD = 3.0 V, so the loads ran in triode and the stage current fell to 52 uA at slow_hot. Twice the gate area on the X and Z NMOS (34u/2.8u) with their degeneration gave 129.0 uV, but the X loop's unity gain fell to 15.6 MHz and zphase_2 to -1.15 deg at fast_hot.
+
+A class-A stage has a noise floor. Four devices put their current noise into each Z node: the X and Z NMOS and the X and Z PMOS loads, because the X loop copies the X stage's noise onto Z. A degenerated current source with V_h across device and resistor has a noise conductance of at least about I / V_h, the value of a bare resistor that takes all of V_h. At 60 uA and VDD = 3.0 V, with X between 1.05 and 1.95 V and a cascode in saturation on each side, V_h is about 0.75 V, so the floor is 80 uS per device. As built each device gives about 95 uS (gm Rs of 1.3, 5.2 kOhm at the wcs resistor corner), and the four output stages together give 4,700 uV^2 of thermal noise at slow_hot, against 4,000 uV^2 at the floor. The pair section (pairs, their degeneration and the mirror) gives 6,600 uV^2. Its noise resistance falls only with the tail current at a fixed linear range (tail current times degeneration), and the tails are at the 0.95 mA budget. R1 to R5 give 1,300 uV^2 at this impedance level. The floor of this architecture at 0.95 mA is therefore near 115 uV at slow_hot, so noise_120 is met with little left to gain.
+
+Lead of the copied Miller current
+---------------------------------
+
+With the tails at 54 uA (attempt 4 above) zphase_1 read +1.30 deg at slow_cold with no X cap on X1 (schematic). Z copies the current of the X device, which includes the Miller current. Relative to the current in R, that current leads by about w Cc (R + 1/gm2), where gm2 is the degenerated stage's transconductance, so the lead grows with R and with the degeneration. The X-loop lag falls as the pairs' gm rises, so the two no longer cancelled, and DVCC1 with the largest R (11.25 kOhm) had a lead that no X cap can take back. Fix: part of the compensation is a shunt cap from n1 to VSS (294 fF), which adds lag and no copied current, with a 216 fF Miller cap and a 41 kOhm nulling resistor. DVCC1 is then centred with its 13.5 fF X cap, and DVCC2 to DVCC4 take the lead they lack from a 347 fF X cap. zphase_1 read +0.27 to -0.25 deg and zphase_2 +0.40 to -0.40 deg over the corners (schematic), with the least margin 55.4 deg (pm_x2 at slow_cold).
+
+Latch of the degenerated mirror
+-------------------------------
+
+With the mirror degenerated by 5.5 kOhm and its cascodes at 8u/1u, the operating point of the ac bench at tt settled with n1 and nd at 3.0 V, every pair device in triode and LP at 0.32 V, and a transient from that state held it for 50 us. The wide-swing cascode holds the mirror's drain md near 0.57 V, and with 5.5 kOhm in its source the diode can sink only about 95 uA before it enters triode. Full steering puts both tails, 108 uA, into one side, so the diode's gate ran to the top and the loop had no way back. A copy of the circuit with resistor strips of the same value but another width settled in the working state, so the margin was nil. Fix: the mirror's degeneration was cut to 4.2 kOhm and its cascodes widened to 24u/1u, which raises md by about 0.12 V. The mirror then sinks about 150 uA before triode at tt. An operating point started from every node of the latched state, at each of the four corners, settled at LP = VCM and stayed there for 50 us.
+
+Offset by design
+----------------
+
+The degeneration that lowers the noise also divides the threshold mismatch of the mirror, the X and Z NMOS and the PMOS loads by 1 + gm Rs, but adds the resistors' own mismatch. ``make offset-budget`` on the schematic at tt (2026-12-25) gave an expected sigma of 11.09 mV before and 8.30 mV after (6.75 mV from threshold, current factor and sheet resistance alone). The pairs now carry 44 % of the variance, the X and Z NMOS 18 %, the source resistors of the stages 15 %, the mirror 9 % and the pairs' degeneration 9 %. The 30-sample row read 9.03 mV on the schematic. Three attempts were recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - offset
+     - cost
+   * - 1
+     - the degeneration of the noise attempts (attempt 5 above)
+     - 8.30 mV expected, 9.03 mV from 30 samples
+     - none
+   * - 2
+     - in turn twice the gate area on the X and Z NMOS, on the mirror, and four times the area of the pairs' degeneration strips
+     - 9.06, 8.94 and 9.12 mV from the same 30 samples (9.20 mV before)
+     - n1 and nd capacitance for the first two
+   * - 3
+     - pairs at 80u/1u and every degeneration resistor at twice its area
+     - 6.28 mV expected, 6.72 mV from 30 samples
+     - noise 119.5 uV at slow_hot, zphase_2 -0.81 deg at fast_hot before the caps are re-taken, and about 2,500 um2 more in each DVCC
+
+The variance is spread over every matched pair of the DVCC, so 5 mV needs about three times the area on each of them, pairs included. That costs the noise margin through the pairs' gm, the X loop's bandwidth through n1 and nd, and about 40 % more DVCC area, which the 0.1 mm2 core does not have. The row stays pending with the expected sigma and the 30-sample figure of the extracted layout, and offset trim is the way past it.
