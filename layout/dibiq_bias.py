@@ -1,6 +1,6 @@
 import pya
 
-WIDTH = 95.0
+WIDTH = 115.5
 HEIGHT = 24.0
 
 STRAPS = {
@@ -23,7 +23,6 @@ LAYERS = {
 # strips closer than 1.84 um put their SalBlock under the 0.42 um spacing (Sal.b)
 RES_PITCH = 1.84
 RES_BOTTOM = 2.0
-RES_LENGTH = 20.0
 
 
 def center(strap):
@@ -76,12 +75,12 @@ def draw(layout):
 
     # pmos loads, gate bars below since the hv pcells draw no gate contact
     well_bottom = 7.7
-    rect("nwell", 0.38, well_bottom, 18.42, 21.4)
-    rect("thickox", 0.38, well_bottom, 18.42, 19.62)
+    rect("nwell", 0.38, well_bottom, 15.2, 21.4)
+    rect("thickox", 0.38, well_bottom, 15.2, 19.62)
     loads = [
-        (1.0, 9.0, 12.0, 2, 4.0, 6.0, "vbp"),
-        (11.56, 9.0, 20.0, 2, 1.0, 10.0, "vbt"),
-        (16.12, 15.0, 4.0, 1, 1.0, 4.0, None),
+        (1.0, 15.0, 4.0, 1, 1.0, 4.0, None),
+        (3.56, 9.0, 14.8, 2, 1.0, 7.4, "vbt"),
+        (7.5, 9.0, 16.0, 2, 3.0, 8.0, "vbp"),
     ]
     for x, y, width, fingers, length, height, strap in loads:
         pcell("pmosHV", x, y, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
@@ -99,38 +98,51 @@ def draw(layout):
             stack(drain, center(strap))
         else:
             pc4 = drain
+        # the load diode's sources go to its source resistor (sp2), the others to vdd
+        if strap == "vbp":
+            sp2 = sources
+            for source in sources:
+                rect("metal1", source - 0.08, y + height, source + 0.08, RES_BOTTOM + 18.43)
+            continue
         for source in sources:
             rect("metal1", source - 0.08, y + height, source + 0.08, 21.0)
             stack(source, 20.6)
-    pcell("ntap1", 6.5, 20.0, w="1u", l="1u")
-    stack(7.0, 20.5)
+    pcell("ntap1", 4.59, 20.0, w="1u", l="1u")
+    stack(5.09, 20.5)
 
-    # resistor strips, joined in series by metal1 at alternate ends
-    def strips(x0, count, first_at_top):
+    # resistor strips joined in series by metal1 at alternate ends, each top link between strips of one length
+    def strips(x0, lengths, first_link_top):
         heads = []
-        for i in range(count):
+        for i, length in enumerate(lengths):
             x = x0 + i * RES_PITCH
-            pcell("rppd", x, RES_BOTTOM, w="1u", l=f"{RES_LENGTH:g}u", b="0")
-            heads.append((x + 0.5, RES_BOTTOM - 0.28, RES_BOTTOM + RES_LENGTH + 0.28))
-        for i in range(count - 1):
-            at_top = (i % 2 == 1) == first_at_top
-            y = RES_BOTTOM + RES_LENGTH + 0.13 if at_top else RES_BOTTOM - 0.43
+            pcell("rppd", x, RES_BOTTOM, w="1u", l=f"{length:g}u", b="0")
+            heads.append((x + 0.5, RES_BOTTOM - 0.28, RES_BOTTOM + length + 0.28))
+        for i in range(len(lengths) - 1):
+            at_top = (i % 2 == 0) == first_link_top
+            y = RES_BOTTOM + lengths[i] + 0.13 if at_top else RES_BOTTOM - 0.43
             x = x0 + i * RES_PITCH
             rect("metal1", x + 0.02, y, x + RES_PITCH + 0.98, y + 0.3)
         return heads
 
-    xr4_x, xr4_bottom, _ = strips(19.8, 13, True)[-1]
-    rect("metal1", pc4 - 0.08, 22.13, 19.82, 22.43)
-    riser(xr4_x, xr4_bottom, center("vbpc"))
+    # xrp2 from sp2 to vdd, both ends at the top
+    xrp2 = strips(16.4, [18.0] * 6, False)
+    rect("metal1", sp2[0] - 0.08, RES_BOTTOM + 18.13, xrp2[0][0] + 0.48, RES_BOTTOM + 18.43)
+    stack(xrp2[-1][0], 20.6)
 
-    # xrn runs right to left so that its iref end meets xrnc
-    xrn_left = 43.8
-    strips(xrn_left, 12, True)
-    xrnc_x, xrnc_bottom, _ = strips(xrn_left + 12 * RES_PITCH, 1, True)[0]
+    # xr4 from pc4 to vbpc; its short strip comes first, where pc4 drops onto it
+    xr4 = strips(16.4 + 6 * RES_PITCH, [10.0] + [20.0] * 16, False)
+    rect("metal1", pc4 - 0.08, 22.13, xr4[0][0] + 0.48, 22.43)
+    rect("metal1", xr4[0][0] - 0.15, xr4[0][2], xr4[0][0] + 0.15, 22.43)
+    riser(xr4[-1][0], xr4[-1][1], center("vbpc"))
+
+    # xrn runs left to right from gn at the bottom, so that its iref end meets xrnc at the top
+    xrn_left = xr4[-1][0] - 0.5 + RES_PITCH
+    xrn = strips(xrn_left, [19.0] * 15, True)
+    xrnc_x, xrnc_bottom, _ = strips(xrn_left + 15 * RES_PITCH, [20.0], True)[0]
     riser(xrnc_x, xrnc_bottom, center("vbnc"))
 
     # nmos sinks with the diode inside the row, cascodes above
-    origin = 70.5
+    origin = xrnc_x + 4.12
     pitch = 3.5
     sink_y = 1.4
     cascode_y = 4.4
@@ -139,8 +151,7 @@ def draw(layout):
     rect("thickox", origin - 0.27, 0.88, origin + 5 * pitch + 2.95, cascode_y + 2.52)
     gate_bar = 0.4
     rect("poly", origin + pitch + 0.34, gate_bar, origin + 4 * pitch + 2.34, gate_bar + 0.4)
-    gn_wire = origin - 3.3
-    rect("metal1", gn_wire - 0.2, gate_bar, origin + 4 * pitch + 2.0, gate_bar + 0.4)
+    rect("metal1", xrn_left + 0.02, gate_bar, origin + 4 * pitch + 2.0, gate_bar + 0.4)
     iref_x = origin + 13.9
     cascode_bar = cascode_y + 2.6
     rect("poly", origin + pitch + 2.72, cascode_bar, origin + 4 * pitch + 3.72, cascode_bar + 0.4)
@@ -174,19 +185,14 @@ def draw(layout):
         stack(x + 0.5, 2.4)
 
     # gn from the xrn end down to the sink gates
-    gn_head = xrn_left + 0.5
-    rect("metal1", gn_head - 0.48, 22.13, gn_head + 0.48, 23.2)
-    rect("metal1", gn_head - 0.48, 22.8, gn_wire + 0.2, 23.2)
-    via1(gn_wire, 23.0)
-    via1(gn_wire, gate_bar + 0.2)
-    rect("metal2", gn_wire - 0.2, gate_bar, gn_wire + 0.2, 23.2)
+    rect("metal1", xrn_left + 0.02, gate_bar, xrn_left + 0.98, xrn[0][1] + 0.15)
 
     # iref: wide metal2 from the top edge to the cascode gates
     rect("metal2", iref_x - 0.6, cascode_bar, iref_x + 0.6, HEIGHT)
     gate_contact(iref_x, cascode_bar + 0.2)
     rect("metal1", iref_x - 0.3, cascode_bar, iref_x + 0.3, cascode_bar + 0.4)
     square("via1", iref_x, cascode_bar + 0.2, 0.19)
-    rect("metal1", xrnc_x - RES_PITCH - 0.48, 22.13, iref_x + 0.5, 22.5)
+    rect("metal1", xrn[-1][0] - 0.48, xrn[-1][2] - 0.15, iref_x + 0.5, 22.5)
     for dx in (-0.21, 0.21):
         square("via1", iref_x + dx, 22.32, 0.19)
     top.shapes(layer["metal2_text"]).insert(pya.DText("iref", pya.DTrans(iref_x, HEIGHT - 0.5)))
