@@ -7,6 +7,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dibiq_bias  # noqa: E402
 import dvcc  # noqa: E402
 
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "dibiq_core.sp")
+
 LAYERS = {
     "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
@@ -16,47 +18,75 @@ LAYERS = {
 # dvcc slots from left to right, so that dvcc1 with the smallest x cap has the shortest x wire
 SLOTS = ["xdvcc2", "xdvcc3", "xdvcc4", "xdvcc1"]
 DVCC_WIDTH = 100.0
-PINS = {"xdvcc1": {"y1": "vin", "y2": "lp", "x": "x1", "xs": "x1", "z": "hp", "ref": "vcm"},
-        "xdvcc2": {"y1": "hp", "y2": "vcm", "x": "x2", "xs": "x2", "z": "bp", "ref": "vcm"},
-        "xdvcc3": {"y1": "bp", "y2": "vcm", "x": "x3", "xs": "x3", "z": "lp", "ref": "vcm"},
-        "xdvcc4": {"y1": "vcm", "y2": "bp", "x": "x4", "xs": "x4", "z": "hp", "ref": "vcm"}}
+PINS = {"xdvcc1": {"y1": "vin", "y2": "lp", "x": "x1", "xs": "xs1", "z": "hp", "ref": "vcm"},
+        "xdvcc2": {"y1": "hp", "y2": "vcm", "x": "x2", "xs": "xs2", "z": "bp", "ref": "vcm"},
+        "xdvcc3": {"y1": "bp", "y2": "vcm", "x": "x3", "xs": "xs3", "z": "lp", "ref": "vcm"},
+        "xdvcc4": {"y1": "vcm", "y2": "bp", "x": "x4", "xs": "xs4", "z": "hp", "ref": "vcm"}}
 
-# channel of metal3 tracks above the dvcc row
-TRACK_BOTTOM = 88.0
-TRACK_PITCH = 1.6
-TRACK_WIDTH = 0.8
-TRACKS = ["vcm", "hp", "bp", "lp", "vin", "x1", "x2", "x3", "x4"]
+# load subcircuit of each x node, as placed in cells/dibiq_core.sp; sizes are read from there
+LOADS = {"x1": "dibiq_x1load", "x2": "dibiq_xload", "x3": "dibiq_xload", "x4": "dibiq_xload"}
+
+# channel of metal3 tracks above the dvcc row; the x and xs wires of a dvcc run side by side
+TRACK_GAP = 1.5
+TRACK_PITCH = 1.4
+TRACK_WIDTH = 0.62
+TRACKS = ["vcm", "vin", "hp", "bp", "lp", "x2", "xs2", "x3", "xs3", "x4", "xs4", "x1", "xs1"]
 
 # capacitor array: c1 (bp) and c2 (lp) units interleaved in two rows, common centroid
 UNIT = 56.0
 ARRAY_PITCH = 60.0
 ARRAY_LEFT = 1.0
-ARRAY_BOTTOM = 110.0
 ARRAY = [["bp", "lp", "lp", "bp"], ["lp", "bp", "bp", "lp"]]
-EXTRA = (239.8, 110.0, 21.3)
+EXTRA = (239.8, 21.3)
 
 # x caps in one column, each with its wire to the channel
-X_CAPS = [("x2", 14.5, 110.0, 264.8), ("x3", 14.5, 130.0, 266.4), ("x4", 14.5, 150.0, 268.0),
-          ("x1", 3.0, 170.0, 269.6)]
+X_CAPS = [("x2", 0.0, 264.8), ("x3", 20.0, 266.4), ("x4", 40.0, 268.0), ("x1", 60.0, 269.6)]
 X_CAP_LEFT = 272.0
 
-# r1 to r5 in one row with a dummy at each end
+# r1 to r5 in one row with a dummy at each end, signal ends down, vcm ends up to one bus
 RES_LEFT = 295.0
 RES_PITCH = 3.0
-RES_BOTTOM = 105.0
-RESISTORS = [("dummy", 30.7), ("x2", 30.7), ("x4", 30.7), ("x1", 43.53), ("hp", 43.53),
-             ("x3", 30.7), ("dummy", 30.7)]
+RESISTORS = ["dummy", "x2", "x4", "x1", "hp", "x3", "dummy"]
 
-# bias block, its straps dropped on metal4 to the dvcc straps through a gap in its own metal4
-BIAS_ORIGIN = (303.0, 200.0)
-BIAS_DROPS = [("vss", 61.4, 0.8), ("vbnc", 62.6, 0.5), ("vbp", 63.8, 0.5), ("vbt", 65.0, 0.5),
-              ("vbpc", 66.2, 0.5), ("vdd", 67.6, 0.8)]
-SHEET_DROPS = [50.0, 170.0]
+# bias block at the top right; its lines come down past the right end of the dvcc row
+BIAS_DROPS = ["vss", "vbnc", "vbpc", "vdd", "vbp", "vbt"]
+DROP_PITCH = 0.9
+DROP_WIDTH = 0.5
+
+# vss sheet of the array down to the dvcc row, on the boundaries between dvcc slots
+SHEET_DROPS = [100.0, 200.0]
+
+
+def subcircuits(path):
+    """element parameters of every subcircuit in a spice file"""
+    found, name = {}, None
+    with open(path) as deck:
+        for line in deck:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                found[name] = {}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name:
+                found[name][words[0]] = dict(word.split("=") for word in words if "=" in word)
+    return found
+
+
+def microns(value):
+    return float(value.rstrip("u"))
 
 
 def draw(layout):
     top = layout.create_cell("dibiq_core")
     layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+    loads = subcircuits(SCHEMATIC)
+
+    def x_load(net):
+        load = loads[LOADS[net]]
+        return microns(load["xr"]["l"]), microns(load["xcx"]["w"])
 
     def rect(name, x1, y1, x2, y2):
         top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -80,9 +110,15 @@ def draw(layout):
                 found[shape.text_string] = shape.text.trans.disp.to_dtype(layout.dbu)
         return found
 
-    def track(net):
-        return TRACK_BOTTOM + TRACK_PITCH * TRACKS.index(net)
+    dvcc_cell = dvcc.draw(layout)
+    dvcc_pins = ports(dvcc_cell)
+    dvcc_height = dvcc_cell.dbbox().top
+    track_bottom = dvcc_height + TRACK_GAP
 
+    def track(net):
+        return track_bottom + TRACK_PITCH * TRACKS.index(net)
+
+    array_bottom = track(TRACKS[-1]) + 4.8
     taps = {net: [] for net in TRACKS}
 
     def drop(x, y_from, net, width=0.6):
@@ -100,9 +136,6 @@ def draw(layout):
         drop(x, y, net)
 
     # dvcc row, pins up to their tracks on metal2
-    dvcc_cell = dvcc.draw(layout)
-    dvcc_pins = ports(dvcc_cell)
-    dvcc_height = dvcc_cell.dbbox().top
     for slot, name in enumerate(SLOTS):
         left = slot * DVCC_WIDTH
         place(dvcc_cell, left, 0)
@@ -117,21 +150,22 @@ def draw(layout):
     for row, nets in enumerate(ARRAY):
         for column, net in enumerate(nets):
             x = ARRAY_LEFT + column * ARRAY_PITCH
-            y = ARRAY_BOTTOM + row * ARRAY_PITCH
+            y = array_bottom + row * ARRAY_PITCH
             pcell("cmim", x, y, w=f"{UNIT:g}u", l=f"{UNIT:g}u")
             if row == 0:
-                exit_x, exit_y = x + 20.0, y - 3.2
+                exit_x, exit_y = x + 24.0, y - 3.2
                 rect("topmetal1", exit_x - 0.82, exit_y - 0.82, exit_x + 0.82, y + 1.0)
             else:
                 exit_x, exit_y = x + 36.0, y + UNIT + 2.3
                 rect("topmetal1", exit_x - 0.82, y + UNIT - 1.0, exit_x + 0.82, exit_y + 0.82)
             plate_exit(exit_x, exit_y, net)
     sheet_right = ARRAY_LEFT + 3 * ARRAY_PITCH + UNIT + 0.6
-    sheet_top = ARRAY_BOTTOM + ARRAY_PITCH + UNIT + 0.6
-    rect("metal5", ARRAY_LEFT - 0.6, ARRAY_BOTTOM - 0.6, sheet_right, sheet_top)
+    sheet_top = array_bottom + ARRAY_PITCH + UNIT + 0.6
+    rect("metal5", ARRAY_LEFT - 0.6, array_bottom - 0.6, sheet_right, sheet_top)
 
     # the 1 pf difference on c1, beside the array
-    x, y, size = EXTRA
+    x, size = EXTRA
+    y = array_bottom
     pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
     rect("metal5", sheet_right - 1.0, y + 2.0, x, y + size - 2.0)
     exit_x, exit_y = x + size / 2, y - 3.2
@@ -139,63 +173,82 @@ def draw(layout):
     plate_exit(exit_x, exit_y, "bp")
 
     # sheet to the vss strap of the dvcc row
-    gap_y = ARRAY_BOTTOM + UNIT + (ARRAY_PITCH - UNIT) / 2
+    gap_y = array_bottom + UNIT + (ARRAY_PITCH - UNIT) / 2
     for x in SHEET_DROPS:
         stack(x, gap_y, "Metal4", "Metal5")
         rect("metal4", x - 0.5, 1.0, x + 0.5, gap_y + 0.3)
         stack(x, 2.0, "Metal3", "Metal4")
 
     # x caps, plates joined to the sheet on metal5
-    for net, size, y, exit_x in X_CAPS:
+    for net, offset, exit_x in X_CAPS:
+        _, size = x_load(net)
+        y = array_bottom + offset
         pcell("cmim", X_CAP_LEFT, y, w=f"{size:g}u", l=f"{size:g}u")
         exit_y = y + size / 2
         rect("topmetal1", exit_x - 0.82, exit_y - 0.82, X_CAP_LEFT + 1.0, exit_y + 0.82)
         plate_exit(exit_x, exit_y, net)
-    column_top = X_CAPS[-1][2] + X_CAPS[-1][1] + 0.6
-    rect("metal5", X_CAP_LEFT - 0.6, ARRAY_BOTTOM - 0.6, X_CAP_LEFT + 2.0, column_top + 3.0)
+    column_top = array_bottom + X_CAPS[-1][1] + x_load(X_CAPS[-1][0])[1] + 0.6
+    rect("metal5", X_CAP_LEFT - 0.6, array_bottom - 0.6, X_CAP_LEFT + 2.0, column_top + 3.0)
     rect("metal5", sheet_right - 1.0, column_top + 1.0, X_CAP_LEFT + 2.0, column_top + 3.0)
 
-    # resistor row, signal ends down, vcm ends on a second wire beside each strip
-    for k, (net, length) in enumerate(RESISTORS):
+    # resistor row; x and xs come up separately and join at the signal end, vcm ends go up to the bus
+    length = {net: x_load(net)[0] for net in LOADS}
+    length["hp"] = microns(loads["dibiq_hpload"]["xr5"]["l"])
+    length["dummy"] = x_load("x2")[0]
+    res_bottom = array_bottom
+    bus_y = res_bottom + max(length.values()) + 2.6
+    for k, net in enumerate(RESISTORS):
         x = RES_LEFT + k * RES_PITCH
-        pcell("rppd", x, RES_BOTTOM, w="1u", l=f"{length:g}u", b="0")
-        low, high = RES_BOTTOM - 1.1, RES_BOTTOM + length + 1.1
-        rect("metal1", x + 0.02, low - 0.45, x + 0.98, RES_BOTTOM - 0.03)
-        rect("metal1", x + 0.02, RES_BOTTOM + length + 0.03, x + 0.98, high + 0.45)
-        for y in (low, high):
-            stack(x + 0.5, y, "Metal1", "Metal4", 1, 2)
-            # the one-column stack leaves its middle metals under the minimum area
-            rect("metal2", x + 0.2, y - 0.4, x + 0.8, y + 0.4)
-            rect("metal3", x + 0.2, y - 0.4, x + 0.8, y + 0.4)
-        side = x + 2.0
-        rect("metal4", x + 0.3, high - 0.3, side + 0.25, high + 0.3)
+        center = x + 0.5
+        pcell("rppd", x, res_bottom, w="1u", l=f"{length[net]:g}u", b="0")
+        low, high = res_bottom - 1.1, res_bottom + length[net] + 1.1
+        rect("metal1", x + 0.02, low - 0.45, x + 0.98, res_bottom - 0.03)
+        rect("metal1", x + 0.02, res_bottom + length[net] + 0.03, x + 0.98, high + 0.45)
+        stack(center, high, "Metal1", "Metal3")
+        rect("metal3", center - 0.35, high, center + 0.35, bus_y)
         if net == "dummy":
-            rect("metal4", x + 0.3, low - 0.3, side + 0.25, low + 0.3)
-        else:
-            drop(x + 0.5, low, net, 0.5)
-        drop(side, high + 0.3, "vcm", 0.5)
+            stack(center, low, "Metal1", "Metal3")
+            rect("metal3", center - 0.35, low, center + 0.35, high)
+            continue
+        stack(center, low, "Metal1", "Metal4")
+        if net == "hp":
+            drop(center, low, "hp", 0.5)
+            continue
+        rect("metal4", center - 1.05, low - 0.35, center + 1.05, low + 0.35)
+        for side, wire in ((-0.8, net), (0.8, "xs" + net[1:])):
+            drop(center + side, low, wire, 0.5)
 
-    # bias block and its lines down to the dvcc straps
+    # vcm port on the bus over the resistor row, and one wire down to the dvcc inputs
+    bus_left, bus_right = RES_LEFT - 1.5, RES_LEFT + (len(RESISTORS) - 1) * RES_PITCH + 2.5
+    rect("metal3", bus_left, bus_y - 1.0, bus_right, bus_y + 1.0)
+    label("metal3", "vcm", (bus_left + bus_right) / 2, bus_y)
+    stack(bus_left + 0.5, bus_y, "Metal3", "Metal4")
+    drop(bus_left + 0.5, bus_y, "vcm", 0.5)
+
+    # bias block at the top right, its lines down past the right end of the row
     bias_cell = dibiq_bias.draw(layout)
-    bias_x, bias_y = BIAS_ORIGIN
-    place(bias_cell, bias_x, bias_y)
     bias_pins = ports(bias_cell)
-    for net, offset, width in BIAS_DROPS:
-        x = bias_x + offset
+    bias_height = bias_cell.dbbox().top
+    bias_width = bias_cell.dbbox().right
+    bias_x = len(SLOTS) * DVCC_WIDTH - bias_width
+    bias_y = array_bottom + ARRAY_PITCH + UNIT + 3.12 - bias_height
+    place(bias_cell, bias_x, bias_y)
+    row_end = len(SLOTS) * DVCC_WIDTH
+    for k, net in enumerate(BIAS_DROPS):
+        x = row_end + 0.75 + k * DROP_PITCH
         y_top = bias_y + bias_pins[net].y
         y_bottom = dvcc_pins[net].y
-        rect("metal4", x - width / 2, y_bottom - 0.3, x + width / 2, y_top + 0.3)
-        stack(x, y_top, "Metal3", "Metal4", 1, 2)
-        stack(x, y_bottom, "Metal3", "Metal4", 1, 2)
+        rect("metal4", x - DROP_WIDTH / 2, y_bottom - 0.3, x + DROP_WIDTH / 2, y_top + 0.3)
+        for y in (y_top, y_bottom):
+            rect("metal3", row_end - 0.5, y - 0.4, x + DROP_WIDTH / 2, y + 0.4)
+            stack(x, y, "Metal3", "Metal4", 1, 2)
 
     # channel tracks between their outermost taps, and the ports
     for net, xs in taps.items():
         y = track(net)
-        left = 0.0 if net == "vcm" else min(xs) - 0.6
-        rect("metal3", left, y - TRACK_WIDTH / 2, max(xs) + 0.6, y + TRACK_WIDTH / 2)
-    for net in ("vin", "lp", "bp", "hp", "vcm"):
-        x = min(taps[net]) if net != "vcm" else 0.5
-        label("metal3", net, x, track(net))
+        rect("metal3", max(min(xs) - 0.6, 0.0), y - TRACK_WIDTH / 2, max(xs) + 0.6, y + TRACK_WIDTH / 2)
+    for net in ("vin", "lp", "bp", "hp"):
+        label("metal3", net, min(taps[net]), track(net))
     for net in ("vdd", "vss"):
         y = dvcc_pins[net].y
         rect("metal3", 0.2, y - 0.5, 2.2, y + 0.5)
