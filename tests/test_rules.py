@@ -4,9 +4,12 @@ import pytest
 import toolrun
 
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
 METALS = {"Metal1": METAL1, "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": TOPMETAL2}
@@ -40,7 +43,8 @@ def check(tmp_path, boxes, lu_b, wide_spacing):
     result = run_tool(write_layout(tmp_path / "case.gds", boxes))
     assert result.returncode == (1 if lu_b or wide_spacing else 0), result.stdout + result.stderr
     found = figures(result.stdout)
-    assert found == {"lu_b_violations": lu_b, "wide_spacing_violations": wide_spacing}, result.stdout
+    assert found == {"lu_b_violations": lu_b, "wide_spacing_violations": wide_spacing,
+                     "metal_over_gate_violations": 0}, result.stdout
     assert len(violations(result.stdout)) == lu_b + wide_spacing
     return result
 
@@ -163,6 +167,68 @@ def test_two_wide_lines(tmp_path, space, count):
     check(tmp_path, beside(METAL1, 1, 1, space, 20, sides=["right"]), 0, count)
 
 
+# metal over the gates of a placed dvcc
+def write_placed(path, top_boxes, dvcc_boxes=(), bias_boxes=(), dvcc_at=(100, 0)):
+    """A parent cell with one dvcc, a gate in it, placed at dvcc_at, and a bias cell beside it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, dvcc, bias = (layout.create_cell(name) for name in ("CORE", "dvcc", "bias"))
+    gate = [(ACTIV, 0, 0, 4, 2), (GATPOLY, 1.5, -0.2, 2.5, 2.2)] + tie(6, 0)
+    for cell, boxes in ((top, top_boxes), (dvcc, gate + list(dvcc_boxes)), (bias, bias_boxes)):
+        for layer, x1, y1, x2, y2 in boxes:
+            cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    top.insert(db.DCellInstArray(dvcc.cell_index(), db.DTrans(db.DVector(*dvcc_at))))
+    top.insert(db.DCellInstArray(bias.cell_index(), db.DTrans(db.DVector(300, 0))))
+    layout.write(str(path))
+    return path
+
+
+def over_gate(path):
+    result = run_tool(path, "--cell", "CORE")
+    return result, figures(result.stdout)["metal_over_gate_violations"]
+
+
+def test_metal_over_gate_crossing(tmp_path):
+    # a metal3 line of the parent across the dvcc's gate, which lies at 101.5 to 102.5 um
+    path = write_placed(tmp_path / "case.gds", [(METAL3, 101.8, -5, 102.2, 10)])
+    result, count = over_gate(path)
+    assert result.returncode == 1 and count == 1, result.stdout
+    assert violations(result.stdout) == [
+        "metal_over_gate Metal3 (101.800, 0.000) to (102.200, 2.000) um over dvcc at (100.000, 0.000)"]
+
+
+def test_metal_over_gate_clear(tmp_path):
+    # the parent's metal3 passes beside the gate, its metal1 crosses it, and the dvcc's own metal2 covers it
+    path = write_placed(tmp_path / "case.gds", [(METAL3, 102.6, -5, 103.0, 10), (METAL1, 101.0, 1.0, 103.0, 1.4)],
+                        dvcc_boxes=[(METAL2, 0, 0, 4, 2)])
+    result, count = over_gate(path)
+    assert result.returncode == 0 and count == 0, result.stdout
+
+
+def test_metal_over_gate_from_a_child(tmp_path):
+    # a child other than the dvcc is the parent's own metal too
+    path = write_placed(tmp_path / "case.gds", [], bias_boxes=[(METAL2, -198.0, 0.5, -197.8, 1.5)])
+    result, count = over_gate(path)
+    assert result.returncode == 1 and count == 1, result.stdout
+
+
+def test_metal_over_gate_names_its_dvcc(tmp_path):
+    path = write_placed(tmp_path / "case.gds", [(METAL2, 1.0, 0, 5.0, 2)], dvcc_at=(0, 0))
+    result, count = over_gate(path)
+    assert count == 1 and violations(result.stdout)[0].endswith("over dvcc at (0.000, 0.000)"), result.stdout
+
+
+def test_metal_over_gate_missing_dvcc(tmp_path):
+    path = write_placed(tmp_path / "case.gds", [(METAL3, 101.8, -5, 102.2, 10)])
+    assert_unreadable(run_tool(path, "--cell", "CORE", "--dvcc", "dvcc_x"), "no cell dvcc_x")
+
+
+def test_metal_over_gate_garbled(tmp_path):
+    path = write_placed(tmp_path / "case.gds", [(METAL3, 101.8, -5, 102.2, 10)])
+    path.write_bytes(path.read_bytes()[:200])
+    assert_unreadable(run_tool(path, "--cell", "CORE"), "unreadable")
+
+
 # bad input
 def assert_unreadable(result, *words):
     assert result.returncode == 2
@@ -196,4 +262,5 @@ def test_named_cell(tmp_path):
     assert_unreadable(run_tool(path), "several top cells")
     result = run_tool(path, "--cell", "TOP")
     assert result.returncode == 1
-    assert figures(result.stdout) == {"lu_b_violations": 1, "wide_spacing_violations": 0}
+    assert figures(result.stdout) == {"lu_b_violations": 1, "wide_spacing_violations": 0,
+                                      "metal_over_gate_violations": 0}

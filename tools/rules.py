@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -17,7 +18,10 @@ TIE_REACH = 20.0
 CIRCLE_POINTS = 360
 
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-          "TopMetal2": (134, 0)}
+          "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+
+# metal of the parent cell that may not cross a gate of a placed dvcc, so that the four dvccs see alike metal
+OVER_GATE = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # rule, metal, space, line wider than, parallel run above, all in um
 WIDE_RULES = [("M1.e", "Metal1", 0.22, 0.3, 1.0), ("M1.f", "Metal1", 0.6, 10.0, 10.0)]
@@ -105,6 +109,36 @@ def wide_spacing(layout, cell):
     return found
 
 
+def metal_over_gate(layout, cell, name):
+    """shapes of the cell's own and of its children other than the cell called name, over a gate of that cell"""
+    found = []
+    placed = layout.cell(name)
+    if placed is None or placed.cell_index() == cell.cell_index():
+        return found
+    gates = shapes(layout, placed, ACTIV) & shapes(layout, placed, GATPOLY)
+    if gates.is_empty():
+        return found
+
+    own = {}
+    for metal in OVER_GATE:
+        index = layout.find_layer(*METALS[metal])
+        if index is None:
+            continue
+        shapes_iterator = db.RecursiveShapeIterator(layout, cell, index)
+        shapes_iterator.unselect_cells([placed.cell_index()])
+        own[metal] = db.Region(shapes_iterator)
+
+    instances = db.RecursiveInstanceIterator(layout, cell)
+    instances.targets = [placed.cell_index()]
+    for _ in instances.each():
+        trans = instances.trans() * instances.inst_trans()
+        where = trans.disp
+        for metal, region in own.items():
+            for marker in (region & gates.transformed(trans)).each():
+                found.append((metal, marker, f"{name} at ({where.x * layout.dbu:.3f}, {where.y * layout.dbu:.3f})"))
+    return found
+
+
 def location(marker, dbu):
     box = marker.bbox()
     return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
@@ -114,10 +148,12 @@ def parse(argv):
     parser = argparse.ArgumentParser(
         prog="rules.py",
         description="Check LU.b (every part of N+ Activ in the p-well within 20 um of a pSD tie) and the wide "
-        "metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on the flattened top cell of a GDS. "
+        "metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on the flattened top cell of a GDS, and that "
+        "no metal above Metal1 of the cell's own or of its other children crosses a gate of a placed dvcc. "
         "Exit 0 without violations, 1 with any, 2 when the layout cannot be read.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default the only top cell)")
+    parser.add_argument("--dvcc", help="cell whose gates the metal may not cross (default dvcc, if the layout has it)")
     return parser.parse_args(argv)
 
 
@@ -129,13 +165,21 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
+    if args.dvcc and layout.cell(args.dvcc) is None:
+        print(f"error: {args.gds}: no cell {args.dvcc}", file=sys.stderr)
+        return 2
+
     latchup_found = latchup(layout, cell)
     spacing_found = wide_spacing(layout, cell)
+    gate_found = metal_over_gate(layout, cell, args.dvcc or "dvcc")
     for rule, layer, marker in latchup_found + spacing_found:
         print(f"{rule} {layer} {location(marker, layout.dbu)}")
+    for layer, marker, instance in gate_found:
+        print(f"metal_over_gate {layer} {location(marker, layout.dbu)} over {instance}")
     print(f"lu_b_violations = {len(latchup_found)}")
     print(f"wide_spacing_violations = {len(spacing_found)}")
-    return 1 if latchup_found or spacing_found else 0
+    print(f"metal_over_gate_violations = {len(gate_found)}")
+    return 1 if latchup_found or spacing_found or gate_found else 0
 
 
 if __name__ == "__main__":
