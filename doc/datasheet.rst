@@ -6,7 +6,7 @@ Description
 
 DIBIQ is a continuous-time second-order low-pass filter with f0 = 1 MHz and Q = 0.707. It sits in the voltage and current sense paths of a PMIC and removes buck-converter switching ripple ahead of the housekeeping ADC. Its input drives only a gate, so the sense network sees a high impedance. The filter has no f0 trim.
 
-The filter is the Kerwin-Huelsman-Newcomb state-variable biquad built from four differential voltage current conveyors (DVCCs). It is variant C of Table I in "Kerwin-Huelsman-Newcomb Filters Using DVCCs" (Section II), the variant in which LP, BP and HP all have positive polarity. Every capacitor returns to VSS and every resistor to the mid-rail node VCM. A bias block derives the gate lines of the four DVCCs from a 10 uA reference current. DIBIQ is designed on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors, for one 3.0 to 3.6 V supply from -40 to 105 C. The drawn core measures 400 x 229.1 um.
+The filter is the Kerwin-Huelsman-Newcomb state-variable biquad built from four differential voltage current conveyors (DVCCs). It is variant C of Table I in "Kerwin-Huelsman-Newcomb Filters Using DVCCs" (Section II), the variant in which LP, BP and HP all have positive polarity. Every capacitor returns to VSS and every resistor to the mid-rail node VCM. A bias block derives the gate lines of the four DVCCs from a 10 uA reference current. DIBIQ is designed on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors, for one 3.0 to 3.6 V supply from -40 to 105 C. The drawn core measures 405.5 x 236.2 um.
 
 Block diagram
 -------------
@@ -600,7 +600,7 @@ The curves below are from the extracted layout, drawn by ``make plots`` on 2026-
 
 .. figure:: layout.png
 
-   The drawn core, 400 x 229.1 um (91,648 um2 in ``signoff run signoff/dibiq_core.toml`` of 2026-12-24). The four DVCCs are abutted in one row under a channel of metal3 tracks, and C1 and C2 are interleaved as eight 56 um units in two rows.
+   The drawn core, 405.5 x 236.2 um (95,787 um2 in ``signoff run signoff/dibiq_core.toml`` of 2026-12-25). The four DVCCs are abutted in one row under a channel of metal3 tracks, and C1 and C2 are interleaved as eight 56 um units in two rows.
 
 Changes from the published design
 ---------------------------------

@@ -145,3 +145,13 @@ Model distortion at slow_cold from the pair fit
 -----------------------------------------------
 
 The first large-signal fit gave each pair i = It tanh(vd / Vs) with Vs = Rdeg It + Vdeg, the tail current It against the pairs' common mode as a tanh knee. The fitted Rdeg came out negative and was held at zero, so the model's pair gain fell in step with the tail, and the soft knee of the fit took 4 % off the tail at 0.4 V above VCM, where the block run shows 2 %. At slow_cold the model read -57.9 dBc at 100 kHz and 0.8 Vpp against -77.5 dBc on the transistors, and -45.7 dBc at 1.2 Vpp against -51.5 dBc (`make sweeps`, 2026-12-25, on the first model). Fix: the small-signal gain and the saturation current of the pair are fitted apart, each against common mode with a knee whose sharpness is fitted too. The model then read -74.2, -62.6 and -50.1 dBc at 0.8, 1.0 and 1.2 Vpp at slow_cold (one model run at each amplitude on the fit of that corner), and its f0 stayed within 0.26 % of the transistors at the four corners.
+
+Extraction of the first redrawn DVCC
+------------------------------------
+
+The first draft of the redrawn DVCC never reached LVS in ``signoff run signoff/dibiq_core.toml --only drc,lvs`` of 2026-12-25. Magic wrote the DVCC's .ext file and then ran for more than 14 minutes inside ext2spice without writing the netlist, and the run was stopped. The DRC of the same run named the cause (M1.b). Where the pair drains came down through the tail tracks, a pair drain and a tail drain ran 0.05 um apart on metal1, and extractions of clipped parts of the flattened cell narrowed the hang to a 2 x 5 um region holding those two wires. Fix: the tail tracks now lie below the pair drain tracks, so the two sets of drains never meet, and the next extraction took 3 s. When Magic hangs on a cell, its DRC errors are worth clearing first.
+
+LVS of the split load rows
+--------------------------
+
+In the next run of the same day, LVS of dvcc found one rppd, one sg13_hv_pmos and two nets too few, and a net of three PMOS sources and drains left unmatched. The X and Z load units of the upper row are mirrored against those of the lower row (Z X over X Z), and both rows take their strips to the same four tracks between them. At every strip position one row's spx or px therefore met the other row's spz or pz on metal1, and the four load nets became two. Fix: the upper row sits 2 um to the right, which puts every upper strip at least 0.7 um from a lower one and clear of the lower row's gate line. A first shift of half a strip pitch gave an LVS match but left two spz vias 0.39 um apart beside the centre gap of the rows (V1.b), because that gap breaks the strip pitch. With 2 um the run found an LVS match and no DRC error.

@@ -59,15 +59,15 @@ The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 
 
 ## Layout
 
-Each cell is drawn by a short KLayout script in layout/ from the PDK's PCells, with straight metal placed by the script. `make layout` runs the core's script, which draws the DVCC and bias cells into its own layout and writes all three into build/gds/, so no parent carries a stale child.
+Each cell is drawn by a short KLayout script in layout/ from the PDK's PCells, with straight metal placed by the script. `make layout` runs the core's script, which draws the DVCC and bias cells into its own layout and writes all three into build/gds/, so no parent carries a stale child. The core's script reads the size of each X-node cap and the length of R1 to R5 from their load subcircuits in cells/dibiq_core.sp, so a cap is re-tuned in that file alone.
 
 | cell | size | area | drawn as |
 |---|---|---|---|
-| dvcc | 100 x 86.7 um | 8,670 um2 | pairs A and B each ABBA from half devices, each half in its own n-well tied to its source; tails, mirror, cascodes and the X and Z stages interdigitated with a dummy at each row end; degeneration resistors side by side |
-| dibiq_bias | 95 x 24 um | 2,280 um2 | the four NMOS sinks in one row with end dummies, cascodes above them, long rppd resistors folded into 20 um strips, decoupling caps over the devices |
-| dibiq_core | 400 x 229.1 um | 91,648 um2 | the four DVCCs abutted in one row on shared metal3 straps, a channel of metal3 tracks above it, C1 and C2 as eight 56 um units in two rows (ABBA over BAAB, no dummy units) on one metal5 VSS sheet with the 1 pF difference as a separate unit on C1, the X-node caps in one column, R1 to R5 in one row of 1 um rppd strips with a dummy at each end, and the bias block with its lines dropped on metal4 to the DVCC straps |
+| dvcc | 100 x 94 um | 9,400 um2 | pairs A and B each ABBA from half devices, each half in its own n-well tied to its source; the pair degeneration resistors as two halves each in one row, mirrored about its centre between dummies; the source resistors of the mirror and of the X and Z stages as ABBA pairs of folded strips with dummies between the pairs; the mirror, its cascodes, the X and Z stages and their cascodes ABBA from one- or two-finger units with a dummy at each row end; the X and Z loads as a cross-coupled quad of eight-finger units; the tails in one diffusion with one edge finger each; xcc over rz and xcn over the mirror's source resistors |
+| dibiq_bias | 115.5 x 24 um | 2,772 um2 | the four NMOS sinks in one row with end dummies, cascodes above them, long rppd resistors folded into strips of up to 20 um, decoupling caps over the devices |
+| dibiq_core | 405.5 x 236.2 um | 95,787 um2 | the four DVCCs abutted in one row on shared metal3 straps, a channel of metal3 tracks above it in which the X and XS wires of each DVCC run apart to the signal end of its resistor, C1 and C2 as eight 56 um units in two rows (ABBA over BAAB, no dummy units) on one metal5 VSS sheet with the 1 pF difference as a separate unit on C1, the X-node caps in one column, R1 to R5 in one row of 1 um rppd strips with a dummy at each end and the VCM port on a metal3 bus across their VCM ends, and the bias block with its lines dropped on metal4 past the right end of the DVCC row |
 
-Sizes and areas are those of the drawn cells in `signoff run signoff/dibiq_core.toml` of 2026-12-24. Substrate ties on VSS lie within 20 um of every N+ area outside a well, and every n-well is tied. Every core port is labelled on metal in the top cell. doc/layout.png is drawn from the GDS by `make doc/layout.png`.
+Sizes and areas are those of the drawn cells in `signoff run signoff/dibiq_core.toml` of 2026-12-25. Substrate ties on VSS lie within 20 um of every N+ area outside a well, and every n-well is tied. The VSS sheet comes down to the DVCC straps on the boundaries between DVCC slots, so no metal of the core's own above metal1 crosses a gate of any DVCC, and the four DVCCs see the same metal above them. tools/rules.py checks this rule along with LU.b and the wide-metal spacing. Each end of R1 to R5 has a via stack of two by two cuts. Every core port is labelled on metal in the top cell. doc/layout.png is drawn from the GDS by `make doc/layout.png`.
 
 ![layout](doc/layout.png)
 
