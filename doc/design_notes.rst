@@ -267,3 +267,13 @@ The degeneration that lowers the noise also divides the threshold mismatch of th
      - noise 119.5 uV at slow_hot, zphase_2 -0.81 deg at fast_hot before the caps are re-taken, and about 2,500 um2 more in each DVCC
 
 The variance is spread over every matched pair of the DVCC, so 5 mV needs about three times the area on each of them, pairs included. That costs the noise margin through the pairs' gm, the X loop's bandwidth through n1 and nd, and about 40 % more DVCC area, which the 0.1 mm2 core does not have. The row stays pending with the expected sigma and the 30-sample figure of the extracted layout, and offset trim is the way past it.
+
+Extraction of the first redrawn DVCC
+------------------------------------
+
+The first draft of the redrawn DVCC never reached LVS in ``signoff run signoff/dibiq_core.toml --only drc,lvs`` of 2026-12-25. Magic wrote the DVCC's .ext file and then ran for more than 14 minutes inside ext2spice without writing the netlist, and the run was stopped. The DRC of the same run named the cause (M1.b). Where the pair drains came down through the tail tracks, a pair drain and a tail drain ran 0.05 um apart on metal1, and extractions of clipped parts of the flattened cell narrowed the hang to a 2 x 5 um region holding those two wires. Fix: the tail tracks now lie below the pair drain tracks, so the two sets of drains never meet, and the next extraction took 3 s. When Magic hangs on a cell, its DRC errors are worth clearing first.
+
+LVS of the split load rows
+--------------------------
+
+In the next run of the same day, LVS of dvcc found one rppd, one sg13_hv_pmos and two nets too few, and a net of three PMOS sources and drains left unmatched. The X and Z load units of the upper row are mirrored against those of the lower row (Z X over X Z), and both rows take their strips to the same four tracks between them. At every strip position one row's spx or px therefore met the other row's spz or pz on metal1, and the four load nets became two. Fix: the upper row sits 2 um to the right, which puts every upper strip at least 0.7 um from a lower one and clear of the lower row's gate line. A first shift of half a strip pitch gave an LVS match but left two spz vias 0.39 um apart beside the centre gap of the rows (V1.b), because that gap breaks the strip pitch. With 2 um the run found an LVS match and no DRC error.
