@@ -22,13 +22,13 @@ xx5 x5 vcm vss dibiq_x1load
 xx6 x6 vcm vss dibiq_x1load
 
 * x-node wiring of the drawn core outside the dvcc, from the extraction of
-* signoff run signoff/dibiq_core.toml of 2026-12-24, x less the dvcc's own x and xs
-xw1 x1 vss cparasitic c=22f
-xw2 x2 vss cparasitic c=38f
-xw3 x3 vss cparasitic c=38f
-xw4 x4 vss cparasitic c=26f
-xw5 x5 vss cparasitic c=22f
-xw6 x6 vss cparasitic c=22f
+* signoff run signoff/dibiq_core.toml of 2026-12-25, x less the dvcc's own x and xs
+xw1 x1 vss cparasitic c=21f
+xw2 x2 vss cparasitic c=51f
+xw3 x3 vss cparasitic c=42f
+xw4 x4 vss cparasitic c=30f
+xw5 x5 vss cparasitic c=21f
+xw6 x6 vss cparasitic c=21f
 
 * z loads from the core: hp (r5), bp (c1) and lp (c2), with the other gates, wiring and the 1 pf adc load
 xhp1 z1 vcm vss dibiq_hpload

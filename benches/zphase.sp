@@ -13,11 +13,11 @@ xx3 x3 vcm vss dibiq_xload
 xx4 x4 vcm vss dibiq_xload
 
 * x-node wiring of the drawn core outside the dvcc, from the extraction of
-* signoff run signoff/dibiq_core.toml of 2026-12-24, x less the dvcc's own x and xs
-xw1 x1 vss cparasitic c=22f
-xw2 x2 vss cparasitic c=38f
-xw3 x3 vss cparasitic c=38f
-xw4 x4 vss cparasitic c=26f
+* signoff run signoff/dibiq_core.toml of 2026-12-25, x less the dvcc's own x and xs
+xw1 x1 vss cparasitic c=21f
+xw2 x2 vss cparasitic c=51f
+xw3 x3 vss cparasitic c=42f
+xw4 x4 vss cparasitic c=30f
 
 * z into a mid-rail ammeter
 vz1 z1 vcm dc 0

@@ -29,7 +29,7 @@ xcx x vss cap_cmim w=3u l=3u
 * x node of dvcc2 to dvcc4: r2, r3 or r4 and its phase cap
 .subckt dibiq_xload x vcm vss
 xr x vcm vss rppd w=1u l=30.7u b=0 $ 7.96 kohm from tools/khn_size.py at 20 pf
-xcx x vss cap_cmim w=15.2u l=15.2u
+xcx x vss cap_cmim w=15.6u l=15.6u
 .ends dibiq_xload
 
 * r5 on hp
