@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import dvcc_params  # noqa: E402
+import wrdata  # noqa: E402
 import model_bench  # noqa: E402
 from wrdata import WaveError  # noqa: E402
 
@@ -356,6 +357,25 @@ def test_fit_of_known_block_runs(tmp_path):
         assert places[place]["beta"] == pytest.approx(1.02, rel=1e-6)
         assert places[place]["cxz"] == pytest.approx(200e-15, rel=1e-6)
     assert text.count(".model dvcc_place") == 4
+
+
+def test_pair_fit_leaves_out_common_modes_below_the_input_range(tmp_path):
+    synthetic_runs(tmp_path)
+    names, columns = wrdata.read(tmp_path / "pairs.txt", nested=True)
+    offset, ta, rdeg = columns["v(co)"], columns["v(xa.ta)"], columns["rdeg"]
+    sa1, sa2 = columns["v(xa.sa1)"], columns["v(xa.sa2)"]
+    # pair devices in triode below the range: 30 % less steered current, the tail unchanged
+    low = offset < -0.45
+    middle = (sa1 + sa2) / 2
+    half = (sa1 - sa2) / 2
+    sa1 = np.where(low, middle + 0.7 * half, sa1)
+    sa2 = np.where(low, middle - 0.7 * half, sa2)
+    write_real(tmp_path / "pairs.txt", {"v-sweep": columns[names[0]], "v(co)": offset, "v(xa.ta)": ta,
+                                       "v(xa.sa1)": sa1, "v(xa.sa2)": sa2, "rdeg": rdeg})
+    common, _, record = dvcc_params.pair_parameters(tmp_path, VDD, VCM)
+    assert common["it0"] == pytest.approx(40e-6, rel=0.01)
+    assert common["vhead"] == pytest.approx(0.5, abs=0.01)
+    assert min(VDD - VCM - headroom for headroom in record["headroom"]) == pytest.approx(-0.4, abs=1e-6)
 
 
 def test_fit_command_writes_the_cards(tmp_path):

@@ -30,6 +30,7 @@ MAX_LOOP_RESIDUAL = 0.01
 X_RANGE_ERROR = 0.02
 PAIR_SPAN = 0.5
 PAIR_LEAST_TAIL = 0.25
+PAIR_LOWEST = -0.45
 TAIL_SHARPNESS = (1, 1.5, 2, 3, 4, 6, 8)
 
 # gain against common mode: the cubic is held past GAIN_WINDOW, and each point is fitted to within
@@ -420,11 +421,12 @@ def pair_parameters(directory, vdd, vcm):
         middle = np.argmin(np.abs(vd[rows]))
         tail_at_zero[value] = ((2 * ta[rows] - sa1[rows] - sa2[rows]) / rdeg[rows])[middle]
 
-    # a tail in deep triode grows with the difference, so those common modes are left out
+    # a tail in deep triode grows with the difference, so those common modes are left out, and so are
+    # those below the input range, where the pair devices leave saturation against the mirror instead
     largest = max(tail_at_zero.values())
     headroom, tails, gains, offsets = [], [], [], []
     for value in np.unique(groups):
-        if tail_at_zero[value] < PAIR_LEAST_TAIL * largest:
+        if tail_at_zero[value] < PAIR_LEAST_TAIL * largest or value < PAIR_LOWEST - 1e-9:
             continue
         rows = (groups == value) & (np.abs(vd) <= PAIR_SPAN + 1e-9)
         difference = (sa1[rows] - sa2[rows]) / rdeg[rows]
