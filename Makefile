@@ -25,7 +25,8 @@ model:
 	openvaf models/dvcc.va -o build/model/dvcc.osdi
 
 rules: layout
-	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
+	@for cell in dvcc dibiq_bias; do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
+	@echo "dibiq_core:"; $(PYTHON) tools/rules.py build/gds/dibiq_core.gds --cell dibiq_core --dvcc dvcc
 
 doc/layout.png: layout tools/layout_png.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds/dibiq_core.gds -rd png=$@ -r tools/layout_png.py

@@ -223,6 +223,12 @@ def test_metal_over_gate_missing_dvcc(tmp_path):
     assert_unreadable(run_tool(path, "--cell", "CORE", "--dvcc", "dvcc_x"), "no cell dvcc_x")
 
 
+def test_metal_over_gate_dvcc_never_placed(tmp_path):
+    # the dvcc cell is in the file but the checked cell, the bias cell, does not place it
+    path = write_placed(tmp_path / "case.gds", [(METAL3, 101.8, 0, 102.2, 2)], bias_boxes=[(METAL3, 0, 0, 4, 2)])
+    assert_unreadable(run_tool(path, "--cell", "bias", "--dvcc", "dvcc"), "places no dvcc")
+
+
 def test_metal_over_gate_garbled(tmp_path):
     path = write_placed(tmp_path / "case.gds", [(METAL3, 101.8, -5, 102.2, 10)])
     path.write_bytes(path.read_bytes()[:200])

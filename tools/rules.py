@@ -130,13 +130,24 @@ def metal_over_gate(layout, cell, name):
 
     instances = db.RecursiveInstanceIterator(layout, cell)
     instances.targets = [placed.cell_index()]
+    placements = 0
     for _ in instances.each():
+        placements += 1
         trans = instances.trans() * instances.inst_trans()
         where = trans.disp
         for metal, region in own.items():
             for marker in (region & gates.transformed(trans)).each():
                 found.append((metal, marker, f"{name} at ({where.x * layout.dbu:.3f}, {where.y * layout.dbu:.3f})"))
+    if not placements:
+        raise LayoutError(f"cell {cell.name} places no {name}")
     return found
+
+
+def metal_over_gate_if_placed(layout, cell, name):
+    placed = layout.cell(name)
+    if placed is None or placed.cell_index() not in cell.called_cells():
+        return []
+    return metal_over_gate(layout, cell, name)
 
 
 def location(marker, dbu):
@@ -171,7 +182,12 @@ def main(argv=None):
 
     latchup_found = latchup(layout, cell)
     spacing_found = wide_spacing(layout, cell)
-    gate_found = metal_over_gate(layout, cell, args.dvcc or "dvcc")
+    try:
+        gate_found = metal_over_gate(layout, cell, args.dvcc) if args.dvcc else \
+            metal_over_gate_if_placed(layout, cell, "dvcc")
+    except LayoutError as error:
+        print(f"error: {args.gds}: {error}", file=sys.stderr)
+        return 2
     for rule, layer, marker in latchup_found + spacing_found:
         print(f"{rule} {layer} {location(marker, layout.dbu)}")
     for layer, marker, instance in gate_found:
