@@ -1,9 +1,9 @@
 Crossings
 =========
 
-Each block's shortest benches (ac, stab, zphase, supply, startup) were run once on the schematic, outside CI, at the crossings of process, supply, temperature and passives that the locked corners leave out. VCM was set to half the supply in every case. `make crossings` repeats the runs and writes its logs to build/crossings/. The cases with a process, resistor or capacitor corner outside the locked set are defined in crossings/dibiq_crossings.toml.
+Each block's shortest benches (ac, stab, zphase, supply, startup) were run once on the extracted layout, outside CI, at the crossings of process, supply, temperature and passives that the locked corners leave out. VCM was set to half the supply in every case. ``make crossings`` repeats the runs and writes its logs to build/crossings/. The cases with a process, resistor or capacitor corner outside the locked set are defined in crossings/dibiq_crossings.toml.
 
-The figures below are from the schematic (estimated wire loads) in the `make crossings` run of 2026-12-24.
+The figures below are from the extracted layout in the ``make crossings`` run of 2026-12-25, in which the filter testbenches simulate the extracted core and the stab and zphase testbenches the extracted DVCC with the core's X loads.
 
 .. list-table::
    :header-rows: 1
@@ -25,60 +25,60 @@ The figures below are from the schematic (estimated wire loads) in the `make cro
      - -40
      - 3.6 / 1.8
      - high, high
-     - 0.836
+     - 0.832
      - 0.702
-     - 72.9 / 62.5
-     - 75.8
-     - +0.358 / +0.569
-     - 0.822
+     - 65.4 / 56.1
+     - 73.5
+     - +0.311 / +0.460
+     - 0.936
      - 1.39
    * - fast, cold, high supply
      - ff
      - -40
      - 3.6 / 1.8
      - typical
-     - 1.012
-     - 0.702
-     - 69.1 / 60.2
-     - 74.2
-     - +0.211 / +0.337
-     - 0.824
+     - 1.006
+     - 0.701
+     - 63.3 / 55.2
+     - 74.5
+     - +0.202 / +0.274
+     - 0.937
      - 1.31
    * - fast, hot, low supply
      - ff
      - 105
      - 3.0 / 1.5
      - low, low
-     - 1.240
-     - 0.708
-     - 62.2 / 59.2
-     - 69.7
-     - -0.387 / -0.563
-     - 0.818
-     - 1.22
+     - 1.227
+     - 0.705
+     - 63.4 / 58.3
+     - 72.9
+     - -0.263 / -0.479
+     - 0.934
+     - 1.23
    * - slow MOS, low R and C
      - ss
      - 105
      - 3.0 / 1.5
      - low, low
-     - 1.243
-     - 0.709
-     - 62.1 / 59.7
-     - 69.4
-     - -0.464 / -0.680
-     - 0.812
-     - 1.22
+     - 1.229
+     - 0.705
+     - 64.1 / 59.1
+     - 72.4
+     - -0.319 / -0.563
+     - 0.929
+     - 1.23
    * - fast MOS, high R and C
      - ff
      - -40
      - 3.6 / 1.8
      - high, high
-     - 0.836
+     - 0.831
      - 0.702
-     - 71.8 / 61.4
-     - 75.8
-     - +0.385 / +0.610
-     - 0.827
+     - 64.5 / 55.1
+     - 73.4
+     - +0.351 / +0.521
+     - 0.940
      - 1.39
 
-Every block worked in every case, and every row was met except zphase_2 to zphase_4. Those rows already miss at the locked corners and stand in the pending list. The crossing widens their spread from -0.680 deg (slow MOS with low R and C, where the X loop is slowest against the largest X current) to +0.610 deg (fast MOS with high R and C). Q stays between 0.702 and 0.709, so the filter figures are not at risk. The worst phase margin of the crossings is 59.2 deg (fast, hot, low supply), against 59.1 deg at fast_hot.
+Every block worked in every case. Every row was met except zphase_2 to zphase_4 at two crossings. With slow MOS at 105 C and low R and C, where the X loop is slowest against the largest X current, they read -0.507, -0.528 and -0.563 deg, and with fast MOS at -40 C and high R and C zphase_2 reads +0.521 deg, against the +/-0.5 deg band that the locked corners meet. The misses stand in signoff/pending as a project item. Q stays between 0.701 and 0.705 in every case, so the filter figures are not at risk. The least phase margin of the crossings is 55.1 deg (fast MOS, -40 C, high R and C), against 56.1 deg at slow_cold.

@@ -106,9 +106,9 @@ The expressions for w0 and Q are equations (6) of "Kerwin-Huelsman-Newcomb Filte
      - cap_cmim, 3 um by 3 um
    * - X-node caps of DVCC2 to DVCC4
      -
-     - cap_cmim, 14.5 um by 14.5 um
+     - cap_cmim, 15.6 um by 15.6 um
 
-Each DVCC contains two source-degenerated PMOS pairs with their bodies on their sources, one cascoded NMOS mirror, and matched cascoded common-source X and Z stages at 60 uA. The X loop is compensated by a Miller capacitor with an 18 kOhm nulling resistor. The Z stage is a copy of the X stage, so i(Z) follows i(X).
+Each DVCC contains two source-degenerated PMOS pairs on 54 uA tails with their bodies on their sources, one cascoded NMOS mirror, and matched cascoded common-source X and Z stages at 60 uA. The mirror devices, the X and Z NMOS and their PMOS loads each have an rppd source resistor. The X loop is compensated by a Miller capacitor with a 41 kOhm nulling resistor and by a shunt capacitor from its high-impedance node to VSS. The Z stage is a copy of the X stage, so i(Z) follows i(X).
 
 Pins
 ----
@@ -270,9 +270,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - source
    * - lp_f0
      - frequency of the dominant LP pole pair, untrimmed
-     - 0.835
-     - 1.006
-     - 1.242
+     - 0.832
+     - 1.001
+     - 1.228
      - 0.65 to 1.35
      - MHz
      - met
@@ -281,15 +281,15 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - quality factor of the dominant LP pole pair
      - 0.702
      - 0.703
-     - 0.706
+     - 0.704
      - 0.60 to 0.85
      -
      - met
      - extracted
    * - lp_gain_10k
      - LP gain at 10 kHz
-     - -0.008
      - -0.003
+     - -0.002
      - -0.002
      - -0.5 to 0.5
      - dB
@@ -297,27 +297,27 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - atten_10m
      - attenuation from VIN to LP at 10 MHz
-     - 34.5
-     - 38.1
-     - 41.0
+     - 33.6
+     - 36.6
+     - 39.1
      - at least 30
      - dB
      - met
      - extracted
    * - noise
      - LP output noise from 1 kHz to 1 MHz, rms, from .noise
-     - 126.8
-     - 133.4
-     - 155.4
+     - 88.4
+     - 99.1
+     - 117.5
      - at most 200
      - uV
      - met
      - extracted
    * - thd
      - THD at 100 kHz with 0.8 Vpp about VCM, from a transient
-     - -82.9
-     - -82.9
-     - -70.8
+     - -89.0
+     - -87.6
+     - -72.8
      - at most -50
      - dBc
      - met
@@ -325,7 +325,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - idd
      - idle supply current from VDD, at tt only
      -
-     - 0.822
+     - 0.936
      -
      - at most 1.0
      - mA
@@ -334,7 +334,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - function_tt
      - 10 MHz ripple attenuation in a transient from power-up with a 100 kHz 0.8 Vpp signal passing, at tt only
      -
-     - 38.1
+     - 36.7
      -
      - at least 30
      - dB
@@ -342,45 +342,45 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - function
      - as function_tt, at every corner
-     - 34.6
-     - 38.1
-     - 41.1
+     - 33.7
+     - 36.7
+     - 39.2
      - at least 30
      - dB
      - met
      - extracted
    * - pm_x1
      - phase margin of the X loop of DVCC1
-     - 64.1
-     - 70.5
-     - 76.4
+     - 63.4
+     - 64.6
+     - 65.4
      - at least 50
      - deg
      - met
      - extracted
    * - pm_x2
      - phase margin of the X loop of DVCC2
-     - 58.9
-     - 60.2
-     - 61.6
+     - 56.1
+     - 57.2
+     - 58.2
      - at least 50
      - deg
      - met
      - extracted
    * - pm_x3
      - phase margin of the X loop of DVCC3
-     - 58.9
-     - 60.2
-     - 61.6
+     - 56.4
+     - 57.5
+     - 58.5
      - at least 50
      - deg
      - met
      - extracted
    * - pm_x4
      - phase margin of the X loop of DVCC4
-     - 60.9
-     - 62.8
-     - 65.0
+     - 57.4
+     - 58.4
+     - 59.3
      - at least 50
      - deg
      - met
@@ -414,117 +414,117 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - noise_120
      - as noise
-     - 126.8
-     - 133.4
-     - 155.4
+     - 88.4
+     - 99.1
+     - 117.5
      - at most 120
      - uV
-     - unmet (stretch)
+     - met (stretch)
      - extracted
    * - tran_gain
      - 100 kHz gain to LP in the function transient after power-up
-     - -0.009
-     - -0.004
-     - -0.004
+     - -0.006
+     - -0.003
+     - -0.003
      - -0.5 to 0.5
      - dB
      - met
      - extracted
    * - thd_600k
      - THD at 600 kHz (0.6 f0) with 0.8 Vpp about VCM, from a transient
-     - -56.3
-     - -53.9
-     - -52.2
+     - -57.4
+     - -57.4
+     - -56.5
      - at most -50
      - dBc
      - met
      - extracted
    * - pm_xpeak_source
      - X-loop phase margin of DVCC1 sourcing its largest bench current (0.35 V across R1)
-     - 69.0
-     - 72.7
-     - 76.2
+     - 69.3
+     - 73.2
+     - 73.6
      - at least 50
      - deg
      - met
      - extracted
    * - pm_xpeak_sink
      - X-loop phase margin of DVCC1 sinking its largest bench current (0.35 V across R1)
-     - 73.3
-     - 79.5
-     - 86.4
+     - 72.9
+     - 75.3
+     - 76.1
      - at least 50
      - deg
      - met
      - extracted
    * - zphase_1
      - phase of i(Z) over v(Y1) - v(Y2) at 1 MHz, DVCC1 with R1
-     - -0.398
-     - 0.065
-     - 0.391
+     - -0.260
+     - 0.048
+     - 0.310
      - -0.5 to 0.5
      - deg
      - met
      - extracted
    * - zphase_2
      - as zphase_1, DVCC2 with R2
-     - -0.591
-     - 0.113
-     - 0.622
+     - -0.417
+     - 0.051
+     - 0.456
      - -0.5 to 0.5
      - deg
-     - unmet
+     - met
      - extracted
    * - zphase_3
      - as zphase_1, DVCC3 with R3
-     - -0.591
-     - 0.113
-     - 0.622
+     - -0.438
+     - 0.025
+     - 0.426
      - -0.5 to 0.5
      - deg
-     - unmet
+     - met
      - extracted
    * - zphase_4
      - as zphase_1, DVCC4 with R4
-     - -0.625
-     - 0.074
-     - 0.575
+     - -0.471
+     - -0.015
+     - 0.377
      - -0.5 to 0.5
      - deg
-     - unmet
+     - met
      - extracted
    * - q_mismatch
      - Q of every one of 30 mismatch samples at tt
-     - 0.688
+     - 0.698
      -
-     - 0.715
+     - 0.712
      - 0.60 to 0.85
      -
      - met
      - extracted
    * - lp_f0_mismatch
      - f0 of every one of 30 mismatch samples at tt
-     - 0.997
+     - 0.992
      -
-     - 1.018
+     - 1.010
      - 0.65 to 1.35
      - MHz
      - met
      - extracted
    * - recovery_overload_low
      - 100 kHz gain 20 us after VIN is released from 0.2 V, held there for 20 us through 1 kOhm
-     - -0.009
-     - -0.004
-     - -0.004
+     - -0.006
+     - -0.003
+     - -0.003
      - -0.5 to 0.5
      - dB
      - met
      - extracted
    * - recovery_overload_high
      - as recovery_overload_low, released from VDD - 0.2 V
-     - -0.009
-     - -0.004
-     - -0.004
+     - -0.006
+     - -0.003
+     - -0.003
      - -0.5 to 0.5
      - dB
      - met
@@ -540,9 +540,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - device_voltage
      - largest steady-state magnitude of Vgs, Vds or Vgd of any MOS, VDD 3.6 V and VCM 1.8 V at every corner, 100 kHz 0.8 Vpp signal
-     - 2.02
-     - 2.17
-     - 2.34
+     - 1.88
+     - 2.04
+     - 2.21
      - at most 3.3
      - V
      - met
@@ -623,13 +623,15 @@ The published design is variant C as simulated in Section III of "Kerwin-Huelsma
      - The specification asks for a cascoded mirror that distributes a 10 uA reference current. Every line is set by IREF alone, so the block has no loop and no zero-current state. A first bias block with such a loop stayed at zero current at slow_cold.
    * - Each pair half is a PMOS device with its body on its own source, in its own n-well.
      - Pair A's common mode follows VIN. With its bodies on a rail its gm would move with VIN, and the design review put HD2 near -55 dBc.
-   * - Both pairs are degenerated by 5.7 kOhm a side.
-     - At 0.6 f0 and 0.8 Vpp the pairs carry about 0.35 V of Y1 - Y2, which must stay linear. The degeneration roughly doubles the mirror noise referred to the inputs and was kept for the linear range.
+   * - Both pairs are degenerated by 4.2 kOhm a side, on 54 uA tails.
+     - At 0.6 f0 and 0.8 Vpp the pairs carry about 0.35 V of Y1 - Y2, which must stay linear. The linear range follows the tail current times the degeneration, so the tails were raised from 40 to 54 uA with the resistors cut in step, which lowers the noise of the pair section within the 0.95 mA supply budget.
+   * - The mirror, the X and Z NMOS and the PMOS loads have rppd source resistors.
+     - They divide the devices' current noise and threshold mismatch by 1 + gm Rs without gate area on n1 or nd, the X loop's inner nodes. LP noise at slow_hot fell from 156.2 to 117.9 uV on the schematic over the attempts recorded in the Design notes.
    * - The X and Z stages are matched cascoded common-source NMOS stages with PMOS current-source loads, at 60 uA each.
      - The inverting stage makes the X loop negative. The shared cascodes hold both drains at the same voltages and raise the Z output resistance, so i(Z) matches i(X). At 0.6 f0 and 0.8 Vpp DVCC1 must carry 31 uA in X, while a 40 uA stage could source only 38 uA, and the thd600k testbench read -49.6 dBc at tt before the change and -54.8 dBc after it.
-   * - The X loop has Miller compensation with an 18 kOhm nulling resistor.
-     - The Miller capacitor keeps the loop's unity gain independent of R. The resistor places a left-half-plane zero near the second pole and added 12 to 15 deg of margin at tt.
-   * - A cap_cmim sits on each X node, 3 um a side on X1 and 14.5 um a side on X2 to X4, sized with the wiring of the drawn core included.
+   * - The X loop has a 216 fF Miller capacitor with a 41 kOhm nulling resistor and a 294 fF shunt capacitor to VSS.
+     - Z copies the Miller current, which leads the current in R by about w Cc (R + 1/gm2), so it grows with R. With Miller compensation alone DVCC1, which has the largest R, read +1.3 deg at slow_cold with no X cap. The shunt part adds lag and no copied current. The resistor places a left-half-plane zero near the loop's unity gain.
+   * - A cap_cmim sits on each X node, 3 um a side on X1 and 15.6 um a side on X2 to X4, sized with the wiring of the drawn core included.
      - Z copies every current that leaves X, including the capacitive current, so i(Z) leads v(Y1) - v(Y2) while the finite X loop lags. The caps set the copied lead to cancel the X-loop lag at f0, and R1, the larger resistor, needs the smaller cap.
    * - C1 and C2 are drawn from one unit size, and C1 carries an extra unit for 1 pF.
      - LP carries the 1 pF gate of the ADC driver, so C2 is drawn smaller by that 1 pF and both integrating nodes carry the same total, as the design equations assume.
@@ -639,23 +641,22 @@ The published design is variant C as simulated in Section III of "Kerwin-Huelsma
 Limits of use
 -------------
 
-The figures in this section are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-24.
+The figures in this section are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25.
 
 LP must be loaded by the 1 pF gate of the ADC driver with no DC path. C2 is drawn for that load, and a different load changes the LP node's total capacitance and so f0 and Q. HP and BP must see at most 50 fF each, which is the load of every testbench. A larger load on HP raises Q, and a load on BP adds to C1.
 
-The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner.
+The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run once on the extracted layout (Crossings). Every block works there, and zphase_2 to zphase_4 reach -0.56 and +0.52 deg, outside the +/-0.5 deg band of their rows, with Q between 0.701 and 0.705.
 
 IREF must be 10 uA into iref. Other values are not characterized. With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
 
-The supply range is 3.0 to 3.6 V with VCM at half the supply. Every testbench drives VDD and VCM from ideal sources, so the rejection of supply and mid-rail disturbances and the source impedance that VCM may have are not characterized. At 3.6 V with the 100 kHz 0.8 Vpp signal, no MOS sees more than 2.34 V in steady state, against the 3.3 V rating of sg13_hv.
+The supply range is 3.0 to 3.6 V with VCM at half the supply. Every testbench drives VDD and VCM from ideal sources, so the rejection of supply and mid-rail disturbances and the source impedance that VCM may have are not characterized. At 3.6 V with the 100 kHz 0.8 Vpp signal, no MOS sees more than 2.21 V in steady state, against the 3.3 V rating of sg13_hv.
 
 The following are not characterized:
 
-- Density rules and antenna rules. ``signoff run signoff/dibiq_core.toml`` of 2026-12-24 ran density rules only on cells marked for them, and none is, and it did not run antenna rules. That run found zero errors in the PDK's DRC deck and an LVS match for dvcc, dibiq_bias and dibiq_core.
+- Density rules and antenna rules. ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 ran density rules only on cells marked for them, and none is, and it did not run antenna rules. That run found zero errors in the PDK's DRC deck and an LVS match for dvcc, dibiq_bias and dibiq_core.
 - Wire resistance. The extractions of that run and of ``signoff run signoff/dibiq.toml`` carry wiring capacitance only, because neither configuration asks for resistance.
-- The n-well junction capacitance of the pair sources, which Magic's extraction for the PDK does not give. One schematic run with 40 fF on each pair-source well moved the X-loop margins by at most 1.2 deg, so the wells are left out of the testbenches.
-- Mismatch at any corner other than tt. Each mismatch row uses 30 samples at tt. The extracted netlist draws mismatch for each unit of a device while the schematic draws it once per device, and which of the two the PDK's statistical model intends was not analyzed.
-- The crossings of process, supply, temperature and passives that the locked corners leave out, on the extracted layout. They were run once on the schematic, as recorded in Crossings.
+- The n-well junction capacitance of the pair sources, which Magic's extraction for the PDK does not give. One schematic run of the first design, whose pairs were half as wide, with 40 fF on each pair-source well moved the X-loop margins by at most 1.2 deg, so the wells are left out of the testbenches. That run was not repeated for the present pairs.
+- Mismatch at any corner other than tt. Each mismatch row uses 30 samples at tt. The extracted netlist draws mismatch for each unit of a device while the schematic draws it once per device. The threshold, current-factor and sheet-resistance parts of the expected sigma come out alike in both, and the length and width parts differ (Design notes, Expected offset from DC sensitivities).
 
 Behavioural model
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand calculation, with no circuit simulation. A second reading of the plan against the specification added two cases (12 and 13). Each row gives the failing case, its severity, the fix and the run in this project that covers it. Runs named "signoff run" are `signoff run signoff/dibiq.toml` of 2026-12-24 on the extracted layout, and crossings are the schematic runs of `make crossings` of the same date.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand calculation, with no circuit simulation. A second reading of the plan against the specification added two cases (12 and 13). Each row gives the failing case, its severity, the fix and the run in this project that covers it. Runs named "signoff run" are ``signoff run signoff/dibiq.toml`` of 2026-12-25 on the extracted layout of the degenerated DVCC, and crossings are the extracted runs of ``make crossings`` of the same date.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 1 pF load on HP puts a pole at 1/(2 pi R5 C_HP) inside the loop and raises Q to about 0.86 at fast_hot.
      - serious
      - Only LP carries the 1 pF load. HP and BP see at most 50 fF in every bench, and the HP wire load is 20 fF.
-     - Row q at four corners, run: 0.702 to 0.706. The crossing of slow MOS, hot, low R and low C, run: 0.709.
+     - Row q at four corners, run: 0.702 to 0.704. The crossing of slow MOS, hot, low R and low C, run: 0.705.
    * - 2
      - Z copies the capacitive current that leaves X, so i(Z)/v(Y) leads by several degrees at f0 and Q falls below 0.60.
      - serious
-     - Miller compensation keeps fu independent of R. A cap_cmim at each X node is sized so that the copied lead cancels the X-loop lag at f0.
-     - Rows zphase_1 to zphase_4, run: DVCC1 within 0.40 deg, DVCC2 to DVCC4 reach +0.62 and -0.63 deg and stay pending. Row q, run, met.
+     - The X loop has a Miller cap with a nulling resistor and a shunt cap to VSS, so the copied Miller current gives DVCC1 with the largest R no excess lead. A cap_cmim at each X node is sized so that the copied lead cancels the X-loop lag at f0.
+     - Rows zphase_1 to zphase_4, run: within 0.31, 0.46, 0.44 and 0.47 deg of zero. Row q, run, met. At two crossings zphase_2 to zphase_4 reach -0.56 and +0.52 deg, listed as pending.
    * - 3
      - Reading f0 at -90 deg and Q from the gain at f0 is exact only for two poles, and misreads a third-order response by 13 %.
      - serious
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 4
      - The output stages' current noise was left out of the noise budget, and at 10 pF it leaves 7 % margin on the 200 uV row.
      - serious
-     - C = 20 pF with R halved. Output devices run at gm/ID of about 3.3 with 48 um2 of gate.
-     - Row noise, run: 155.4 uV at slow_hot, met. Stretch row noise_120, run: missed.
+     - C = 20 pF with R halved. The output stages, their loads and the mirror have rppd source resistors.
+     - Row noise, run: 117.5 uV at slow_hot, met. Stretch row noise_120, run: met.
    * - 5
      - The worst noise and Q case (hot, high R, low C) was in no locked corner.
      - serious
@@ -40,13 +40,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 6
      - Sources large enough for the flicker budget put the second pole of the X loop near its unity gain.
      - serious
-     - The output stages are sized from the gm/ID table, and an 18 kOhm nulling resistor adds a left-half-plane zero that lifted the margin by 12 to 15 deg at tt.
-     - Rows pm_x1 to pm_x4, run: at least 58.9 deg. Row noise, run.
+     - The output stages are sized from the gm/ID table, and a 41 kOhm nulling resistor adds a left-half-plane zero near the loop's unity gain.
+     - Rows pm_x1 to pm_x4, run: at least 56.1 deg. Row noise, run.
    * - 7
      - A 30 uA class-A X stage nears cut-off at 31 uA and loses its phase margin.
      - moderate
      - The X and Z stages run at 60 uA.
-     - Rows pm_xpeak_source and pm_xpeak_sink, run: at least 69.0 deg. Rows recovery_overload_low and recovery_overload_high, run: within 0.01 dB of 0 dB 20 us after the release.
+     - Rows pm_xpeak_source and pm_xpeak_sink, run: at least 69.3 deg. Rows recovery_overload_low and recovery_overload_high, run: within 0.01 dB of 0 dB 20 us after the release.
    * - 8
      - The offset budget did not add up, giving about 13 mV against the 5 mV stretch row.
      - moderate
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Loads and parasitics on BP and LP moved f0 by about -10 %.
      - moderate
      - C2 is drawn smaller by the 1 pF load, and wire loads are in the schematic.
-     - Row lp_f0, run: 0.835 to 1.242 MHz. The crossings of the resistor corner against temperature, run: 0.836 MHz (fast MOS, -40 C, R and C high) and 1.243 MHz (slow MOS, 105 C, R and C low).
+     - Row lp_f0, run: 0.832 to 1.228 MHz. The crossings of the resistor corner against temperature, run: 0.831 MHz (fast MOS, -40 C, R and C high) and 1.229 MHz (slow MOS, 105 C, R and C low).
    * - 10
      - With pair bodies on VSS, pair A's gm moves with VIN and HD2 reaches about -55 dBc.
      - moderate
      - Both pairs have their bodies on their own sources.
-     - Row thd, run: -70.8 dBc at slow_hot.
+     - Row thd, run: -72.8 dBc at slow_hot.
    * - 11
      - A "source device" read as a follower would make the X loop positive.
      - moderate
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 13
      - At 0.6 f0 and 0.8 Vpp, |VIN - LP| reaches 0.35 V, and DVCC1 must carry 31 uA in X, which a 40 uA class-A stage barely gives.
      - serious
-     - Both pairs are degenerated equally (5.7 kOhm a side), and the X and Z stages run at 60 uA.
-     - Project row thd_600k, run: -52.2 dBc at slow_hot, met. Row noise, run: met.
+     - Both pairs are degenerated equally (4.2 kOhm a side on 54 uA tails), and the X and Z stages run at 60 uA.
+     - Project row thd_600k, run: -56.5 dBc at slow_hot, met. Row noise, run: met.
 
 Second review
 -------------
@@ -96,7 +96,7 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - `signoff sim --at vdd=3.0` keeps the corner's vcm of 1.8 V, so the input swings 1.4 to 2.2 V on a 3.0 V supply, and THD reads -71.5 dBc at a bias the product never sees. A row with `at = {vdd = 3.6}` has the same trap.
      - moderate
      - Every supply crossing also sets VCM to half its supply, and the crossing table records the VCM used.
-     - Crossing table of `make crossings`, run on the schematic with VCM given in every case. Row device_voltage sets vdd = 3.6 and vcm = 1.8 together, run.
+     - Crossing table of ``make crossings``, run on the extracted layout with VCM given in every case. Row device_voltage sets vdd = 3.6 and vcm = 1.8 together, run.
    * - 2
      - A model fault that widens the Z stage of the shared DVCC moves the transistors and the block runs alike, so the model's f0 error stays near zero, and after layout a patch to the schematic alone moves no simulated figure.
      - serious
@@ -116,5 +116,80 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - C1 and C2 as a 2 x 4 array of 57 um units with a ring of unit-size dummies need a 4 x 6 array of 83,000 um2, and the core exceeds 0.1 mm2 before routing.
      - moderate
      - One unit size for both, interleaved in two rows without dummy units. The 1 pF difference is a separate unit on C1.
-     - Row core_area in signoff/dibiq_core.toml, run: 91,648 um2.
+     - Row core_area in signoff/dibiq_core.toml, run: 95,787 um2.
 
+
+Third review
+------------
+
+After the brief was built (core drawn, every binding row met on the extracted layout, model and datasheet), the plan for the stretch rows and the f0 trim was given with the specification and the landed design to one reviewer who had no part in it. Findings 1 and 2 were confirmed by the reviewer's schematic runs, finding 3 by a deck of one switch, and finding 4 by reading. Findings 3 and 4 concern the f0 trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and whether run
+   * - 1
+     - Four times the gate area on the X and Z NMOS (24u/8u) cut the X loop's unity gain at slow_hot from 22.8 to 10.9 MHz and put f0 at 1.391 MHz and Q at 0.744 at fast_hot. Four times the mirror area put pm_x2 at 50.5 deg at slow_hot.
+     - serious
+     - No gate area is added on n1 or nd for noise or matching. rppd source resistors under the mirror, the X and Z NMOS and the PMOS loads cut their noise and threshold mismatch instead, and every step was checked on the margins, zphase and f0 at fast_hot.
+     - Design notes, Noise at slow_hot by source degeneration (five attempts, each with its margin, zphase and fast_hot f0, schematic). Rows pm_x1 to pm_x4, zphase_1 to zphase_4 and lp_f0, run: at least 56.1 deg, within 0.47 deg, 1.228 MHz at fast_hot.
+   * - 2
+     - The 110 uV noise budget rested on a degeneration noise cut with no lever behind it, and the supply table no longer matched the built currents.
+     - serious
+     - The noise budget is the stretch row itself, with the class-A floor (a stage's noise conductance at least its current over the headroom given to its degeneration) as the analysis behind any decision that it is out of reach. The supply was held at 0.95 mA.
+     - Stretch row noise_120, run: 117.5 uV at slow_hot, met. The floor analysis is in the Design notes (near 115 uV at slow_hot for this architecture at 0.95 mA). Row idd, run: 0.936 mA.
+   * - 3
+     - Tap switches at 1 % of R at slow_hot need 77 to 97 um of gate each, more area than the resistor row has.
+     - serious
+     - The switch on-resistance may be 2 % of R, and switches and level shifters may sit under the C1 and C2 arrays.
+     - Not covered yet: the f0 trim is not built. It stands in signoff/pending.
+   * - 4
+     - With VDD up and the trim logic's supply absent or before its reset, a latch-type level shifter may leave every tap of R2 and R3 open, and BP and LP run to a rail.
+     - serious
+     - The reset code's tap line is active low, so its tap is closed whenever the logic supply is absent or the register is in reset, and every other line is open.
+     - Not covered yet: the f0 trim and its register are not built. They stand in signoff/pending.
+
+Findings on the drawn core and the model
+----------------------------------------
+
+Runs on the first drawn core at tt (extracted layout, 2026-12-25) and of the first model showed the following faults. They were fixed in the redrawn DVCC and core and in the model's fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and whether run
+   * - 1
+     - The pairs' degeneration strips had no end dummies, and both outer strips fed n1, so an edge error of 1 % on them moved LP by +10.5 mV in all four DVCCs alike.
+     - moderate
+     - Each pair's strips are drawn as two halves in one row, mirrored about its centre between dummy strips, so a linear gradient cancels.
+     - layout/dvcc.py, LVS match in ``signoff run signoff/dibiq_core.toml``. No gradient was simulated, because the PDK's models carry none.
+   * - 2
+     - Metal4 of the core crossed matched gates in three DVCCs and not in the fourth (the VSS sheet's drops and the bias lines).
+     - moderate
+     - The VSS sheet drops on the boundaries between DVCC slots, and the bias lines come down past the right end of the DVCC row.
+     - tools/rules.py checks that no metal above Metal1 of the core's own crosses a gate of a placed DVCC, in ``make rules`` and CI, run: none. tests/test_rules.py draws a crossing case and a clear case.
+   * - 3
+     - The four-finger groups md|vss|mo|vss|md and nx|vss|nz|vss|nx gave m1 and xnx both diffusion-edge fingers and m2 and xnz none, and 0.1 % of i(Z)/i(X) moves LP by 2.5 mV.
+     - moderate
+     - The mirror, the X and Z stages and their cascodes are drawn ABBA from one- or two-finger units with a dummy at each row end, so each device of a pair has the same edge fingers.
+     - layout/dvcc.py, LVS match. The layout-dependent effect is not in the PDK's models, so no run measures it.
+   * - 4
+     - The VCM port sat 300 um from the resistor row on 0.8 um Metal3 (about 33 Ohm shared by every resistor), X and XS were joined in the channel rather than at the resistor, and the resistor ends had single-cut via stacks.
+     - minor
+     - The VCM port is a Metal3 bus across the VCM ends of R1 to R5, X and XS run apart to the signal end of each resistor, and each resistor end has a two by two via stack.
+     - LVS match and zero DRC errors in ``signoff run signoff/dibiq_core.toml``, run. The extraction is capacitance only, so the wire resistance is not simulated.
+   * - 5
+     - The model read 13 to 25 dB less distortion than the transistors, nearly all HD2, because its pairs were odd and its Z copy linear.
+     - moderate
+     - The model carries the pair gain against common mode, the Z copy's loss against its output voltage and current and the X error's curvature, each fitted from block runs of the extracted DVCC.
+     - MODEL_THD_COVER

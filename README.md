@@ -38,8 +38,8 @@ Each DVCC obeys v(X) - v(VCM) = v(Y1) - v(Y2) and i(Z) = i(X). With C1 = C2 = C,
 
 | file | block | contents |
 |---|---|---|
-| cells/dvcc.sp | dvcc | two source-degenerated PMOS pairs with bodies on their sources, one cascoded NMOS mirror, matched cascoded common-source X and Z stages at 60 uA, Miller compensation with a nulling resistor |
-| cells/dibiq_bias.sp | dibiq_bias | cascoded mirror from IREF to the tail line vbt, the load line vbp and the cascode lines vbpc and vbnc, each decoupled with cap_cmim |
+| cells/dvcc.sp | dvcc | two source-degenerated PMOS pairs on 54 uA tails with bodies on their sources, one cascoded NMOS mirror, matched cascoded common-source X and Z stages at 60 uA, an rppd source resistor under each mirror device, stage device and load, Miller compensation with a nulling resistor and a shunt cap on the loop's high-impedance node |
+| cells/dibiq_bias.sp | dibiq_bias | cascoded mirror from IREF to the tail line vbt, the load line vbp (its diode degenerated like the loads) and the cascode lines vbpc and vbnc, each decoupled with cap_cmim |
 | cells/dibiq_core.sp | dibiq_core | four DVCCs, the bias block, and the load subcircuits of the core: R1 to R4 with the X-node caps, R5 on HP, C1 on BP and C2 on LP |
 | models/dvcc.va | dvcc (model) | Verilog-A port model of the DVCC, compiled by OpenVAF |
 | models/dibiq_model.sp | dibiq_model | the filter of four DVCC models with the core's own load subcircuits and the core's extracted wiring on HP, BP, LP and VIN |
@@ -54,8 +54,10 @@ The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 
 | C = 10 pF | C = 20 pF, R halved | the class-A output stages inject their current noise through R, so a lower impedance level lowers the LP noise |
 | ideal grounds | resistors to VCM, capacitors to VSS | single supply |
 | plain differential pairs | degenerated pairs with bodies on their sources | pair A's common mode follows VIN, and 0.35 V of Y1 - Y2 must stay linear at 0.6 f0 |
+| plain mirror and output stages | rppd source resistors under the mirror, the X and Z stages and their loads | they divide the devices' current noise and threshold mismatch without gate area on the X loop's inner nodes |
 | current-source gate line vbn | PMOS tail line vbt | the pairs are PMOS with PMOS tails, so no DVCC device takes an NMOS current-source gate |
 | no X-node capacitance | cap_cmim at each X node | the lead of the copied X current cancels the X-loop lag at f0 |
+| uncompensated X loop | a Miller cap with a nulling resistor and a shunt cap from the high-impedance node to VSS | Z copies the Miller current, whose lead grows with R, so part of the compensation goes to VSS and DVCC1 with the largest R has no excess lead |
 
 ## Layout
 
