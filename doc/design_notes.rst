@@ -112,7 +112,7 @@ Magic's extraction for the PDK gives no n-well junction capacitance, and each pa
 Operating point of the extracted core
 -------------------------------------
 
-The bias block folds its 62 kOhm and 68 kOhm rppd resistors into 20 um strips. In one extracted run, ngspice reported a singular matrix at the junctions of those strips, and the operating points of the ac, noise and thd benches were reached only through the transient fallback. The LP gain at 10 kHz read -0.003 dB, so no node of the filter path floated. In the final run the operating points converged without the fallback. Every DC figure of the project comes from a transient.
+The bias block folds its long rppd resistors into strips of up to 20 um. At the junctions of those strips ngspice reports a singular matrix at the first step of every operating point (for example "check node xbias.net_66_08_21" in the stab bench of 2026-12-25), then finds the point by dynamic gmin stepping. With the redrawn core that took about 26 s for each operating point at tt and several minutes at slow_cold, so the stab bench, which solves twelve, ran 6 min at tt and about 96 min at slow_cold, past signoff's 30 min time-out. Fix: the options of signoff/dibiq.toml add rshunt = 1e12, 1 pS from every node to ground, which is 0.003 % of the Z output conductance. The stab bench then ran in 57 s at tt and 67 s at slow_cold, the ac bench with its 30 samples in 37 s instead of 134 s, and every figure of those runs was unchanged to the printed digits (f0 1.0024 MHz, Q 0.70288 and pm_x2 58.2 deg at tt). The LP gain at 10 kHz moved by 1.4 udB. Every DC figure of the project comes from a transient.
 
 Area
 ----

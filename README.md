@@ -75,48 +75,50 @@ Sizes and areas are those of the drawn cells in `signoff run signoff/dibiq_core.
 
 ## Results
 
-Every figure below is from the extracted layout in `signoff run signoff/dibiq.toml` of 2026-12-24, in which the filter benches simulate the extracted core and the stab and zphase benches the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. The schematic column gives the worst corner of `signoff sim signoff/dibiq.toml BENCH --schematic` runs of the same date. Corners are those of signoff/dibiq.limits.toml: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, R and C high), slow_hot (ss, 3.0 V, 105 C, R high, C low) and fast_hot (ff, 3.6 V, 105 C, R and C low).
+Every figure below is from the extracted layout in `signoff run signoff/dibiq.toml` of 2026-12-25, in which the filter benches simulate the extracted core and the stab and zphase benches the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. The schematic column gives the worst corner of `signoff sim signoff/dibiq.toml BENCH --schematic` runs of the same date. Corners are those of signoff/dibiq.limits.toml: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, R and C high), slow_hot (ss, 3.0 V, 105 C, R high, C low) and fast_hot (ff, 3.6 V, 105 C, R and C low).
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | schematic, worst | unit |
 |---|---|---|---|---|---|---|---|
-| lp_f0 | 0.65 to 1.35 | 1.006 | 0.835 | 1.004 | 1.242 | 0.839 to 1.246 | MHz |
-| q | 0.60 to 0.85 | 0.703 | 0.702 | 0.702 | 0.706 | 0.705 to 0.710 | |
-| lp_gain_10k | -0.5 to 0.5 | -0.003 | -0.002 | -0.006 | -0.008 | -0.008 | dB |
-| atten_10m | at least 30 | 38.1 | 41.0 | 37.8 | 34.5 | 35.3 | dB |
-| noise (1 kHz to 1 MHz) | at most 200 | 133.4 | 126.8 | 155.4 | 137.1 | 156.2 | uV rms |
-| thd (100 kHz, 0.8 Vpp) | at most -50 | -82.9 | -77.5 | -70.8 | -75.9 | -70.8 | dBc |
-| idd | at most 1.0, tt only | 0.822 | | | | 0.822 | mA |
-| function (ripple attenuation) | at least 30 | 38.1 | 41.1 | 37.9 | 34.6 | 35.4 | dB |
-| pm_x1 | at least 50 | 70.5 | 76.4 | 67.0 | 64.1 | 64.1 | deg |
-| pm_x2, pm_x3 | at least 50 | 60.2 | 61.6 | 58.9 | 59.0 | 59.3 | deg |
-| pm_x4 | at least 50 | 62.8 | 65.0 | 61.4 | 60.9 | 59.7 | deg |
+| lp_f0 | 0.65 to 1.35 | 1.001 | 0.832 | 0.995 | 1.228 | 0.837 to 1.235 | MHz |
+| q | 0.60 to 0.85 | 0.703 | 0.703 | 0.702 | 0.704 | 0.704 to 0.707 | |
+| lp_gain_10k | -0.5 to 0.5 | -0.002 | -0.002 | -0.003 | -0.002 | -0.003 | dB |
+| atten_10m | at least 30 | 36.6 | 39.1 | 36.3 | 33.6 | 34.1 | dB |
+| noise (1 kHz to 1 MHz) | at most 200 | 99.1 | 88.4 | 117.5 | 108.7 | 117.9 | uV rms |
+| thd (100 kHz, 0.8 Vpp) | at most -50 | -87.6 | -78.4 | -72.8 | -89.0 | -73.4 | dBc |
+| idd | at most 1.0, tt only | 0.936 | | | | 0.934 | mA |
+| function (ripple attenuation) | at least 30 | 36.7 | 39.2 | 36.4 | 33.7 | 34.2 | dB |
+| pm_x1 | at least 50 | 64.6 | 65.4 | 63.5 | 63.4 | 61.6 | deg |
+| pm_x2 | at least 50 | 57.2 | 56.1 | 57.3 | 58.2 | 54.3 | deg |
+| pm_x3 | at least 50 | 57.5 | 56.4 | 57.5 | 58.5 | 54.6 | deg |
+| pm_x4 | at least 50 | 58.4 | 57.4 | 58.4 | 59.3 | 55.0 | deg |
 | startup | at most 50 | 1.30 | 1.37 | 1.30 | 1.24 | 1.37 | us |
-| model_f0 | at most 3 | 0.08 | 0.08 | 0.14 | 0.26 | | % |
-| offset_sigma (stretch) | at most 5 | 8.1 (30 samples) | | | | 13.9 | mV |
-| noise_120 (stretch) | at most 120 | 133.4 | 126.8 | 155.4 | 137.1 | 156.2 | uV rms |
+| model_f0 | at most 3 | MODEL_F0 | % |
+| offset_sigma (stretch) | at most 5 | 8.1 (30 samples), OFFSET_EXPECTED expected | | | | 9.0 (30 samples), 8.3 expected | mV |
+| noise_120 (stretch) | at most 120 | 99.1 | 88.4 | 117.5 | 108.7 | 117.9 | uV rms |
 
 Project rows from the same run:
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | schematic, worst | unit |
 |---|---|---|---|---|---|---|---|
-| tran_gain (100 kHz after power-up) | -0.5 to 0.5 | -0.005 | -0.005 | -0.009 | -0.008 | -0.009 | dB |
-| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -53.9 | -56.3 | -52.2 | -52.9 | -53.1 | dBc |
-| pm_xpeak_source (DVCC1, 31 uA out of X) | at least 50 | 72.7 | 76.2 | 69.0 | 70.5 | 69.8 | deg |
-| pm_xpeak_sink (DVCC1, 31 uA into X) | at least 50 | 79.5 | 86.4 | 73.3 | 73.3 | 73.2 | deg |
-| zphase_1 (DVCC1, R1) | -0.5 to 0.5 | 0.07 | 0.39 | -0.08 | -0.40 | -0.495 | deg |
-| zphase_2, zphase_3 (R2, R3) | -0.5 to 0.5 | 0.11 | 0.62 | -0.14 | -0.59 | -0.57 | deg |
-| zphase_4 (R4) | -0.5 to 0.5 | 0.07 | 0.57 | -0.18 | -0.62 | -0.60 | deg |
-| q_mismatch, lp_f0_mismatch (30 samples at tt) | 0.60 to 0.85, 0.65 to 1.35 | Q 0.688 to 0.715, f0 0.997 to 1.019 | | | | | |
-| recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.004 | -0.004 | -0.009 | -0.008 | | dB |
+| tran_gain (100 kHz after power-up) | -0.5 to 0.5 | -0.003 | -0.004 | -0.006 | -0.003 | -0.006 | dB |
+| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -57.4 | -56.7 | -56.5 | -56.6 | -56.9 | dBc |
+| pm_xpeak_source (DVCC1, 31 uA out of X) | at least 50 | 73.2 | 73.6 | 69.3 | 72.9 | 68.9 | deg |
+| pm_xpeak_sink (DVCC1, 31 uA into X) | at least 50 | 75.3 | 76.1 | 72.9 | 73.3 | 71.9 | deg |
+| zphase_1 (DVCC1, R1) | -0.5 to 0.5 | 0.05 | 0.31 | -0.04 | -0.26 | -0.26 to 0.27 | deg |
+| zphase_2 (R2) | -0.5 to 0.5 | 0.05 | 0.46 | -0.13 | -0.42 | -0.33 to 0.51 | deg |
+| zphase_3 (R3) | -0.5 to 0.5 | 0.03 | 0.43 | -0.15 | -0.44 | -0.35 to 0.48 | deg |
+| zphase_4 (R4) | -0.5 to 0.5 | -0.02 | 0.38 | -0.19 | -0.47 | -0.38 to 0.43 | deg |
+| q_mismatch, lp_f0_mismatch (30 samples at tt) | 0.60 to 0.85, 0.65 to 1.35 | Q 0.698 to 0.712, f0 0.992 to 1.010 | | | | | |
+| recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.003 | -0.003 | -0.006 | -0.003 | | dB |
 | recovery_iref (settled after IREF returns and VIN steps) | at most 50 | 0.43 | 0.51 | 0.43 | 0.35 | | us |
-| device_voltage (at 3.6 V, VCM 1.8 V) | at most 3.3 | 2.17 | 2.02 | 2.13 | 2.34 | | V |
-| model_f0_own (f0 of the model) | 0.65 to 1.35 | 1.006 | 0.836 | 1.002 | 1.239 | | MHz |
-| model_q_own (Q of the model) | 0.60 to 0.85 | 0.703 | 0.701 | 0.704 | 0.709 | | |
-| model_q (model against transistors) | at most 3 | 0.10 | 0.08 | 0.21 | 0.38 | | % |
+| device_voltage (at 3.6 V, VCM 1.8 V) | at most 3.3 | 2.04 | 1.88 | 1.99 | 2.21 | | V |
+MODEL_ROWS
 
-The model rows (model_f0 and the last three) are from `signoff sim signoff/dibiq.toml model` at each corner on 2026-12-25: the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
+The model rows (model_f0 and the last four) are from the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core, in the same run. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
 
-`signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for dvcc, dibiq_bias and dibiq_core, and tools/rules.py found no violation of LU.b or of the wide-metal spacing rules in any of the three. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners, run once outside CI on the schematic, are in doc/crossings.rst.
+The schematic's zphase_2 reaches 0.51 deg at slow_cold because the X caps are sized with the DVCC's own extracted X wiring, which the schematic lacks. The expected offset sigma comes from `make offset-budget` at tt: each device's DC sensitivity times the PDK's mismatch sigma for its area, summed in squares, which carries no sampling error (a 30-sample sigma carries about 13 %). The pairs give the largest share, and the stretch row stays unmet after the three attempts of doc/design_notes.rst.
+
+`signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for dvcc, dibiq_bias and dibiq_core, and tools/rules.py found no violation of LU.b, of the wide-metal spacing rules or of the metal-over-gate rule in any of the three. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners, run once outside CI on the extracted layout, are in doc/crossings.rst. zphase_2 to zphase_4 leave their band at two of them, and the list names them.
 
 ## Verification
 
