@@ -50,9 +50,11 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     parameter real cxz = 0 from [0:inf);
     parameter real gz = 0 from [0:inf);
     parameter real cz = 0 from [0:inf);
-    parameter real vzlo = 0.3;
-    parameter real vzhi = 0.3;
-    parameter real vzk = 0.03 from (0:inf);
+    // z sink and source edges: square law inside vzlo of vss and vzhi of vdd, rounded over wzlo and wzhi
+    parameter real vzlo = 0.5 from (0:inf);
+    parameter real wzlo = 0.03 from (0:inf);
+    parameter real vzhi = 0.5 from (0:inf);
+    parameter real wzhi = 0.03 from (0:inf);
 
     // current a class-a stage loses at its output v (about ref) with i out of it: its sink side
     // exp(zi1 i + zi2 i^2) (zn1 v + zn2 v^2 + ... + zn5 v^5) and its source side zp2 v^2 + zp3 v^3 + zp4 v^4,
@@ -130,6 +132,16 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         end
     endfunction
 
+    // share of a class-a side's current kept at h volts from its rail: square law inside the knee, then one
+    analog function real kept;
+        input h, knee, width;
+        real h, knee, width, lost;
+        begin
+            lost = softplus(knee - h, width) / softplus(knee, width);
+            kept = softplus(1 - lost * lost, 1e-3);
+        end
+    endfunction
+
     // smooth class-a limit, flat within 2 % up to half of either limit
     analog function real climit;
         input i, isrc, isnk;
@@ -170,8 +182,8 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         I(vss, x) <+ ixl;
 
         // z copies the x stage, its source falling near vdd and its sink near vss
-        fhi = 1 / (1 + exp(-(V(vdd, z) - vzhi) / vzk));
-        flo = 1 / (1 + exp(-(V(z, vss) - vzlo) / vzk));
+        fhi = kept(V(vdd, z), vzhi, wzhi);
+        flo = kept(V(z, vss), vzlo, wzlo);
         I(vss, z) <+ beta * (isrc * fhi - (isrc - ixl) * flo);
         I(vss, z) <+ ddt(beta * cxz * V(x, vss));
         I(z, ref) <+ gz * V(z, ref);

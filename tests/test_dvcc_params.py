@@ -134,28 +134,42 @@ def test_gain_fit_refuses_a_ragged_gain():
         dvcc_params.fit_gain_shape(COMMON, gain)
 
 
+ISRC = 58e-6
 LOSS = {"zi1": -7.2e4, "zi2": -2.9e8, "zn1": 3e-8, "zn2": -8e-9, "zn3": 2e-9, "zn4": 5e-9, "zn5": -3e-9,
         "zp2": 7e-10, "zp3": 2.4e-8, "zp4": -4e-9}
 
 
-def copy_sweeps(loss=LOSS, rx=45.0):
+def copy_sweeps(loss=LOSS, rx=45.0, edges=None):
     """i(z) of the z sweep (x at vcm less rx i) and of the x sweep (z at vcm), as the block runs
-    show them: the whole loss, its linear part too."""
+    show them: the whole loss, its linear part too, and the current of the given z edges."""
     current = np.repeat(np.arange(-40e-6, 40.1e-6, 4e-6), 25)
     swept = np.tile(np.arange(-0.6, 0.601, 0.05), 21)
 
     def whole(v):
         return dvcc_params.stage_loss(v, current, **loss) + loss["zn1"] * v
 
+    def edge(v):
+        return dvcc_params.edge_current(VCM + v, current, VDD, ISRC, **edges) if edges else 0 * v
+
     copy = 1.001 * current + 2e-10 + 3e3 * current ** 2
     held = -rx * current
-    return {"z": (current, held, swept, copy + whole(held) - whole(swept)),
-            "x": (current, swept, np.zeros_like(swept), copy + whole(swept) - whole(0 * swept))}
+    return {"z": (current, held, swept, copy + whole(held) - whole(swept) + edge(swept)),
+            "x": (current, swept, np.zeros_like(swept), copy + whole(swept) - whole(0 * swept) + edge(0 * swept))}
+
+
+def copy_fit(sweeps, weighted=True):
+    """fit_copy_loss on both sweeps, each point with its tolerance from its own sweep, or all alike."""
+    tolerances = []
+    for run, swept in (("z", 2), ("x", 1)):
+        current, *_, z_current = sweeps[run]
+        tolerances.append(dvcc_params.copy_tolerance(current, sweeps[run][swept], z_current) if weighted
+                          else np.ones_like(z_current))
+    columns = [np.concatenate([a, b]) for a, b in zip(sweeps["z"], sweeps["x"])]
+    return dvcc_params.fit_copy_loss(*columns, np.concatenate(tolerances))
 
 
 def test_copy_loss_fit_returns_its_parameters():
-    sweeps = copy_sweeps()
-    found, misfit = dvcc_params.fit_copy_loss(*(np.concatenate([a, b]) for a, b in zip(sweeps["z"], sweeps["x"])))
+    found, misfit = copy_fit(copy_sweeps())
     assert misfit < 1e-3
     for name, value in LOSS.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
@@ -163,10 +177,43 @@ def test_copy_loss_fit_returns_its_parameters():
 
 def test_copy_loss_fit_keeps_the_sign_of_the_loss():
     turned = {name: (value if name.startswith("zi") else -value) for name, value in LOSS.items()}
-    sweeps = copy_sweeps(loss=turned)
-    found, _ = dvcc_params.fit_copy_loss(*(np.concatenate([a, b]) for a, b in zip(sweeps["z"], sweeps["x"])))
+    found, _ = copy_fit(copy_sweeps(loss=turned))
     for name, value in turned.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_copy_tolerance_counts_from_the_middle_of_each_current():
+    current = np.repeat([-4e-6, 4e-6], 3)
+    swept = np.tile([-0.5, 0.0, 0.5], 2)
+    z_current = np.array([1e-9, 2e-9, 5e-9, -1e-6, -1e-6, -1e-6 + 4e-9])
+    tolerance = dvcc_params.copy_tolerance(current, swept, z_current)
+    absolute, relative = dvcc_params.COPY_TOLERANCE
+    assert tolerance == pytest.approx(absolute + relative * np.array([1e-9, 0, 3e-9, 0, 0, 4e-9]), rel=1e-6)
+
+
+def test_copy_loss_fit_follows_small_currents_past_a_bent_corner():
+    # 20 % more loss where x sinks 36 uA or more with the swept voltage 0.5 V or more from vcm
+    sweeps = copy_sweeps()
+    for run, swept in (("z", 2), ("x", 1)):
+        current, vx, vz, z_current = sweeps[run]
+        whole = z_current - copy_sweeps(loss=dict(LOSS, **{name: 0.0 for name in LOSS if name[1] != "i"}))[run][3]
+        corner = (current <= -36e-6) & (np.abs(sweeps[run][swept]) >= 0.5)
+        sweeps[run] = (current, vx, vz, z_current + 0.2 * whole * corner)
+    v = np.linspace(-0.4, 0.4, 9)
+    truth = dvcc_params.stage_loss(v, 0 * v, **LOSS)
+    errors = []
+    for weighted in (True, False):
+        found, _ = copy_fit(sweeps, weighted)
+        errors.append(np.max(np.abs(dvcc_params.stage_loss(v, 0 * v, **found) - truth)) / np.max(np.abs(truth)))
+    assert errors[0] < 0.02
+    assert errors[1] > 2 * errors[0]
+
+
+def test_copy_loss_fit_needs_a_tolerance_for_each_point():
+    sweeps = copy_sweeps()
+    columns = [np.concatenate([a, b]) for a, b in zip(sweeps["z"], sweeps["x"])]
+    with pytest.raises(WaveError, match="tolerance"):
+        dvcc_params.fit_copy_loss(*columns, np.zeros_like(columns[0]))
 
 
 def test_stage_loss_is_held_past_the_block_runs():
@@ -177,11 +224,25 @@ def test_stage_loss_is_held_past_the_block_runs():
     assert far[2] == pytest.approx(dvcc_params.stage_loss(0.85, 0.0, **LOSS), rel=1e-3)
 
 
+def test_copy_parameters_take_off_the_current_of_the_z_edges(tmp_path, monkeypatch):
+    # knees deep enough that the edges reach into the copy sweep
+    edges = {"vzlo": 1.3, "wzlo": 0.05, "vzhi": 1.1, "wzhi": 0.04}
+    stage = dict(edges, isrc=ISRC)
+    synthetic_runs(tmp_path, edges=edges)
+    found, misfit = dvcc_params.copy_parameters(tmp_path, VDD, VCM, stage)
+    assert misfit < 1e-3
+    for name, value in LOSS.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+    monkeypatch.setattr(dvcc_params, "edge_current", lambda vz, *args: 0 * vz)
+    with pytest.raises(WaveError, match="z copy misses"):
+        dvcc_params.copy_parameters(tmp_path, VDD, VCM, stage)
+
+
 def test_copy_loss_with_no_voltage_dependence_fails():
     current = np.repeat(np.arange(-40e-6, 40.1e-6, 4e-6), 25)
     swept = np.tile(np.arange(-0.6, 0.601, 0.05), 21)
     with pytest.raises(WaveError, match="no dependence"):
-        dvcc_params.fit_copy_loss(current, np.zeros_like(swept), swept, current)
+        dvcc_params.fit_copy_loss(current, np.zeros_like(swept), swept, current, np.full_like(swept, 1e-9))
 
 
 def test_copy_fit_returns_gain_and_capacitance():
@@ -213,10 +274,48 @@ def test_plateau_needs_a_flat_end():
         dvcc_params.plateau(np.linspace(0, 60e-6, 80), "x")
 
 
-def test_crossing_in_either_direction():
-    x = np.linspace(0, 1, 11)
-    assert dvcc_params.crossing(x, x * 2, 1.0) == pytest.approx(0.5)
-    assert dvcc_params.crossing(x, 2 - x * 2, 1.0) == pytest.approx(0.5)
+EDGES = {"vzlo": 0.55, "wzlo": 0.06, "vzhi": 0.75, "wzhi": 0.04}
+
+
+def test_kept_share_is_square_law_inside_the_knee_and_one_past_it():
+    share = dvcc_params.kept(np.array([0.0, 0.2, 1.5, -0.3]), 0.8, 0.005)
+    assert share[0] == pytest.approx(0, abs=1e-3)
+    assert share[1] == pytest.approx(2 * 0.25 - 0.25 ** 2, rel=1e-3)
+    assert share[2] == pytest.approx(1, abs=1e-9)
+    assert share[3] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("knee, width", [(0.55, 0.06), (0.3, 0.02)])
+def test_edge_fit_returns_its_parameters(knee, width):
+    headroom = np.arange(0, VCM + 1e-9, 0.02)
+    rail = dvcc_params.kept(0.0, knee, width)
+    share = (dvcc_params.kept(headroom, knee, width) - rail) / (1 - rail)
+    found, spread, misfit = dvcc_params.fit_edge(headroom, share)
+    assert found == pytest.approx(knee, rel=0.01)
+    assert spread == pytest.approx(width, rel=0.01)
+    assert misfit < 1e-4
+
+
+def test_edge_fit_refuses_a_share_that_never_levels():
+    headroom = np.arange(0, VCM + 1e-9, 0.02)
+    with pytest.raises(WaveError, match="misses"):
+        dvcc_params.fit_edge(headroom, headroom / VCM)
+
+
+def test_edge_fit_needs_the_rail():
+    headroom = np.arange(0.3, VCM + 1e-9, 0.02)
+    with pytest.raises(WaveError, match="from the rail"):
+        dvcc_params.fit_edge(headroom, dvcc_params.kept(headroom, 0.55, 0.06))
+
+
+def test_edge_current_loses_the_sink_low_and_the_source_high():
+    vz = np.array([0.2, VCM, VDD - 0.2])
+    change = dvcc_params.edge_current(vz, 10e-6, VDD, 60e-6, **EDGES)
+    assert change[0] == pytest.approx(50e-6 * (1 - dvcc_params.kept(0.2, 0.55, 0.06)), rel=1e-9)
+    assert change[0] > 20e-6
+    assert abs(change[1]) < 1e-12
+    assert change[2] == pytest.approx(-60e-6 * (1 - dvcc_params.kept(0.2, 0.75, 0.04)), rel=1e-9)
+    assert change[2] < -30e-6
 
 
 # wiring from an extracted netlist
@@ -262,7 +361,14 @@ def test_wiring_needs_both_cells(tmp_path):
 
 # whole fits from block-run files
 
-def synthetic_runs(directory, beta=1.02, rx=40.0):
+def zrange(source=60e-6, sink=47e-6, gz=2e-8):
+    vz = np.linspace(0, VDD, int(round(VDD / 0.02)) + 1)
+    iz = source * dvcc_params.kept(VDD - vz, EDGES["vzhi"], EDGES["wzhi"]) - \
+        sink * dvcc_params.kept(vz, EDGES["vzlo"], EDGES["wzlo"]) - gz * (vz - VCM)
+    return {"v-sweep": vz, "i(vzz)": iz}
+
+
+def synthetic_runs(directory, beta=1.02, rx=40.0, edges=None):
     offsets = np.round(np.arange(-0.6, 1.05, 0.1), 3)
     vd = np.tile(np.linspace(-0.5, 0.5, 41), len(offsets))
     offset = np.repeat(offsets, 41)
@@ -291,22 +397,19 @@ def synthetic_runs(directory, beta=1.02, rx=40.0):
                                         "v(x)": VCM + 0.996 * dvcc_params.gain_shape(common, **GAIN) * vd + 0.01 * vd ** 2,
                                         "v(vcm)": np.full_like(vd, VCM)})
 
-    sweeps = copy_sweeps(rx=rx)
+    sweeps = copy_sweeps(rx=rx, edges=edges)
     current, held, swept, iz = sweeps["z"]
-    write_real(directory / "zcopy.txt", {"i-sweep": current, "v(zz)": VCM + swept, "v(xz)": VCM + held,
+    write_real(directory / "zcopy.txt", {"v-sweep": current, "v(zz)": VCM + swept, "v(xz)": VCM + held,
                                          "i(vzz)": iz})
     current, swept, _, iz = sweeps["x"]
-    write_real(directory / "xcopy.txt", {"i-sweep": current, "v(co)": swept, "v(xx)": VCM + swept, "i(vzx)": iz})
+    write_real(directory / "xcopy.txt", {"v-sweep": current, "v(zz)": VCM + swept, "v(xx)": VCM + swept,
+                                         "i(vzx)": iz})
 
     ref = np.arange(0.1, VDD - 0.1 + 1e-9, 0.02)
     error = np.where(ref < 0.7, 0.1, 0.0) + np.where(ref > VDD - 0.3, -0.1, 0.0)
     write_real(directory / "range.txt", {"v-sweep": ref, "v(xr)": ref + error, "v(refr)": ref})
 
-    vz = np.arange(0, VDD + 1e-9, 0.02)
-    low = 1 / (1 + np.exp(-(vz - 0.3) / 0.05))
-    high = 1 / (1 + np.exp(-((VDD - vz) - 0.35) / 0.05))
-    iz = 60e-6 * high - 47e-6 * low
-    write_real(directory / "zrange.txt", {"v-sweep": vz, "i(vzz)": iz})
+    write_real(directory / "zrange.txt", zrange())
 
     vectors = {}
     for place, resistance in zip(dvcc_params.PLACES, (11.25e3, 7.96e3, 7.96e3, 7.96e3)):
@@ -343,9 +446,8 @@ def test_fit_of_known_block_runs(tmp_path):
     assert common["rx3"] == pytest.approx(4e9, rel=1e-6)
     assert common["vxlo"] == pytest.approx(0.7, abs=0.021)
     assert common["vxhi"] == pytest.approx(0.3, abs=0.021)
-    assert common["vzlo"] == pytest.approx(0.3, abs=0.01)
-    assert common["vzhi"] == pytest.approx(0.35, abs=0.01)
-    assert common["vzk"] == pytest.approx(0.05, rel=0.1)
+    for name, value in EDGES.items():
+        assert common[name] == pytest.approx(value, rel=0.01), name
     assert common["cy"] == pytest.approx(20e-15, rel=1e-6)
     assert common["cz"] == pytest.approx(85e-15, rel=1e-6)
     assert common["gz"] == pytest.approx(5e-8, rel=1e-6)
@@ -397,8 +499,8 @@ def test_fit_fails_on_a_missing_sweep(tmp_path, name):
     assert not (tmp_path / "dvcc_params.sp").exists()
 
 
-@pytest.mark.parametrize("name", ["pairs.txt", "gain.txt", "stage.txt", "rx.txt", "zcopy.txt", "xcopy.txt",
-                                  "places.txt"])
+@pytest.mark.parametrize("name", ["pairs.txt", "gain.txt", "stage.txt", "rx.txt", "zrange.txt", "zcopy.txt",
+                                  "xcopy.txt", "places.txt"])
 def test_fit_fails_on_a_garbled_sweep(tmp_path, name):
     synthetic_runs(tmp_path)
     path = tmp_path / name
@@ -440,6 +542,25 @@ def test_fit_fails_on_a_z_sweep_short_of_its_range(tmp_path):
     result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
     assert result.returncode != 0
     assert "zcopy.txt" in result.stderr and "does not reach" in result.stderr
+
+
+def test_fit_fails_on_a_z_range_short_of_the_rails(tmp_path):
+    synthetic_runs(tmp_path)
+    vectors = {name: values[5:] for name, values in zrange().items()}
+    write_real(tmp_path / "zrange.txt", vectors)
+    result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
+    assert result.returncode != 0
+    assert "not swept from vss to vdd" in result.stderr
+
+
+def test_fit_fails_on_a_z_range_whose_ends_do_not_add_up(tmp_path):
+    synthetic_runs(tmp_path)
+    vectors = zrange()
+    vectors["i(vzz)"][-1] -= 10e-6
+    write_real(tmp_path / "zrange.txt", vectors)
+    result = toolrun.run("dvcc_params.py", "fit", "--dir", tmp_path, "--vdd", VDD, "--vcm", VCM)
+    assert result.returncode != 0
+    assert "do not add up" in result.stderr
 
 
 def test_fit_fails_on_a_short_rx_sweep(tmp_path):

@@ -42,11 +42,17 @@ GAIN_TOLERANCE = (2e-5, 0.03)
 MAX_GAIN_MISFIT = 4.0
 GAIN_STARTS = [(high, low) for high in (0.3, 0.5, 0.7, 0.9) for low in (0.4, 0.6, 0.8)]
 
+# z edges: each side's share of its current against headroom, fitted from the rail to vcm
+EDGE_STARTS = [(knee, width) for knee in (0.2, 0.4, 0.6, 0.8, 1.0) for width in (0.02, 0.05, 0.1)]
+MAX_EDGE_MISFIT = 0.03
+
 # z copy and x error over the test currents and voltages of the block runs; the model holds the
-# current and voltage of the copy's loss a quarter past them
+# current and voltage of the copy's loss a quarter past them. Each point of the copy is fitted to within
+# COPY_TOLERANCE (absolute, relative) of its change from the swept voltage's middle.
 COPY_RANGE = (40e-6, 0.6)
 COPY_HOLD = (50e-6, 0.75)
-MAX_COPY_MISFIT = 0.1
+COPY_TOLERANCE = (1e-11, 0.03)
+MAX_COPY_MISFIT = 8.0
 RX_RANGE = 40e-6
 
 DESCRIPTION = f"""\
@@ -285,6 +291,45 @@ def fit_gain_shape(u, gain):
     return shape, misfit
 
 
+def kept(headroom, knee, width):
+    """Share of a class-a side's current kept at headroom volts from its rail, as models/dvcc.va computes it:
+    square law inside the knee, then one."""
+    lost = softplus(knee - np.asarray(headroom, float), width) / softplus(knee, width)
+    return softplus(1 - lost ** 2, 1e-3)
+
+
+def fit_edge(headroom, share):
+    """knee and width of kept() fitted to the share of current left at each headroom, counted from zero at
+    the rail, and the rms misfit."""
+    headroom, share = np.asarray(headroom, float), np.asarray(share, float)
+    if len(headroom) < 10 or np.min(np.abs(headroom)) > 1e-6 or np.max(headroom) < 0.5:
+        raise WaveError("edge fit needs at least ten headrooms from the rail to 0.5 V")
+
+    # the model keeps a trace of current at the rail, which the block run's share does not count
+    def residual(values):
+        knee, width = abs(values[0]), abs(values[1])
+        rail = kept(0.0, knee, width)
+        return (kept(headroom, knee, width) - rail) / (1 - rail) - share
+
+    best = None
+    for start in EDGE_STARTS:
+        values, cost = levenberg_marquardt(residual, start)
+        if best is None or cost < best[1]:
+            best = (values, cost)
+    knee, width = (abs(float(value)) for value in best[0])
+    misfit = math.sqrt(best[1] / len(headroom))
+    if not math.isfinite(misfit) or misfit > MAX_EDGE_MISFIT:
+        raise WaveError(f"z edge misses its block run by {100 * misfit:.3g} % of the current")
+    return knee, width, misfit
+
+
+def edge_current(vz, i, vdd, isrc, vzlo, wzlo, vzhi, wzhi):
+    """Change of the current out of z at v(z) = vz (from vss) against the middle of its range, with i out
+    of x, that the model's edges give."""
+    vz = np.asarray(vz, float)
+    return -isrc * (1 - kept(vdd - vz, vzhi, wzhi)) + (isrc - np.asarray(i, float)) * (1 - kept(vz, vzlo, wzlo))
+
+
 COPY_NAMES = ("zi1", "zi2", "zn1", "zn2", "zn3", "zn4", "zn5", "zp2", "zp3", "zp4")
 COPY_CURRENT_GRID = (np.linspace(-2e5, 2e5, 41), np.linspace(-4e9, 4e9, 21))
 
@@ -310,44 +355,56 @@ def copy_columns(i, vx, vz, zi1, zi2):
     return np.stack(columns, axis=1)
 
 
-def fit_copy_loss(current, x_voltage, z_voltage, z_current):
+def copy_tolerance(current, swept, z_current):
+    """COPY_TOLERANCE of each point of one copy sweep, relative to the change of i(z) from the point of
+    the same test current whose swept voltage is nearest the middle."""
+    current, swept, z_current = (np.asarray(values, float) for values in (current, swept, z_current))
+    change = np.empty_like(z_current)
+    for value in np.unique(np.round(current, 10)):
+        rows = np.flatnonzero(np.abs(current - value) <= 1e-10)
+        middle = rows[np.argmin(np.abs(swept[rows]))]
+        change[rows] = z_current[rows] - z_current[middle]
+    return COPY_TOLERANCE[0] + COPY_TOLERANCE[1] * np.abs(change)
+
+
+def fit_copy_loss(current, x_voltage, z_voltage, z_current, tolerance):
     """stage_loss coefficients of i(z) = f(i) + loss(v(x), i) - loss(v(z), i), with f a cubic in the
-    x current i; and the rms misfit over the rms of the loss."""
-    i, vx, vz, iz = (np.asarray(values, float) for values in (current, x_voltage, z_voltage, z_current))
+    x current i, each point weighted by its tolerance; and the rms misfit in tolerances."""
+    i, vx, vz, iz, tolerance = (np.asarray(values, float) for values in
+                                (current, x_voltage, z_voltage, z_current, tolerance))
     if len(i) < 60:
         raise WaveError("copy fit needs at least sixty points")
+    if tolerance.shape != iz.shape or not np.all(tolerance > 0):
+        raise WaveError("copy fit needs a positive tolerance for each point")
 
     # columns differ by twelve decades, so each is scaled to unit norm before the solve
     def solve(zi1, zi2):
-        matrix = copy_columns(i, vx, vz, zi1, zi2)
+        matrix = copy_columns(i, vx, vz, zi1, zi2) / tolerance[:, None]
         norms = np.linalg.norm(matrix, axis=0)
-        solution, *_ = np.linalg.lstsq(matrix / norms, iz, rcond=None)
+        solution, *_ = np.linalg.lstsq(matrix / norms, iz / tolerance, rcond=None)
         return matrix, solution / norms
+
+    def residual(zi1, zi2):
+        matrix, solution = solve(zi1, zi2)
+        return matrix @ solution - iz / tolerance
 
     best = None
     for zi1 in COPY_CURRENT_GRID[0]:
         for zi2 in COPY_CURRENT_GRID[1]:
-            matrix, solution = solve(zi1, zi2)
-            cost = np.sum((matrix @ solution - iz) ** 2)
-            if best is None or cost < best[0]:
-                best = (cost, zi1, zi2)
+            errors = residual(zi1, zi2)
+            if best is None or errors @ errors < best[0]:
+                best = (errors @ errors, zi1, zi2)
 
     # refined in units of the grid steps
     steps = np.array([np.diff(grid[:2])[0] for grid in COPY_CURRENT_GRID])
-
-    def residual(scaled):
-        matrix, solution = solve(*(scaled * steps))
-        return matrix @ solution - iz
-
-    scaled, _ = levenberg_marquardt(residual, np.array(best[1:]) / steps)
+    scaled, cost = levenberg_marquardt(lambda scaled: residual(*(scaled * steps)), np.array(best[1:]) / steps)
     zi1, zi2 = scaled * steps
-    matrix, solution = solve(zi1, zi2)
+    _, solution = solve(zi1, zi2)
     found = dict(zip(COPY_NAMES, (float(value) for value in [zi1, zi2, *solution[4:]])))
     loss = stage_loss(vx, i, **found) - stage_loss(vz, i, **found)
-    size = np.sqrt(np.mean(loss ** 2))
-    if size <= 1e-9 * np.sqrt(np.mean(iz ** 2)):
+    if np.sqrt(np.mean(loss ** 2)) <= 1e-9 * np.sqrt(np.mean(iz ** 2)):
         raise WaveError("z copy shows no dependence on the x and z voltages")
-    return found, float(np.sqrt(np.mean((matrix @ solution - iz) ** 2)) / size)
+    return found, float(np.sqrt(cost / len(i)))
 
 
 def fit_line(x, y):
@@ -385,18 +442,6 @@ def plateau(values, what):
     if np.ptp(end) > 0.05 * abs(end[-1]):
         raise WaveError(f"{what} does not saturate inside the sweep")
     return float(end[-1])
-
-
-def crossing(x, y, level):
-    """First x at which y crosses level, by linear interpolation."""
-    x, y = np.asarray(x), np.asarray(y)
-    sign = np.sign(y - level)
-    changes = np.nonzero(sign[1:] != sign[:-1])[0]
-    if not changes.size:
-        raise WaveError(f"no crossing of {level:.4g}")
-    index = changes[0]
-    return float(np.interp(level, sorted([y[index], y[index + 1]]),
-                           [x[index], x[index + 1]] if y[index] < y[index + 1] else [x[index + 1], x[index]]))
 
 
 # parameters from the runs
@@ -474,11 +519,12 @@ def gain_parameters(directory, gain_at_vcm):
         {"common": common.tolist(), "gain": gain.tolist(), "misfit": misfit}
 
 
-def copy_parameters(directory, vcm):
+def copy_parameters(directory, vdd, vcm, stage):
     """Coefficients of the current the x and z stages lose at their outputs, from i(z) with z swept
-    (x held at vcm) and with x moved (z at vcm), each against a test current out of x."""
+    (x held at vcm) and with x moved (z at vcm), each against a test current out of x. The current that
+    the model's z edges already give is taken off first."""
     directory = Path(directory)
-    currents, x_voltages, z_voltages, z_currents = [], [], [], []
+    currents, x_voltages, z_voltages, z_currents, tolerances = [], [], [], [], []
     for name, vz_name, vx_name, iz_name in (("zcopy.txt", "v(zz)", "v(xz)", "i(vzz)"),
                                             ("xcopy.txt", None, "v(xx)", "i(vzx)")):
         path = directory / name
@@ -494,11 +540,15 @@ def copy_parameters(directory, vcm):
         currents.append(current[rows])
         x_voltages.append(vx[rows])
         z_voltages.append(vz[rows])
-        z_currents.append(wrdata.column(columns, iz_name, path)[rows])
+        edges = edge_current(vcm + vz[rows], current[rows], vdd,
+                             *(stage[key] for key in ("isrc", "vzlo", "wzlo", "vzhi", "wzhi")))
+        z_current = wrdata.column(columns, iz_name, path)[rows] - edges
+        z_currents.append(z_current)
+        tolerances.append(copy_tolerance(current[rows], swept, z_current))
     found, misfit = fit_copy_loss(*(np.concatenate(values) for values in
-                                    (currents, x_voltages, z_voltages, z_currents)))
+                                    (currents, x_voltages, z_voltages, z_currents, tolerances)))
     if misfit > MAX_COPY_MISFIT:
-        raise WaveError(f"z copy misses by {100 * misfit:.3g} % of its nonlinear part")
+        raise WaveError(f"z copy misses by {misfit:.3g} times its tolerance")
     return dict(found, zimax=COPY_HOLD[0], zvmax=COPY_HOLD[1]), misfit
 
 
@@ -524,24 +574,25 @@ def stage_parameters(directory, vdd, vcm):
         high += 1
     vxlo, vxhi = float(ref[low]), float(vdd - ref[high])
 
+    # z swept from vss to vdd: the source alone at vss and the sink alone at vdd
     names, columns = wrdata.read(directory / "zrange.txt")
     vz = columns[names[0]]
     iz = wrdata.column(columns, "i(vzz)", "zrange.txt")
+    if abs(vz[0]) > 1e-6 or abs(vz[-1] - vdd) > 1e-6:
+        raise WaveError(f"zrange.txt: z is not swept from vss to vdd ({vz[0]:.3g} to {vz[-1]:.3g} V)")
     middle = int(np.argmin(np.abs(vz - vcm)))
     gz_dc = -float(np.polyfit(vz[middle - 5:middle + 6], iz[middle - 5:middle + 6], 1)[0])
     flat = iz + gz_dc * (vz - vz[middle])
-    vzlo = crossing(vz[:middle + 1], flat[:middle + 1], (flat[0] + flat[middle]) / 2)
-    vzhi = vdd - crossing(vz[middle:], flat[middle:], (flat[-1] + flat[middle]) / 2)
-    if not (0 < vzlo < vcm and 0 < vzhi < vdd - vcm):
-        raise WaveError(f"z range {vzlo:.3g} V above vss to {vzhi:.3g} V below vdd is not about vcm")
-
-    # a logistic step of height h has slope h / (4 vzk) at its middle
-    slope = np.gradient(flat, vz)
-    widths = []
-    for edge, end in ((vzlo, 0), (vdd - vzhi, -1)):
-        height = abs(flat[end] - flat[middle])
-        widths.append(height / (4 * abs(np.interp(edge, vz, slope))))
-    vzk = float(np.mean(widths))
+    source, sink = flat[0], -flat[-1]
+    if not (source > 0 and sink > 0 and abs(source - sink - flat[middle]) <= 0.02 * source):
+        raise WaveError(f"zrange.txt: source {source:.3g} A at vss and sink {sink:.3g} A at vdd do not add up "
+                        f"to {flat[middle]:.3g} A at vcm")
+    low, high = vz <= vcm, vz >= vcm
+    lost = flat - flat[middle]
+    vzlo, wzlo, _ = fit_edge(vz[low], 1 - lost[low] / lost[0])
+    vzhi, wzhi, _ = fit_edge(vdd - vz[high], 1 - lost[high] / lost[-1])
+    if not (vzlo < vcm and vzhi < vdd - vcm):
+        raise WaveError(f"z range {vzlo:.3g} V above vss to {vzhi:.3g} V below vdd does not hold vcm")
 
     names, columns = wrdata.read(directory / "rx.txt")
     test = columns[names[0]]
@@ -551,8 +602,8 @@ def stage_parameters(directory, vdd, vcm):
     rx3, rx2, rx, _ = -np.polyfit(test, error, 3)
     if rx < 0:
         raise WaveError(f"x output resistance {rx:.4g} ohm is negative")
-    return {"isrc": isrc, "isnk": isnk, "vxlo": vxlo, "vxhi": vxhi, "vzlo": vzlo, "vzhi": vzhi, "vzk": vzk,
-            "rx": float(rx), "rx2": float(rx2), "rx3": float(rx3)}
+    return {"isrc": isrc, "isnk": isnk, "vxlo": vxlo, "vxhi": vxhi, "vzlo": vzlo, "wzlo": wzlo, "vzhi": vzhi,
+            "wzhi": wzhi, "rx": float(rx), "rx2": float(rx2), "rx3": float(rx3)}
 
 
 def place_parameters(directory, rx):
@@ -641,7 +692,7 @@ def fit(directory, vdd, vcm, netlist, corner):
     pairs, gain_at_vcm, pair_table = pair_parameters(directory, vdd, vcm)
     gain, gain_table = gain_parameters(directory, gain_at_vcm)
     stage = stage_parameters(directory, vdd, vcm)
-    copy, copy_misfit = copy_parameters(directory, vcm)
+    copy, copy_misfit = copy_parameters(directory, vdd, vcm, stage)
     places, ports = place_parameters(directory, stage["rx"])
     common = dict(pairs, **gain, **stage, **copy, **ports)
     caps = wiring(netlist) if netlist else {}
