@@ -2,19 +2,22 @@ dvcc z copy for the model: i(z) against a test current out of x, with z swept an
 
 .include cells/dibiq_core.sp
 
+* both circuits take the test current from vi (1 a per volt) and the swept level from vzz in one sweep,
+* which solves each dvcc once a point
+vi it 0 dc 0
+
 * both y at vcm, z held at vz
 xbz irefz vbtz vbpz vbpcz vbncz vdd vss dibiq_bias
 xz vcm vcm xz xz zz vcm vbtz vbpz vbpcz vbncz vdd vss dvcc
-ixz xz vcm dc 0
+gxz xz vcm it 0 1
 vzz zz 0 dc {vcm}
 
-* y1 at vcm + co, so x follows, z at vcm
-ex yx 0 vol='v(vcm) + v(co)'
+* y1 at vz, so x follows, z at vcm
+ex yx 0 vol='v(zz)'
 xbx irefx vbtx vbpx vbpcx vbncx vdd vss dibiq_bias
 xx yx vcm xx xx zx vcm vbtx vbpx vbpcx vbncx vdd vss dvcc
-ixx xx vcm dc 0
+gxx xx vcm it 0 1
 vzx zx vcm dc 0
-vco co 0 dc 0
 
 * supplies and reference
 vdd vdd 0 dc {vdd}
@@ -29,9 +32,8 @@ irefx vdd irefx dc 10u
 .control
 set wr_singlescale
 set wr_vecnames
-dc ixz -40u 40u 4u vzz $&vz_low $&vz_high 0.05
+dc vi -40u 40u 4u vzz $&vz_low $&vz_high 0.05
 wrdata zcopy.txt v(zz) v(xz) i(vzz)
-dc ixx -40u 40u 4u vco -0.6 0.6 0.05
-wrdata xcopy.txt v(co) v(xx) i(vzx)
+wrdata xcopy.txt v(zz) v(xx) i(vzx)
 .endc
 .end
