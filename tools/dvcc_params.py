@@ -31,6 +31,7 @@ X_RANGE_ERROR = 0.02
 PAIR_SPAN = 0.5
 PAIR_LEAST_TAIL = 0.25
 PAIR_LOWEST = -0.45
+PAIR_SHARPNESS = tuple(np.round(np.arange(1.5, 8.01, 0.25), 2))
 TAIL_SHARPNESS = (1, 1.5, 2, 3, 4, 6, 8)
 
 # gain against common mode: the cubic is held past GAIN_WINDOW, and each point is fitted to within
@@ -144,35 +145,41 @@ def fit_first_order(frequency, response):
     return 1 / u, v / u
 
 
-def fit_tanh(x, y):
-    """Amplitude and scale of y = amplitude tanh(x / scale), least squares."""
+def steer(u, sharpness):
+    """Share of its saturation current that a pair steers at u = gain vd / current, as models/dvcc.va
+    computes it: linear, then flat, the sooner the sharper."""
+    u = np.asarray(u, float)
+    return u / (1 + (u ** 2 + 1e-12) ** (sharpness / 2)) ** (1 / sharpness)
+
+
+def fit_pair(x, y, sharpness=None):
+    """Saturation current, gain and sharpness of y = current steer(gain x / current, sharpness), least
+    squares, with the sharpness taken from PAIR_SHARPNESS unless it is given."""
     x, y = np.asarray(x, float), np.asarray(y, float)
     if len(x) < 5 or np.ptp(x) <= 0:
-        raise WaveError("tanh fit needs at least five distinct points")
+        raise WaveError("pair fit needs at least five distinct points")
+    span, size = np.max(np.abs(x)), np.max(np.abs(y))
+    middle = np.abs(x) <= 0.2 * span
+    if np.count_nonzero(middle) < 3 or size <= 0:
+        raise WaveError("pair fit needs three points in the middle fifth and a current")
+    slope = np.polyfit(x[middle], y[middle], 1)[0]
+    sign = 1.0 if slope >= 0 else -1.0
+    target = sign * y / size
 
-    def best(scale):
-        shape = np.tanh(x / scale)
-        amplitude = np.dot(shape, y) / np.dot(shape, shape)
-        return np.sum((y - amplitude * shape) ** 2), amplitude
+    # current and gain in units of the largest current and of that over the largest difference
+    best = None
+    for trial in PAIR_SHARPNESS if sharpness is None else (sharpness,):
+        def residual(values):
+            current, gain = abs(values[0]), abs(values[1])
+            return current * steer(gain * x / span / current, trial) - target
 
-    span = np.max(np.abs(x))
-    scales = span * np.logspace(-2, 2, 401)
-    errors = [best(scale)[0] for scale in scales]
-    index = int(np.argmin(errors))
-    if index in (0, len(scales) - 1):
-        raise WaveError("tanh scale at the edge of its search range")
-    low, high = scales[index - 1], scales[index + 1]
-    for _ in range(60):
-        one, two = low + (high - low) / 3, high - (high - low) / 3
-        if best(one)[0] < best(two)[0]:
-            high = two
-        else:
-            low = one
-    scale = (low + high) / 2
-    error, amplitude = best(scale)
-    if math.sqrt(error / len(x)) > 0.05 * np.max(np.abs(y)):
-        raise WaveError("tanh fit misses by more than 5 % of the largest value")
-    return amplitude, scale
+        values, cost = levenberg_marquardt(residual, [1.2, abs(slope) * span / size])
+        if best is None or cost < best[1]:
+            best = (values, cost, trial)
+    values, cost, found = best
+    if math.sqrt(cost / len(x)) > 0.05:
+        raise WaveError("pair fit misses by more than 5 % of the largest value")
+    return sign * abs(values[0]) * size, sign * abs(values[1]) * size / span, found
 
 
 def softplus(value, width=0.01):
@@ -469,22 +476,27 @@ def pair_parameters(directory, vdd, vcm):
     # a tail in deep triode grows with the difference, so those common modes are left out, and so are
     # those below the input range, where the pair devices leave saturation against the mirror instead
     largest = max(tail_at_zero.values())
-    headroom, tails, gains, offsets = [], [], [], []
-    for value in np.unique(groups):
-        if tail_at_zero[value] < PAIR_LEAST_TAIL * largest or value < PAIR_LOWEST - 1e-9:
-            continue
-        rows = (groups == value) & (np.abs(vd) <= PAIR_SPAN + 1e-9)
-        difference = (sa1[rows] - sa2[rows]) / rdeg[rows]
-        amplitude, scale = fit_tanh(vd[rows], difference)
-        headroom.append(vdd - (vcm + value))
-        tails.append(amplitude)
-        gains.append(amplitude / scale)
-        offsets.append(value)
-    it0, vhead, vknee, sharp = fit_tail(headroom, tails)
-    nearest = int(np.argmin(np.abs(offsets)))
-    if abs(offsets[nearest]) > 0.01:
+    kept_offsets = [value for value in np.unique(groups)
+                    if tail_at_zero[value] >= PAIR_LEAST_TAIL * largest and value >= PAIR_LOWEST - 1e-9]
+    if not kept_offsets or min(abs(value) for value in kept_offsets) > 0.01:
         raise WaveError(f"{path}: no pair transfer at vcm")
-    return {"it0": it0, "vhead": vhead, "vknee": vknee, "sharp": sharp}, gains[nearest], \
+
+    def transfer(value):
+        rows = (groups == value) & (np.abs(vd) <= PAIR_SPAN + 1e-9)
+        return vd[rows], (sa1[rows] - sa2[rows]) / rdeg[rows]
+
+    # the sharpness is taken at vcm and held for the other common modes
+    middle = min(kept_offsets, key=abs)
+    *_, sharpness = fit_pair(*transfer(middle))
+    headroom, tails, gains = [], [], []
+    for value in kept_offsets:
+        current, gain, _ = fit_pair(*transfer(value), sharpness)
+        headroom.append(vdd - (vcm + value))
+        tails.append(current)
+        gains.append(gain)
+    it0, vhead, vknee, sharp = fit_tail(headroom, tails)
+    return {"it0": it0, "vhead": vhead, "vknee": vknee, "sharp": sharp, "psharp": sharpness}, \
+        gains[kept_offsets.index(middle)], \
         {"headroom": headroom, "tail": tails, "gain": gains,
          "tail_at_zero": {f"{vcm + value:.3f}": current for value, current in tail_at_zero.items()}}
 
