@@ -11,10 +11,11 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     parameter real a2 = 1.0 from (0:inf);
     parameter real cy = 50e-15 from [0:inf);
 
-    // degenerated pairs: i = it u / (1 + |u|^psharp)^(1 / psharp) with u = g vd / it, it falling as the
-    // tail leaves saturation
+    // degenerated pairs: i = it u / (1 + psoft u^2 + |u|^psharp)^(1 / psharp) with u = g vd / it, it falling
+    // as the tail leaves saturation
     parameter real it0 = 40e-6 from (0:inf);
-    parameter real psharp = 2.5 from [1:inf);
+    parameter real psharp = 4 from (2:inf);
+    parameter real psoft = 0 from [0:inf);
     parameter real vhead = 1.0;
     parameter real vknee = 0.1 from (0:inf);
     parameter real sharp = 2 from (0:inf);
@@ -101,10 +102,10 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
 
     // share of its saturation current that a pair steers at u = g vd / it
     analog function real steer;
-        input u, sharpness;
-        real u, sharpness;
+        input u, sharpness, softness;
+        real u, sharpness, softness;
         begin
-            steer = u / pow(1 + pow(u * u + 1e-12, sharpness / 2), 1 / sharpness);
+            steer = u / pow(1 + softness * u * u + pow(u * u + 1e-12, sharpness / 2), 1 / sharpness);
         end
     endfunction
 
@@ -179,8 +180,8 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         // v(x) - v(ref) = a1 v(y1, ref) - a2 v(y2, ref) - rx i(x) - rx2 i(x)^2 - rx3 i(x)^3 once the loop settles
         vda = a1 * V(y1, ref) - a2 * V(y2, ref);
         vdb = V(xs, ref) + rx * ixl + rx2 * ixl * ixl + rx3 * ixl * ixl * ixl;
-        ia = ita * steer(ga * vda / ita, psharp);
-        ib = itb * steer(gb * vdb / itb, psharp);
+        ia = ita * steer(ga * vda / ita, psharp, psoft);
+        ib = itb * steer(gb * vdb / itb, psharp, psoft);
 
         // x loop: tx dv(n)/dt = (ia - ib) / g0, held inside the cascodes' range
         nlo = V(vss) + vxlo;

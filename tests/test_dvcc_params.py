@@ -54,37 +54,40 @@ def test_first_order_fit_refuses_a_second_order_response():
 
 
 def test_steer_is_linear_then_flat_and_odd():
-    u = np.array([1e-3, 20.0, -20.0, 1.0])
-    share = dvcc_params.steer(u, 4)
+    u = np.array([1e-3, 20.0, -20.0, 1.0, 0.1])
+    share = dvcc_params.steer(u, 8.0, 1.2)
     assert share[0] == pytest.approx(1e-3, rel=1e-6)
-    assert share[1] == pytest.approx(1, rel=1e-5)
-    assert share[2] == pytest.approx(-1, rel=1e-5)
-    assert share[3] == pytest.approx(2 ** -0.25, rel=1e-6)
+    assert share[1] == pytest.approx(1, rel=1e-3)
+    assert share[2] == pytest.approx(-1, rel=1e-3)
+    assert share[3] == pytest.approx(3.2 ** -0.125, rel=1e-6)
+    # the softness gives a cubic of softness / sharpness at small u
+    assert 1 - share[4] / 0.1 == pytest.approx(1.2 / 8.0 * 0.01, rel=0.02)
 
 
-@pytest.mark.parametrize("sharpness", [2.5, 5.0])
-def test_pair_fit_returns_current_gain_and_sharpness(sharpness):
+@pytest.mark.parametrize("sharpness, softness", [(4.5, 0.0), (9.0, 1.3)])
+def test_pair_fit_returns_current_gain_and_shape(sharpness, softness):
     x = np.linspace(-0.5, 0.5, 41)
-    y = 55e-6 * dvcc_params.steer(140e-6 * x / 55e-6, sharpness)
-    current, gain, found = dvcc_params.fit_pair(x, y)
+    y = 55e-6 * dvcc_params.steer(140e-6 * x / 55e-6, sharpness, softness)
+    current, gain, shape = dvcc_params.fit_pair(x, y)
     assert current == pytest.approx(55e-6, rel=1e-3)
     assert gain == pytest.approx(140e-6, rel=1e-3)
-    assert found == sharpness
+    assert shape[0] == sharpness
+    assert shape[1] == pytest.approx(softness, abs=0.01)
 
 
 def test_pair_fit_keeps_the_sign():
     x = np.linspace(-0.5, 0.5, 41)
-    current, gain, found = dvcc_params.fit_pair(x, -30e-6 * dvcc_params.steer(100e-6 * x / 30e-6, 3.0))
+    current, gain, shape = dvcc_params.fit_pair(x, -30e-6 * dvcc_params.steer(100e-6 * x / 30e-6, 6.0, 0.5))
     assert current == pytest.approx(-30e-6, rel=1e-3)
     assert gain == pytest.approx(-100e-6, rel=1e-3)
-    assert found == 3.0
+    assert shape[0] == 6.0 and shape[1] == pytest.approx(0.5, abs=0.01)
 
 
-def test_pair_fit_holds_a_given_sharpness():
+def test_pair_fit_holds_a_given_shape():
     x = np.linspace(-0.5, 0.5, 41)
-    y = 55e-6 * dvcc_params.steer(140e-6 * x / 55e-6, 5.0)
-    current, gain, found = dvcc_params.fit_pair(x, y, 2.0)
-    assert found == 2.0
+    y = 55e-6 * dvcc_params.steer(140e-6 * x / 55e-6, 9.0, 1.3)
+    current, gain, shape = dvcc_params.fit_pair(x, y, (3.0, 0.0))
+    assert shape == (3.0, 0.0)
     assert gain != pytest.approx(140e-6, rel=1e-3)
 
 
@@ -382,7 +385,7 @@ def test_wiring_needs_both_cells(tmp_path):
 
 # whole fits from block-run files
 
-PAIR_SHARPNESS = 4.5
+PAIR_SHAPE = (7.0, 0.9)
 
 def zrange(source=60e-6, sink=47e-6, gz=2e-8):
     vz = np.linspace(0, VDD, int(round(VDD / 0.02)) + 1)
@@ -397,7 +400,7 @@ def synthetic_runs(directory, beta=1.02, rx=40.0, edges=None):
     offset = np.repeat(offsets, 41)
     tail = 40e-6 * dvcc_params.tail_shape(VDD - (VCM + offset), 0.5, 0.15, 4)
     gain = 90e-6 * dvcc_params.tail_shape(VDD - (VCM + offset), 0.6, 0.2, 2)
-    difference = tail * dvcc_params.steer(gain * vd / tail, PAIR_SHARPNESS)
+    difference = tail * dvcc_params.steer(gain * vd / tail, *PAIR_SHAPE)
     rdeg = np.full_like(vd, 5.7e3)
     ta = np.full_like(vd, 2.5)
     sa1 = ta - (tail - difference) / 2 * rdeg
@@ -454,7 +457,8 @@ def test_fit_of_known_block_runs(tmp_path):
     assert common["it0"] == pytest.approx(40e-6, rel=0.01)
     assert common["vhead"] == pytest.approx(0.5, abs=0.01)
     assert common["sharp"] == 4
-    assert common["psharp"] == PAIR_SHARPNESS
+    assert common["psharp"] == PAIR_SHAPE[0]
+    assert common["psoft"] == pytest.approx(PAIR_SHAPE[1], abs=0.01)
     # g0 times the shape at vcm is the pair gain there
     gain_at_vcm = 90e-6 * dvcc_params.tail_shape(VDD - VCM, 0.6, 0.2, 2)
     assert common["g0"] * dvcc_params.gain_shape(0.0, **{name: common[name] for name in GAIN}) == \

@@ -31,7 +31,8 @@ X_RANGE_ERROR = 0.02
 PAIR_SPAN = 0.5
 PAIR_LEAST_TAIL = 0.25
 PAIR_LOWEST = -0.45
-PAIR_SHARPNESS = tuple(np.round(np.arange(1.5, 8.01, 0.25), 2))
+PAIR_SHARPNESS = tuple(np.round(np.arange(2.5, 16.01, 0.5), 2))
+PAIR_SOFTNESS_STARTS = (0.0, 0.5, 1.5)
 TAIL_SHARPNESS = (1, 1.5, 2, 3, 4, 6, 8)
 
 # gain against common mode: the cubic is held past GAIN_WINDOW, and each point is fitted to within
@@ -145,16 +146,16 @@ def fit_first_order(frequency, response):
     return 1 / u, v / u
 
 
-def steer(u, sharpness):
+def steer(u, sharpness, softness):
     """Share of its saturation current that a pair steers at u = gain vd / current, as models/dvcc.va
-    computes it: linear, then flat, the sooner the sharper."""
+    computes it: softness sets the cubic at small u, sharpness how abruptly the current levels off."""
     u = np.asarray(u, float)
-    return u / (1 + (u ** 2 + 1e-12) ** (sharpness / 2)) ** (1 / sharpness)
+    return u / (1 + softness * u ** 2 + (u ** 2 + 1e-12) ** (sharpness / 2)) ** (1 / sharpness)
 
 
-def fit_pair(x, y, sharpness=None):
-    """Saturation current, gain and sharpness of y = current steer(gain x / current, sharpness), least
-    squares, with the sharpness taken from PAIR_SHARPNESS unless it is given."""
+def fit_pair(x, y, shape=None):
+    """Saturation current, gain and (sharpness, softness) of y = current steer(gain x / current, ...),
+    least squares, with the sharpness taken from PAIR_SHARPNESS unless the shape is given."""
     x, y = np.asarray(x, float), np.asarray(y, float)
     if len(x) < 5 or np.ptp(x) <= 0:
         raise WaveError("pair fit needs at least five distinct points")
@@ -165,17 +166,27 @@ def fit_pair(x, y, sharpness=None):
     slope = np.polyfit(x[middle], y[middle], 1)[0]
     sign = 1.0 if slope >= 0 else -1.0
     target = sign * y / size
+    start = [1.2, abs(slope) * span / size]
 
     # current and gain in units of the largest current and of that over the largest difference
     best = None
-    for trial in PAIR_SHARPNESS if sharpness is None else (sharpness,):
+    if shape is None:
+        for sharpness in PAIR_SHARPNESS:
+            for softness in PAIR_SOFTNESS_STARTS:
+                def residual(values):
+                    current, gain = abs(values[0]), abs(values[1])
+                    return current * steer(gain * x / span / current, sharpness, abs(values[2])) - target
+
+                values, cost = levenberg_marquardt(residual, start + [softness])
+                if best is None or cost < best[1]:
+                    best = (values, cost, (sharpness, abs(float(values[2]))))
+    else:
         def residual(values):
             current, gain = abs(values[0]), abs(values[1])
-            return current * steer(gain * x / span / current, trial) - target
+            return current * steer(gain * x / span / current, *shape) - target
 
-        values, cost = levenberg_marquardt(residual, [1.2, abs(slope) * span / size])
-        if best is None or cost < best[1]:
-            best = (values, cost, trial)
+        values, cost = levenberg_marquardt(residual, start)
+        best = (values, cost, tuple(shape))
     values, cost, found = best
     if math.sqrt(cost / len(x)) > 0.05:
         raise WaveError("pair fit misses by more than 5 % of the largest value")
@@ -485,17 +496,17 @@ def pair_parameters(directory, vdd, vcm):
         rows = (groups == value) & (np.abs(vd) <= PAIR_SPAN + 1e-9)
         return vd[rows], (sa1[rows] - sa2[rows]) / rdeg[rows]
 
-    # the sharpness is taken at vcm and held for the other common modes
+    # the shape is taken at vcm and held for the other common modes
     middle = min(kept_offsets, key=abs)
-    *_, sharpness = fit_pair(*transfer(middle))
+    *_, shape = fit_pair(*transfer(middle))
     headroom, tails, gains = [], [], []
     for value in kept_offsets:
-        current, gain, _ = fit_pair(*transfer(value), sharpness)
+        current, gain, _ = fit_pair(*transfer(value), shape)
         headroom.append(vdd - (vcm + value))
         tails.append(current)
         gains.append(gain)
     it0, vhead, vknee, sharp = fit_tail(headroom, tails)
-    return {"it0": it0, "vhead": vhead, "vknee": vknee, "sharp": sharp, "psharp": sharpness}, \
+    return {"it0": it0, "vhead": vhead, "vknee": vknee, "sharp": sharp, "psharp": shape[0], "psoft": shape[1]}, \
         gains[kept_offsets.index(middle)], \
         {"headroom": headroom, "tail": tails, "gain": gains,
          "tail_at_zero": {f"{vcm + value:.3f}": current for value, current in tail_at_zero.items()}}
