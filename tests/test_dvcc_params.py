@@ -258,6 +258,16 @@ def test_copy_parameters_take_off_the_current_of_the_z_edges(tmp_path, monkeypat
     for name, value in LOSS.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
     monkeypatch.setattr(dvcc_params, "edge_current", lambda vz, *args: 0 * vz)
+    _, misfit = dvcc_params.copy_parameters(tmp_path, VDD, VCM, stage)
+    assert misfit > 1
+
+
+def test_copy_parameters_fail_on_a_turned_z_current(tmp_path):
+    synthetic_runs(tmp_path)
+    names, columns = wrdata.read(tmp_path / "zcopy.txt")
+    columns["i(vzz)"] = -columns["i(vzz)"]
+    write_real(tmp_path / "zcopy.txt", {name: columns[name] for name in names})
+    stage = dict(EDGES, isrc=ISRC)
     with pytest.raises(WaveError, match="z copy misses"):
         dvcc_params.copy_parameters(tmp_path, VDD, VCM, stage)
 

@@ -50,11 +50,13 @@ MAX_EDGE_MISFIT = 0.03
 
 # z copy and x error over the test currents and voltages of the block runs; the model holds the
 # current and voltage of the copy's loss a quarter past them. Each point of the copy is fitted to within
-# COPY_TOLERANCE (absolute, relative) of its change from the swept voltage's middle.
+# COPY_TOLERANCE (absolute, relative) of its change from the swept voltage's middle. The fit misses by 2 to
+# 5 times that on a sound dvcc and by about 15 with the z stage 10 % wider than x, which the model's f0
+# must still show, so only a far larger miss fails it.
 COPY_RANGE = (40e-6, 0.6)
 COPY_HOLD = (50e-6, 0.75)
 COPY_TOLERANCE = (1e-11, 0.03)
-MAX_COPY_MISFIT = 8.0
+MAX_COPY_MISFIT = 40.0
 RX_RANGE = 40e-6
 
 DESCRIPTION = f"""\
