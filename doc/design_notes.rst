@@ -277,3 +277,24 @@ LVS of the split load rows
 --------------------------
 
 In the next run of the same day, LVS of dvcc found one rppd, one sg13_hv_pmos and two nets too few, and a net of three PMOS sources and drains left unmatched. The X and Z load units of the upper row are mirrored against those of the lower row (Z X over X Z), and both rows take their strips to the same four tracks between them. At every strip position one row's spx or px therefore met the other row's spz or pz on metal1, and the four load nets became two. Fix: the upper row sits 2 um to the right, which puts every upper strip at least 0.7 um from a lower one and clear of the lower row's gate line. A first shift of half a strip pitch gave an LVS match but left two spz vias 0.39 um apart beside the centre gap of the rows (V1.b), because that gap breaks the strip pitch. With 2 um the run found an LVS match and no DRC error.
+
+Z edges reaching into the signal range
+--------------------------------------
+
+On the redesigned DVCC the model read 5.1 dB more THD than the transistors at slow_hot and 2.4 dB more at slow_cold (`signoff sim signoff/dibiq.toml model`, 2026-12-25, extracted layout), nearly all of it third harmonic (HD3 -68.4 against -76.8 dBc at slow_hot). The model filter was then run in a scratch deck with one large-signal term of the fitted cards switched off at a time. The gain shape, the X error's curvature and the pairs' saturation each moved HD3 by less than 0.6 dB. Sharper Z edges (vzk from 0.12 to 0.03 V) brought HD3 to -75.4 dBc.
+
+The model cut the Z source current near VDD and the sink current near VSS with logistic steps, their width vzk taken from the slope of the Z sweep (benches/model/dvcc_range.sp) at half height. The degenerated stages leave saturation slowly, so vzk came out at 0.10 to 0.12 V at the slow corners, and the exponential foot of so wide a step reaches far into the signal range. At slow_hot the steps lost 22 nA at 0.4 V below VCM and 43 nA at 0.4 V above it, where the Z sweep shows 6 nA and 2.5 nA. The copy fit had taken i(Z) of its block run as it stands, so the model carried this loss on top of the measured one. On DVCC3, whose Z drives LP, it is an error current that reaches LP nearly undivided at 100 kHz.
+
+Fix: each edge is now a square law in the headroom h, a share 1 - (1 - h/knee)^2 of the current kept inside the knee, rounded over a width, and all of it past the knee. Knee and width of each side are fitted to the Z sweep from the rail to VCM, and the fit misses the share of current by 0.25 to 0.9 % rms at the four corners. The copy fit now takes off the current of the model's own edges before it fits the loss. Within 0.6 V of VCM the edges lose less than 0.5 nA.
+
+Z copy fit ruled by its corners
+-------------------------------
+
+With the edges fixed, the model still read HD3 of -90.5 dBc at fast_hot against -94.6 dBc on the transistors. The copy fit was plain least squares over its grid, and the points where X sinks 40 uA with Z 0.6 V from VCM, which lose tens to hundreds of nA, ruled it. At small X current its third-order loss came out 3 to 7 times too large: the third harmonic of i(Z) for 0.4 V on Z and no X current was 0.71, 1.20, 3.85 and 0.97 nA (tt, slow_cold, slow_hot, fast_hot) against 0.13, 0.31, 1.71 and 0.13 nA in the block run. The filter never meets those corners, because the X current and the Z voltage of DVCC3 are in quadrature.
+
+Fix: each point of the copy is fitted to within 10 pA plus 3 % of its change from the middle of its sweep, as the gain fit does. On elliptical paths of up to 5 uA and 0.4 V the largest error in the second or third harmonic of i(Z) fell from 0.57, 0.93, 2.13 and 0.82 nA to 0.25, 0.27, 1.14 and 0.27 nA, and the relative error at 20 and 40 uA stayed about as it was. The fit misses by 2.4 to 4.5 times its tolerance at the four corners. With the planted fault (every Z device 10 % wider than its X twin) it misses by 15, because one loss then cannot serve both stages, and the bench must still run for the model's f0 to show the fault. The fit therefore fails only past 40.
+
+Pair law of the degenerated pairs
+---------------------------------
+
+The tanh fit of the pair sweep gave a saturation current of 68.3 uA and a gain of 153.7 uS at VCM at tt, against a tail of 54.0 uA and a small-signal slope of 144.9 uS, and missed the sweep by 0.74 uA rms. With 4.2 kOhm of degeneration the pair stays close to linear and then levels off abruptly. The gain of a tanh falls too early and its current levels off too late. Fix: the pair law is i = It u / (1 + psoft u^2 + |u|^psharp)^(1/psharp) with u = G vd / It, where psoft sets the cubic at small difference and psharp how abruptly the current levels off. Both are fitted at VCM and held for the other common modes. At tt the fit gives 54.9 uA and 146.1 uS (psharp 9, psoft 1.27), misses the sweep by 0.05 uA rms, and follows the pair's transconductance within 2 % up to 0.35 V of difference. At 100 kHz and 0.8 Vpp no harmonic of the model filter moved by more than 0.15 dB. At 600 kHz and 0.8 Vpp at tt the model's HD3 went from -55.7 to -61.5 dBc, against -59.0 dBc on the transistors (one scratch run of benches/model/transistor_thd.sp).
