@@ -297,4 +297,4 @@ Fix: each point of the copy is fitted to within 10 pA plus 3 % of its change fro
 Pair law of the degenerated pairs
 ---------------------------------
 
-The tanh fit of the pair sweep gave a saturation current of 68.3 uA and a gain of 153.7 uS at VCM at tt, against a tail of 54.0 uA and a small-signal slope of 144.9 uS, and missed the sweep by 0.74 uA rms. With 4.2 kOhm of degeneration the pair stays close to linear and then levels off abruptly. The gain of a tanh falls too early and its current levels off too late. Fix: the pair law is i = It u / (1 + psoft u^2 + |u|^psharp)^(1/psharp) with u = G vd / It, where psoft sets the cubic at small difference and psharp how abruptly the current levels off. Both are fitted at VCM and held for the other common modes. At tt the fit gives 54.9 uA and 146.1 uS (psharp 9, psoft 1.27), misses the sweep by 0.05 uA rms, and follows the pair's transconductance within 2 % up to 0.35 V of difference. At 100 kHz and 0.8 Vpp no harmonic of the model filter moved by more than 0.15 dB. At 600 kHz and 0.8 Vpp at tt the model's HD3 went from -55.7 to -61.5 dBc, against -59.0 dBc on the transistors (one scratch run of benches/model/transistor_thd.sp).
+The tanh fit of the pair sweep gave a saturation current of 68.3 uA and a gain of 153.7 uS at VCM at tt, against a tail of 54.0 uA and a small-signal slope of 144.9 uS, and missed the sweep by 0.74 uA rms. With 4.2 kOhm of degeneration the pair stays close to linear and then levels off abruptly. The gain of a tanh falls too early and its current levels off too late. Fix: the pair law is i = It u / (1 + psoft u^2 + |u|^psharp)^(1/psharp) with u = G vd / It, where psoft sets the cubic at small difference and psharp how abruptly the current levels off. Both are fitted at VCM and held for the other common modes. At tt the fit gives 54.9 uA and 146.1 uS (psharp 9, psoft 1.27), misses the sweep by 0.05 uA rms, and follows the pair's transconductance within 2 % up to 0.35 V of difference. At 100 kHz and 0.8 Vpp no harmonic of the model filter moved by more than 0.15 dB. At 600 kHz and 0.8 Vpp at tt the model's HD3 went from -55.7 to -61.5 dBc, against -59.0 dBc on the transistors (one scratch run of benches/model/transistor_thd.sp). In ``make sweeps`` of the same day the model reads 2.5 dB less THD than the transistors at slow_hot, 600 kHz and 0.8 Vpp (HD2 -61.6 against -58.0 dBc, HD3 -62.6 against -61.9 dBc). The missing second harmonic was not traced. X then sinks up to about 40 uA of its 53 uA limit, and no block run covers the X loop's gain at that current.
