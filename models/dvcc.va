@@ -11,8 +11,11 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     parameter real a2 = 1.0 from (0:inf);
     parameter real cy = 50e-15 from [0:inf);
 
-    // degenerated pairs: i = it tanh(g vd / it), it falling as the tail leaves saturation
+    // degenerated pairs: i = it u / (1 + psoft u^2 + |u|^psharp)^(1 / psharp) with u = g vd / it, it falling
+    // as the tail leaves saturation
     parameter real it0 = 40e-6 from (0:inf);
+    parameter real psharp = 4 from (2:inf);
+    parameter real psoft = 0 from [0:inf);
     parameter real vhead = 1.0;
     parameter real vknee = 0.1 from (0:inf);
     parameter real sharp = 2 from (0:inf);
@@ -50,9 +53,11 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     parameter real cxz = 0 from [0:inf);
     parameter real gz = 0 from [0:inf);
     parameter real cz = 0 from [0:inf);
-    parameter real vzlo = 0.3;
-    parameter real vzhi = 0.3;
-    parameter real vzk = 0.03 from (0:inf);
+    // z sink and source edges: square law inside vzlo of vss and vzhi of vdd, rounded over wzlo and wzhi
+    parameter real vzlo = 0.5 from (0:inf);
+    parameter real wzlo = 0.03 from (0:inf);
+    parameter real vzhi = 0.5 from (0:inf);
+    parameter real wzhi = 0.03 from (0:inf);
 
     // current a class-a stage loses at its output v (about ref) with i out of it: its sink side
     // exp(zi1 i + zi2 i^2) (zn1 v + zn2 v^2 + ... + zn5 v^5) and its source side zp2 v^2 + zp3 v^3 + zp4 v^4,
@@ -95,6 +100,15 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         end
     endfunction
 
+    // share of its saturation current that a pair steers at u = g vd / it
+    analog function real steer;
+        input u, sharpness, softness;
+        real u, sharpness, softness;
+        begin
+            steer = u / pow(1 + softness * u * u + pow(u * u + 1e-12, sharpness / 2), 1 / sharpness);
+        end
+    endfunction
+
     // the tail leaves saturation as the pair's common mode nears vdd
     analog function real tail;
         input head, full, vknee, sharp;
@@ -130,6 +144,16 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         end
     endfunction
 
+    // share of a class-a side's current kept at h volts from its rail: square law inside the knee, then one
+    analog function real kept;
+        input h, knee, width;
+        real h, knee, width, lost;
+        begin
+            lost = softplus(knee - h, width) / softplus(knee, width);
+            kept = softplus(1 - lost * lost, 1e-3);
+        end
+    endfunction
+
     // smooth class-a limit, flat within 2 % up to half of either limit
     analog function real climit;
         input i, isrc, isnk;
@@ -156,8 +180,8 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         // v(x) - v(ref) = a1 v(y1, ref) - a2 v(y2, ref) - rx i(x) - rx2 i(x)^2 - rx3 i(x)^3 once the loop settles
         vda = a1 * V(y1, ref) - a2 * V(y2, ref);
         vdb = V(xs, ref) + rx * ixl + rx2 * ixl * ixl + rx3 * ixl * ixl * ixl;
-        ia = ita * tanh(ga * vda / ita);
-        ib = itb * tanh(gb * vdb / itb);
+        ia = ita * steer(ga * vda / ita, psharp, psoft);
+        ib = itb * steer(gb * vdb / itb, psharp, psoft);
 
         // x loop: tx dv(n)/dt = (ia - ib) / g0, held inside the cascodes' range
         nlo = V(vss) + vxlo;
@@ -170,8 +194,8 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         I(vss, x) <+ ixl;
 
         // z copies the x stage, its source falling near vdd and its sink near vss
-        fhi = 1 / (1 + exp(-(V(vdd, z) - vzhi) / vzk));
-        flo = 1 / (1 + exp(-(V(z, vss) - vzlo) / vzk));
+        fhi = kept(V(vdd, z), vzhi, wzhi);
+        flo = kept(V(z, vss), vzlo, wzlo);
         I(vss, z) <+ beta * (isrc * fhi - (isrc - ixl) * flo);
         I(vss, z) <+ ddt(beta * cxz * V(x, vss));
         I(z, ref) <+ gz * V(z, ref);
