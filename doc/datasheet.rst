@@ -217,7 +217,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-24, except the model rows, whose run is named below the table. In that run the filter testbenches simulate the extracted core, and the stab and zphase testbenches simulate the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. In the source column, extracted means this run. Min and max are the least and greatest values over the four locked corners below, and typ is the value at tt.
+Every figure in this section is from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25, and the model rows are from the model bench of the same run. In that run the filter testbenches simulate the extracted core, and the stab and zphase testbenches simulate the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. In the source column, extracted means this run. Min and max are the least and greatest values over the four locked corners below, and typ is the value at tt.
 
 .. list-table::
    :header-rows: 1
@@ -396,9 +396,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - model_f0
      - difference of the model's f0 from the transistors' f0, in percent of the latter
-     - 0.08
-     - 0.08
-     - 0.26
+     - 0.02
+     - 0.09
+     - 0.36
      - at most 3
      - %
      - met
@@ -549,37 +549,46 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - model_f0_own
      - f0 of the model with DVCC parameters fitted at the corner
-     - 0.836
-     - 1.006
-     - 1.239
+     - 0.832
+     - 1.000
+     - 1.223
      - 0.65 to 1.35
      - MHz
      - met
      - model
    * - model_q_own
      - Q of the model with DVCC parameters fitted at the corner
-     - 0.701
-     - 0.703
-     - 0.709
+     - 0.704
+     - 0.704
+     - 0.707
      - 0.60 to 0.85
      -
      - met
      - model
    * - model_q
      - difference of the model's Q from the transistors' Q, in percent of the latter
-     - 0.08
-     - 0.10
-     - 0.38
+     - 0.20
+     - 0.20
+     - 0.46
      - at most 3
      - %
      - met
      - model and extracted
+   * - model_thd
+     - difference of the model's THD from the transistors' THD at 100 kHz and 0.8 Vpp, in dB
+     - 0.13
+     - 0.79
+     - 1.24
+     - at most 3
+     - dB
+     - met
+     - model and extracted
 
-The four model rows are from ``signoff sim signoff/dibiq.toml model`` at each corner on 2026-12-25, which fits the model to block runs of the extracted DVCC and compares it with the extracted core.
+The five model rows are from the same run, in which the model bench fits the model to block runs of the extracted DVCC at each corner and compares it with the extracted core.
 
-Rows zphase_2 to zphase_4 are unmet, and the figures above are their best. They were reached after three recorded attempts on the schematic and X-node caps resized to the extracted wiring (Design notes, section Phase of i(Z) over v(Y) and the X-loop margin). The lag of the X loop moves by about 1.2 deg over the corners, which is wider than the +/-0.5 deg band, while Q stays between 0.702 and 0.706.
+zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.06 deg at slow_cold and fast_hot, and at two crossings of the locked corners they leave it (Crossings).
 
-The stretch row offset_sigma is unmet at 8.1 mV. On the schematic 30 samples gave 13.9 mV (``signoff sim signoff/dibiq.toml offset --corner tt`` of 2026-12-24), and offset trim is the way past the limit. The stretch row noise_120 is unmet at every corner, with 155.4 uV at slow_hot, where the X and Z stages and the mirror give most of the noise.
+The stretch row noise_120 is met at every corner, with 117.5 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.1 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25) is OFFSET_EXPECTED mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
 
 Typical curves
 --------------
@@ -605,7 +614,7 @@ The curves below are from the extracted layout, drawn by ``make plots`` on 2026-
 Changes from the published design
 ---------------------------------
 
-The published design is variant C as simulated in Section III of "Kerwin-Huelsman-Newcomb Filters Using DVCCs". It runs on +/-1.5 V with the 0.5 um CMOS DVCC of its Fig. 4 (sizes in its Table III) and the bias voltages VB1 = VB2 = -0.52 V, and it uses C1 = C2 = 10 pF, R2 = R3 = R4 = 15.9 kOhm and R1 = R5 = 22.5 kOhm. DIBIQ keeps the network and its design equations (Section II, equations (6) and (7)). The DVCC is DIBIQ's own circuit, sized from a gm/ID table of sg13_hv. The changes are listed below with their reasons. Simulated figures in the reasons are from the schematic runs recorded in the Design notes (``signoff sim signoff/dibiq.toml BENCH --corner CORNER`` of 2026-12-24), and the others are the design review's hand calculations (Design review, first table).
+The published design is variant C as simulated in Section III of "Kerwin-Huelsman-Newcomb Filters Using DVCCs". It runs on +/-1.5 V with the 0.5 um CMOS DVCC of its Fig. 4 (sizes in its Table III) and the bias voltages VB1 = VB2 = -0.52 V, and it uses C1 = C2 = 10 pF, R2 = R3 = R4 = 15.9 kOhm and R1 = R5 = 22.5 kOhm. DIBIQ keeps the network and its design equations (Section II, equations (6) and (7)). The DVCC is DIBIQ's own circuit, sized from a gm/ID table of sg13_hv. The changes are listed below with their reasons. Simulated figures in the reasons are from the schematic runs recorded in the Design notes (``signoff sim signoff/dibiq.toml BENCH --corner CORNER`` of 2026-12-24 and 2026-12-25), and the others are the design review's hand calculations (Design review, first table).
 
 .. list-table::
    :header-rows: 1
@@ -668,9 +677,11 @@ models/dvcc.va is a Verilog-A model of the DVCC, compiled by OpenVAF. models/dib
    v(X) - v(VCM) = (a1 (v(Y1) - v(VCM)) - a2 (v(Y2) - v(VCM))) / (1 + s tx) - rx i(X)
    i(Z)          = beta (i(X) + s cxz v(X)) - (gz + s cz) (v(Z) - v(VCM))
 
-where i(X) is the current that X delivers into its load, and cxz is the X-node capacitance inside the DVCC and on the core's X wiring, whose current Z copies. Together with the X-node cap of each place it sets the lead that cancels the lag of the X loop. Internally the X loop integrates the difference of the two pair currents. Each pair gives i = It tanh(G vd / It), and It and G fall as the pair's common mode rises into the tail's headroom. The class-A X stage sources at most isrc and sinks at most isnk, the X voltage stays inside the range of its cascodes, and Z loses its source current within vzhi of VDD and its sink current within vzlo of VSS.
+where i(X) is the current that X delivers into its load, and cxz is the X-node capacitance inside the DVCC and on the core's X wiring, whose current Z copies. Together with the X-node cap of each place it sets the lead that cancels the lag of the X loop.
 
-tools/dvcc_params.py fits every parameter at the corner from block runs of the extracted DVCC (benches/model): DC sweeps of the pair current against difference and common mode, of the class-A limits, of the X and Z ranges and of the X output resistance, and AC runs of each DVCC with the X load of its place and of the Y and Z port admittances. The values at tt are below (``signoff sim signoff/dibiq.toml model --corner tt``, 2026-12-25).
+The large-signal terms are these. Internally the X loop integrates the difference of the two pair currents. Each pair gives i = It u / (1 + psoft u^2 + abs(u)^psharp)^(1/psharp) with u = G vd / It, linear at first and flat past It, and It falls as the pair's common mode rises into the tail's headroom. The pair gain is G = g0 exp(gc1 c + gc2 c^2 + gc3 c^3) times a knee above and a knee below, where c is the common mode from VCM. The X error adds rx2 i(X)^2 + rx3 i(X)^3 to rx i(X). Z loses part of the copied current as a function of its own voltage and of i(X), and the X side loses the same function of v(X), so i(Z) gains loss(v(X), i(X)) - loss(v(Z), i(X)). The class-A X stage sources at most isrc and sinks at most isnk, and the X voltage stays inside the range of its cascodes. Within vzhi of VDD and vzlo of VSS, Z keeps a square-law share of its source or sink current, rounded over wzhi and wzlo.
+
+tools/dvcc_params.py fits every parameter at the corner from block runs of the extracted DVCC (benches/model): DC sweeps of the pair current against difference and common mode (common modes down to 0.45 V below VCM, the input range), of the DVCC's gain against common mode, of the class-A limits, of the X and Z ranges, of the X error against i(X), and of i(Z) against a forced X current with v(Z) and with v(X) moved, and AC runs of each DVCC with the X load of its place and of the Y and Z port admittances. No parameter is fitted to the filter's response or distortion. The values at tt are below (``signoff sim signoff/dibiq.toml model --corner tt``, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -680,42 +691,48 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
      - tt
    * - a1, a2
      - Y1 and Y2 gains to X, without load
-     - 1.000 to 1.001
+     - 1.0000 to 1.0003
    * - tx
      - time constant of the closed X loop with the load of its place
-     - 5.04 ns (DVCC1), 6.24 ns (DVCC2 to DVCC4)
-   * - rx
-     - X output resistance
-     - 45.7 Ohm
+     - 5.95 ns (DVCC1), 7.78 ns (DVCC2 to DVCC4)
+   * - rx, rx2, rx3
+     - X output resistance and its curvature
+     - 70.2 Ohm, 4.1e4 V/A^2, 4.9e9 V/A^3
    * - beta
      - Z current gain
-     - 1.001
+     - 1.0018 (DVCC1), 1.0012 (DVCC2 to DVCC4)
    * - cxz
      - X-node capacitance copied to Z
-     - 447 fF (DVCC1), 493 to 505 fF (DVCC2 to DVCC4)
+     - 522 fF (DVCC1), 605 to 626 fF (DVCC2 to DVCC4)
    * - gz, cz
      - Z output conductance and capacitance
-     - 35 nS, 84 fF
+     - 17.7 nS, 42.5 fF
    * - cy
      - Y input capacitance
-     - 18 fF
+     - 32.6 fF
    * - it0, g0
      - pair saturation current and gain with the tail in saturation
-     - 51.9 uA, 106.8 uS
-   * - vhead, vghead
-     - headroom from VDD to the pair's common mode at which It and G start to fall
-     - 0.71 V, 0.43 V
+     - 55.0 uA, 146 uS
+   * - psharp, psoft
+     - sharpness and softness of the pair law
+     - 9, 1.27
+   * - gc1, gc2, gc3
+     - pair gain against common mode, per V, V^2 and V^3
+     - -1.22e-3, -2.99e-3, -1.98e-3
+   * - vhead, vknee, sharp
+     - headroom from VDD to the pair's common mode at which It starts to fall, and the knee's width and sharpness
+     - 0.31 V, 0.53 V, 8
    * - isrc, isnk
      - class-A source and sink limits of X
-     - 58.6 uA, 163 uA
+     - 59 uA, 64 uA
    * - vxlo, vxhi
      - X range from VSS and from VDD
-     - 0.68 V, 0.34 V
-   * - vzlo, vzhi
-     - Z range from VSS and from VDD
-     - 0.13 V, 0.13 V
+     - 0.80 V, 0.40 V
+   * - vzlo, wzlo, vzhi, wzhi
+     - Z range knees from VSS and from VDD, and their rounding
+     - 0.518 V, 54 mV, 0.685 V, 28 mV
 
-The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted core), and takes f0 and Q of both from the dominant pole pair. The results of ``signoff sim signoff/dibiq.toml model`` at each corner on 2026-12-25 are below.
+The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted core), and takes f0 and Q of both from the dominant pole pair. It also runs both filters with 100 kHz and 0.8 Vpp about VCM and compares their THD. The results of ``signoff sim signoff/dibiq.toml model`` at each corner on 2026-12-25 are below.
 
 .. list-table::
    :header-rows: 1
@@ -728,35 +745,59 @@ The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the 
      - transistor Q
      - Q difference (%)
    * - tt
-     - 1.0055
-     - 1.0064
-     - 0.08
-     - 0.7034
-     - 0.7027
-     - 0.10
+     - 1.0002
+     - 1.0010
+     - 0.09
+     - 0.7043
+     - 0.7028
+     - 0.20
    * - slow_cold
-     - 0.8355
-     - 0.8349
-     - 0.08
-     - 0.7012
-     - 0.7018
-     - 0.08
+     - 0.8317
+     - 0.8318
+     - 0.02
+     - 0.7039
+     - 0.7025
+     - 0.20
    * - slow_hot
-     - 1.0021
-     - 1.0035
-     - 0.14
-     - 0.7037
-     - 0.7022
-     - 0.21
+     - 0.9942
+     - 0.9955
+     - 0.13
+     - 0.7040
+     - 0.7019
+     - 0.29
    * - fast_hot
-     - 1.2387
-     - 1.2419
-     - 0.26
-     - 0.7090
-     - 0.7063
-     - 0.38
+     - 1.2233
+     - 1.2277
+     - 0.36
+     - 0.7075
+     - 0.7042
+     - 0.46
 
-A slip in the DVCC that moves its block runs moves the model too. With every Z stage device drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.450 MHz at fast_hot against 1.454 MHz on the transistors (one run of the model bench on a patched copy, 2026-12-25). The model's own f0 row then fails, and CI plants this slip as a fault.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model THD, HD2, HD3 (dBc)
+     - transistor THD, HD2, HD3 (dBc)
+     - THD difference (dB)
+   * - tt
+     - -88.4, -92.6, -90.5
+     - -87.6, -90.6, -90.7
+     - 0.79
+   * - slow_cold
+     - -78.3, -83.6, -80.7
+     - -78.4, -82.3, -81.2
+     - 0.13
+   * - slow_hot
+     - -73.1, -76.0, -76.6
+     - -72.8, -75.3, -76.8
+     - 0.25
+   * - fast_hot
+     - -87.7, -88.9, -94.1
+     - -89.0, -90.4, -94.6
+     - 1.24
+
+A slip in the DVCC that moves its block runs moves the model too. With every Z stage device and source resistor drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.421 MHz at fast_hot against 1.426 MHz on the transistors (one run of the model bench on a patched copy, 2026-12-25). The model's own f0 row then fails, and CI plants this slip as a fault.
 
 Distortion
 ----------
@@ -775,20 +816,20 @@ The THD curves come from the model, run by ``make sweeps`` on 2026-12-25 at the 
    :header-rows: 1
 
    * - point
-     - model THD (dBc)
-     - transistor THD (dBc)
+     - model THD, HD2, HD3 (dBc)
+     - transistor THD, HD2, HD3 (dBc)
      - model less transistors (dB)
    * - tt, 100 kHz, 0.8 Vpp
-     - -96.4
-     - -82.9
-     - -13.4
+     - -88.4, -92.6, -90.5
+     - -87.6, -90.6, -90.7
+     - -0.8
    * - slow_cold, 100 kHz, 1.2 Vpp
-     - -50.1
-     - -51.5
-     - +1.4
+     - -53.8, -60.6, -58.1
+     - -53.3, -59.7, -57.9
+     - -0.5
    * - slow_hot, 600 kHz, 0.8 Vpp
-     - -61.1
-     - -52.2
-     - -8.9
+     - -59.0, -61.6, -62.6
+     - -56.5, -58.0, -61.9
+     - -2.5
 
-At slow_cold and 1.2 Vpp the tail of DVCC1's input pair runs out of headroom on the positive peaks, and the model follows the transistors within 1.4 dB. Away from that limit the model reads 9 to 13 dB less distortion than the transistors. The transistors' THD at tt grows by about 13 dB for four times the amplitude, so it is mostly second order, and it does not move with a tighter simulator tolerance (one transistor run at tt with reltol 1e-6 on 2026-12-25 read -82.94 dBc, as with 1e-4). Its source was not identified. The model's X stage is a stiff source inside the loop, so the stage's own nonlinearity at 600 kHz is not carried either. The model's THD is therefore a lower bound except where the tail headroom sets it, and the THD rows of this datasheet come from the transistors.
+At 100 kHz the model follows the transistors within 1.3 dB at every corner, with HD2 and HD3 each within 2 dB, and at slow_cold and 1.2 Vpp, where the tail of DVCC1's input pair runs out of headroom on the positive peaks, within 0.5 dB. At 600 kHz and slow_hot the model reads 3.6 dB less second harmonic than the transistors. There X sinks up to about 40 uA, and no block run covers the X loop's gain at that current, so the model's THD near f0 is a lower bound by about that much. The THD rows of this datasheet come from the transistors.

@@ -1,14 +1,14 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was designed, with its cause and fix. Figures come from `signoff sim signoff/dibiq.toml BENCH --corner CORNER` runs on the schematic on 2026-12-24 unless another run is named.
+Each entry is a failure met while the circuit was designed, with its cause and fix. Figures come from ``signoff sim signoff/dibiq.toml BENCH --corner CORNER`` runs on the schematic on 2026-12-24 unless another run is named.
 
 Bias block stuck at zero current at slow_cold
 ---------------------------------------------
 
 The first bias block made vbnc from a PMOS branch mirrored off vbp, while the vbp diode was fed by an NMOS sink whose cascode sat on vbnc. That is a loop with a stable zero-current state. At tt the operating point found the live state, but at slow_cold every gmin and source stepping failed, the transient operating point settled at vbnc = 0.06 V and vbp = 2.99 V, and the ac bench read no pole at all.
 
-Fix: IREF now flows through a 62 kOhm rppd into the reference diode, and the top of that resistor is vbnc. Every line is set by IREF alone, so the block has no loop. The ac bench at slow_cold then read f0 = 0.857 MHz and Q = 0.709.
+Fix: IREF now flows through a 62 kOhm rppd into the reference diode, and vbnc is taken from the top of that resistor, the iref node, through an rppd of its own (5.2 kOhm), which carries no current and keeps the line's decoupling off the reference node. With the degenerated stages the resistor became 74 kOhm. Every line is set by IREF alone, so the block has no loop. The ac bench at slow_cold then read f0 = 0.857 MHz and Q = 0.709.
 
 Distortion at 0.6 f0 from the 40 uA output stages
 -------------------------------------------------
@@ -51,7 +51,7 @@ After the current increase, zphase read -0.94 deg for DVCC2 to DVCC4 (7.96 kOhm)
      - +0.60 to -0.45 deg
      - 51.2 deg (slow_cold), reverted
 
-The 18 kOhm nulling resistor puts a left-half-plane zero near the second pole and added 12 to 15 deg of margin at tt. The spread of 1.1 deg across the corners comes from the unity gain of the X loop, which moves from 22 MHz (fast_hot) to 31 MHz (slow_cold), and it is wider than the +/-0.5 deg band. Attempt 3 is kept and rows zphase_2 to zphase_4 stay pending. Q stays between 0.703 and 0.708 at every corner, so the q row is not at risk.
+The 18 kOhm nulling resistor puts a left-half-plane zero near the second pole and added 12 to 15 deg of margin at tt. The spread of 1.1 deg across the corners comes from the unity gain of the X loop, which moves from 22 MHz (fast_hot) to 31 MHz (slow_cold), and it is wider than the +/-0.5 deg band. Attempt 3 was kept and rows zphase_2 to zphase_4 stayed pending, with Q between 0.703 and 0.708 at every corner. With the degenerated stages the X loop's unity gain moves much less over the corners (19.4 to 21.4 MHz on the schematic), and with the compensation split into Miller and shunt caps (Lead of the copied Miller current, below) the rows were met on the extracted layout: +0.46 to -0.47 deg over the four corners, with Q between 0.702 and 0.704 (``signoff run signoff/dibiq.toml`` of 2026-12-25).
 
 Offset under mismatch
 ---------------------
@@ -78,7 +78,7 @@ The LP offset sigma (30 samples at tt, stretch limit 5 mV) was 15.0 mV as first 
      - 13.9 mV
      - none seen: margins, zphase and f0 unchanged, noise at slow_hot 161.6 to 156.0 uV. Kept.
 
-The figures are from `signoff sim signoff/dibiq.toml offset --corner tt` on the schematic. The stretch row stays unmet at 13.9 mV, and offset trim is the way past it.
+The figures are from ``signoff sim signoff/dibiq.toml offset --corner tt`` on the schematic. The stretch row stays unmet at 13.9 mV, and offset trim is the way past it.
 
 Loop probe in the closed filter
 -------------------------------
@@ -88,36 +88,36 @@ A first stab bench opened each X loop with a Tian probe inside the whole filter.
 X-node capacitance of the drawn core
 ------------------------------------
 
-The first extraction of the drawn core put about 50 fF on each X node inside the DVCC (41 fF on x and 9 fF on xs) and 22 to 38 fF of core wiring on top of it, against the 10 fF wire load that the schematic had assumed. The X-node caps were still sized for 10 fF, so the lead of the copied X current grew, and zphase_1 read +0.620 deg at slow_cold and zphase_2 +0.748 deg (`signoff run signoff/dibiq.toml` on the extracted layout, first run of 2026-12-24). Row zphase_1, met on the schematic, was then missed.
+The first extraction of the drawn core put about 50 fF on each X node inside the DVCC (41 fF on x and 9 fF on xs) and 22 to 38 fF of core wiring on top of it, against the 10 fF wire load that the schematic had assumed. The X-node caps were still sized for 10 fF, so the lead of the copied X current grew, and zphase_1 read +0.620 deg at slow_cold and zphase_2 +0.748 deg (``signoff run signoff/dibiq.toml`` on the extracted layout, first run of 2026-12-24). Row zphase_1, met on the schematic, was then missed.
 
-Fix: the X-node caps are sized with the extracted wiring included. The cap of X1 went from 6.3 um to 3 um a side, and those of X2 to X4 from 15.3 um to 14.5 um, which centres each row's spread on zero. zphase_1 then read +0.391 to -0.398 deg, and zphase_2 to zphase_4 +0.622 to -0.625 deg, which stay pending. The stab and zphase benches carry the core wiring outside the DVCC as cparasitic loads (22, 38, 38 and 26 fF), read from the extraction of `signoff run signoff/dibiq_core.toml`.
+Fix: the X-node caps are sized with the extracted wiring included. The cap of X1 went from 6.3 um to 3 um a side, and those of X2 to X4 from 15.3 um to 14.5 um, which centres each row's spread on zero. zphase_1 then read +0.391 to -0.398 deg, and zphase_2 to zphase_4 +0.622 to -0.625 deg, which stay pending. The stab and zphase benches carry the core wiring outside the DVCC as cparasitic loads, read from the extraction of ``signoff run signoff/dibiq_core.toml`` (22, 38, 38 and 26 fF on X1 to X4 for the first core). The redrawn core runs X and XS apart to each resistor, and its extraction of 2026-12-25 gave 21, 51, 42 and 30 fF, with 28 fF on x and 13 fF on xs inside the DVCC. The benches, the model's block runs and the X caps (15.6 um on X2 to X4) were re-taken from it.
 
 DRC of the first core layout
 ----------------------------
 
-The first drawn core passed LVS but failed the PDK's DRC deck in `signoff run signoff/dibiq_core.toml` with 29 errors. The one-column via stacks from the resistor heads to metal4 left their metal2 and metal3 pads under the minimum area of 0.144 um2 (M2.d, M3.d, 14 each), and the top-plate tab of the X2 cap came within 1.64 um of the TopMetal1 plate of the 1 pF unit (TM1.b). Fix: each such stack gets 0.6 x 0.8 um pads on metal2 and metal3, and the 1 pF unit moved 1.2 um to the left. The next run found zero errors.
+The first drawn core passed LVS but failed the PDK's DRC deck in ``signoff run signoff/dibiq_core.toml`` with 29 errors. The one-column via stacks from the resistor heads to metal4 left their metal2 and metal3 pads under the minimum area of 0.144 um2 (M2.d, M3.d, 14 each), and the top-plate tab of the X2 cap came within 1.64 um of the TopMetal1 plate of the 1 pF unit (TM1.b). Fix: each such stack gets 0.6 x 0.8 um pads on metal2 and metal3, and the 1 pF unit moved 1.2 um to the left. The next run found zero errors.
 
 Rows moved by the layout
 ------------------------
 
-Against `signoff sim ... --schematic` runs of the same circuit, one row moved by more than a third of its margin. zphase_1 went from -0.089 to +0.065 deg at tt, +0.190 to +0.391 deg at slow_cold and -0.495 to -0.398 deg at fast_hot. The schematic DVCC has no X-node wiring, while the extracted DVCC carries 50 fF there, and with R1 of 11.25 kOhm that is about 0.2 deg of lead at 1 MHz. Every other row moved by less than a third of its margin. The largest moves were thd_600k at slow_hot (-53.1 to -52.2 dBc), atten_10m at fast_hot (35.3 to 34.5 dB) and pm_x2 at tt (61.2 to 60.2 deg).
+Against ``signoff sim ... --schematic`` runs of the same circuit, one row moved by more than a third of its margin. zphase_1 went from -0.089 to +0.065 deg at tt, +0.190 to +0.391 deg at slow_cold and -0.495 to -0.398 deg at fast_hot. The schematic DVCC has no X-node wiring, while the extracted DVCC carries 50 fF there, and with R1 of 11.25 kOhm that is about 0.2 deg of lead at 1 MHz. Every other row moved by less than a third of its margin. The largest moves were thd_600k at slow_hot (-53.1 to -52.2 dBc), atten_10m at fast_hot (35.3 to 34.5 dB) and pm_x2 at tt (61.2 to 60.2 deg).
 
 The offset sigma fell from 13.9 mV on the schematic to 8.1 mV on the extracted layout (30 samples at tt). The drawn DVCC splits the pairs, the mirror and the X and Z stages into units, and each unit of the extracted netlist draws its mismatch on its own, while a schematic device with many fingers takes one draw. Which of the two the PDK's statistical model means for a device of many fingers was not analysed further.
 
 Pair-source well capacitance
 ----------------------------
 
-Magic's extraction for the PDK gives no n-well junction capacitance, and each pair half sits in its own n-well on its source. The stab bench was run once on the schematic with 40 fF from each of sa1, sa2, sb1 and sb2 to VSS in a scratch copy of the DVCC (`signoff sim signoff/dibiq.toml stab --schematic` at the four corners, 2026-12-24, with the first X caps and the X wiring of the first extraction). The X-loop margins pm_x1 to pm_x4 rose by 0.4 to 1.2 deg, and pm_xpeak_source fell by 0.3 to 0.45 deg, the largest fall at fast_hot (69.2 to 68.7 deg). Every margin stays above 58 deg, so the wells were left out of the benches.
+Magic's extraction for the PDK gives no n-well junction capacitance, and each pair half sits in its own n-well on its source. The stab bench was run once on the schematic with 40 fF from each of sa1, sa2, sb1 and sb2 to VSS in a scratch copy of the DVCC (``signoff sim signoff/dibiq.toml stab --schematic`` at the four corners, 2026-12-24, with the first X caps and the X wiring of the first extraction). The X-loop margins pm_x1 to pm_x4 rose by 0.4 to 1.2 deg, and pm_xpeak_source fell by 0.3 to 0.45 deg, the largest fall at fast_hot (69.2 to 68.7 deg). Every margin stays above 58 deg, so the wells were left out of the benches.
 
 Operating point of the extracted core
 -------------------------------------
 
-The bias block folds its long rppd resistors into strips of up to 20 um. At the junctions of those strips ngspice reports a singular matrix at the first step of every operating point (for example "check node xbias.net_66_08_21" in the stab bench of 2026-12-25), then finds the point by dynamic gmin stepping. With the redrawn core that took about 26 s for each operating point at tt and several minutes at slow_cold, so the stab bench, which solves twelve, ran 6 min at tt and about 96 min at slow_cold, past signoff's 30 min time-out. Fix: the options of signoff/dibiq.toml add rshunt = 1e12, 1 pS from every node to ground, which is 0.003 % of the Z output conductance. The stab bench then ran in 57 s at tt and 67 s at slow_cold, the ac bench with its 30 samples in 37 s instead of 134 s, and every figure of those runs was unchanged to the printed digits (f0 1.0024 MHz, Q 0.70288 and pm_x2 58.2 deg at tt). The LP gain at 10 kHz moved by 1.4 udB. Every DC figure of the project comes from a transient.
+The bias block folds its long rppd resistors into strips of up to 20 um. At the junctions of those strips ngspice reports a singular matrix at the first step of every operating point (for example "check node xbias.net_66_08_21" in the stab bench of 2026-12-25), then finds the point by dynamic gmin stepping. With the redrawn core that took about 26 s for each operating point at tt and several minutes at slow_cold, so the stab bench, which solves twelve, ran 6 min at tt and about 96 min at slow_cold, past signoff's 30 min time-out. Fix: the options of signoff/dibiq.toml add rshunt = 1e12, 1 pS from every node to ground, which is 0.003 % of the Z output conductance. The stab bench then ran in 57 s at tt and 67 s at slow_cold, the ac bench with its 30 samples in 37 s instead of 134 s, and every figure of those runs was unchanged to the printed digits (f0 1.0024 MHz, Q 0.70288 and pm_x2 58.2 deg at tt). The LP gain at 10 kHz moved by 1.4 udB. In the first extracted run of 2026-12-24 the operating points of the ac, noise and thd benches were reached only through the transient fallback. No run.log of the ``signoff run signoff/dibiq.toml`` of 2026-12-25 shows a fallback, while 98 operating points there still needed gmin stepping. Every DC figure of the project comes from a transient.
 
 Area
 ----
 
-The DVCC is 8,670 um2 (`signoff run signoff/dibiq_core.toml` of 2026-12-24) against the 4,000 um2 a DVCC of the plan's budget. Its PMOS X and Z loads carry 288 um2 each for matching, each pair half sits in its own n-well, and the HV devices need wider spacing. The core is 91,648 um2, under the 0.1 mm2 of its row, because the capacitor array has no dummy units and the X caps, resistors and bias block share the space beside it.
+The DVCC is 8,670 um2 (``signoff run signoff/dibiq_core.toml`` of 2026-12-24) against the 4,000 um2 a DVCC of the plan's budget. Its PMOS X and Z loads carry 288 um2 each for matching, each pair half sits in its own n-well, and the HV devices need wider spacing. The core is 91,648 um2, under the 0.1 mm2 of its row, because the capacitor array has no dummy units and the X caps, resistors and bias block share the space beside it.
 
 Figures away from the plan's budgets
 ------------------------------------
@@ -139,12 +139,12 @@ The pair sweep, once extended to 1.1 V above VCM at tt, reached a common mode wh
 Model gain taken twice through the X load
 -----------------------------------------
 
-The first fit of the Verilog-A model took the Y gains from v(X)/v(Y) of each DVCC with the resistor of its place, and the model then applied its own X output resistance on top of them. The loaded gain already holds the drop across that resistance (46 Ohm at tt, 63 Ohm at fast_hot, against 7.2 to 11.3 kOhm), so the model's f0 read 1.2 to 1.5 % low at slow_hot and fast_hot (`signoff sim signoff/dibiq.toml model`, 2026-12-25, on the extracted layout). Fix: tools/dvcc_params.py returns each gain to no load with the resistance that the place's load current and X voltage give at 10 kHz. The model's f0 at fast_hot then read 0.24 % from the transistors, and its Q 0.38 %.
+The first fit of the Verilog-A model took the Y gains from v(X)/v(Y) of each DVCC with the resistor of its place, and the model then applied its own X output resistance on top of them. The loaded gain already holds the drop across that resistance (46 Ohm at tt, 63 Ohm at fast_hot, against 7.2 to 11.3 kOhm), so the model's f0 read 1.2 to 1.5 % low at slow_hot and fast_hot (``signoff sim signoff/dibiq.toml model``, 2026-12-25, on the extracted layout). Fix: tools/dvcc_params.py returns each gain to no load with the resistance that the place's load current and X voltage give at 10 kHz. The model's f0 at fast_hot then read 0.24 % from the transistors, and its Q 0.38 %.
 
 Model distortion at slow_cold from the pair fit
 -----------------------------------------------
 
-The first large-signal fit gave each pair i = It tanh(vd / Vs) with Vs = Rdeg It + Vdeg, the tail current It against the pairs' common mode as a tanh knee. The fitted Rdeg came out negative and was held at zero, so the model's pair gain fell in step with the tail, and the soft knee of the fit took 4 % off the tail at 0.4 V above VCM, where the block run shows 2 %. At slow_cold the model read -57.9 dBc at 100 kHz and 0.8 Vpp against -77.5 dBc on the transistors, and -45.7 dBc at 1.2 Vpp against -51.5 dBc (`make sweeps`, 2026-12-25, on the first model). Fix: the small-signal gain and the saturation current of the pair are fitted apart, each against common mode with a knee whose sharpness is fitted too. The model then read -74.2, -62.6 and -50.1 dBc at 0.8, 1.0 and 1.2 Vpp at slow_cold (one model run at each amplitude on the fit of that corner), and its f0 stayed within 0.26 % of the transistors at the four corners.
+The first large-signal fit gave each pair i = It tanh(vd / Vs) with Vs = Rdeg It + Vdeg, the tail current It against the pairs' common mode as a tanh knee. The fitted Rdeg came out negative and was held at zero, so the model's pair gain fell in step with the tail, and the soft knee of the fit took 4 % off the tail at 0.4 V above VCM, where the block run shows 2 %. At slow_cold the model read -57.9 dBc at 100 kHz and 0.8 Vpp against -77.5 dBc on the transistors, and -45.7 dBc at 1.2 Vpp against -51.5 dBc (``make sweeps``, 2026-12-25, on the first model). Fix: the small-signal gain and the saturation current of the pair are fitted apart, each against common mode with a knee whose sharpness is fitted too. The model then read -74.2, -62.6 and -50.1 dBc at 0.8, 1.0 and 1.2 Vpp at slow_cold (one model run at each amplitude on the fit of that corner), and its f0 stayed within 0.26 % of the transistors at the four corners.
 
 Z copy fit bent by the ends of its sweep
 ----------------------------------------
@@ -159,9 +159,9 @@ The pair gain that the tanh fit of the pair sweep gives moves by 0.04 % at 0.4 V
 Expected offset from DC sensitivities
 -------------------------------------
 
-A sigma from the 30 mismatch samples of the offset_sigma row carries about 13 % of its own error. `make offset-budget` runs tools/offset_budget.py as the command bench of sweeps/dibiq_offset.toml at tt, on the extracted layout and on the schematic, and writes the expected sigma with the share of every device, role and DVCC to build/offset/. The circuit is benches/budget/offset_op.sp, the settled state of the offset bench.
+A sigma from the 30 mismatch samples of the offset_sigma row carries about 13 % of its own error. ``make offset-budget`` runs tools/offset_budget.py as the command bench of sweeps/dibiq_offset.toml at tt, on the extracted layout and on the schematic, and writes the expected sigma with the share of every device, role and DVCC to build/offset/. The circuit is benches/budget/offset_op.sp, the settled state of the offset bench.
 
-Every PSP MOS and r3_cmc resistor of the simulated netlist is perturbed alone, so each extracted finger and resistor strip counts with its own area, as in the kit's samples. `alter` raises a MOS's delvto by 1 mV, its factuo by 1 %, and its l and w by one kit sigma. For a resistor it sets the r3_cmc switch sw_mman, with nsmm_rsh chosen for 1 % more sheet resistance, then nsmm_w and nsmm_l at one sigma. Each step is its own operating point at reltol 1e-7, started from node sets of the first. Every altered parameter is read back, the first point must return after the last step, and a stepping failure, transient fallback or ngspice error fails the run.
+Every PSP MOS and r3_cmc resistor of the simulated netlist is perturbed alone, so each extracted finger and resistor strip counts with its own area, as in the kit's samples. ``alter`` raises a MOS's delvto by 1 mV, its factuo by 1 %, and its l and w by one kit sigma. For a resistor it sets the r3_cmc switch sw_mman, with nsmm_rsh chosen for 1 % more sheet resistance, then nsmm_w and nsmm_l at one sigma. Each step is its own operating point at reltol 1e-7, started from node sets of the first. Every altered parameter is read back, the first point must return after the last step, and a stepping failure, transient fallback or ngspice error fails the run.
 
 The sigmas are read from the kit at run time: delvto_mm, factuo_mm, dl_mm and dw_mm from sg13g2_moshv_mismatch.lib, with the 1/sqrt(m l w) law checked in sg13g2_moshv_mod_mismatch.lib, and smm_rsh, smm_w and smm_l of res_rppd from resistors_mod_mismatch.lib. Each change of v(lp) - v(vin) times its sigma is a contribution, and the expected sigma is the root sum of squares of all of them. offset_pelgrom_mv keeps delvto, factuo and sheet resistance alone.
 
@@ -172,7 +172,7 @@ For the circuit before the degeneration described below, the expected sigma at t
 Noise at slow_hot by source degeneration
 ----------------------------------------
 
-The first drawn circuit read 155.4 uV at slow_hot on the extracted layout against the 120 uV stretch row. Per device at slow_hot (`noise v(lp) vsrc dec 50 1k 1meg 1` and `print all`, schematic) the X and Z NMOS, the mirror and the PMOS loads each gave 4,700 to 5,800 uV^2, the pairs 4,100 and their degeneration 2,900. Gate area on the mirror or on the X and Z NMOS sits on nd and n1, the X loop's inner nodes, so each step below adds resistance in a source instead and keeps the gate area on those nodes. Every attempt was run with ``signoff sim signoff/dibiq.toml ac noise stab zphase thd thd600k supply --schematic --samples 0`` at the four corners on 2026-12-25. zphase_2 stands for zphase_2 to zphase_4, which move together.
+The first drawn circuit read 155.4 uV at slow_hot on the extracted layout against the 120 uV stretch row. Per device at slow_hot (``noise v(lp) vsrc dec 50 1k 1meg 1`` and ``print all``, schematic) the X and Z NMOS, the mirror and the PMOS loads each gave 4,700 to 5,800 uV^2, the pairs 4,100 and their degeneration 2,900. Gate area on the mirror or on the X and Z NMOS sits on nd and n1, the X loop's inner nodes, so each step below adds resistance in a source instead and keeps the gate area on those nodes. Every attempt was run with ``signoff sim signoff/dibiq.toml ac noise stab zphase thd thd600k supply --schematic --samples 0`` at the four corners on 2026-12-25. zphase_2 stands for zphase_2 to zphase_4, which move together.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ In the next run of the same day, LVS of dvcc found one rppd, one sg13_hv_pmos an
 Z edges reaching into the signal range
 --------------------------------------
 
-On the redesigned DVCC the model read 5.1 dB more THD than the transistors at slow_hot and 2.4 dB more at slow_cold (`signoff sim signoff/dibiq.toml model`, 2026-12-25, extracted layout), nearly all of it third harmonic (HD3 -68.4 against -76.8 dBc at slow_hot). The model filter was then run in a scratch deck with one large-signal term of the fitted cards switched off at a time. The gain shape, the X error's curvature and the pairs' saturation each moved HD3 by less than 0.6 dB. Sharper Z edges (vzk from 0.12 to 0.03 V) brought HD3 to -75.4 dBc.
+On the redesigned DVCC the model read 5.1 dB more THD than the transistors at slow_hot and 2.4 dB more at slow_cold (``signoff sim signoff/dibiq.toml model``, 2026-12-25, extracted layout), nearly all of it third harmonic (HD3 -68.4 against -76.8 dBc at slow_hot). The model filter was then run in a scratch deck with one large-signal term of the fitted cards switched off at a time. The gain shape, the X error's curvature and the pairs' saturation each moved HD3 by less than 0.6 dB. Sharper Z edges (vzk from 0.12 to 0.03 V) brought HD3 to -75.4 dBc.
 
 The model cut the Z source current near VDD and the sink current near VSS with logistic steps, their width vzk taken from the slope of the Z sweep (benches/model/dvcc_range.sp) at half height. The degenerated stages leave saturation slowly, so vzk came out at 0.10 to 0.12 V at the slow corners, and the exponential foot of so wide a step reaches far into the signal range. At slow_hot the steps lost 22 nA at 0.4 V below VCM and 43 nA at 0.4 V above it, where the Z sweep shows 6 nA and 2.5 nA. The copy fit had taken i(Z) of its block run as it stands, so the model carried this loss on top of the measured one. On DVCC3, whose Z drives LP, it is an error current that reaches LP nearly undivided at 100 kHz.
 

@@ -93,7 +93,7 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - fix
      - covered by, and whether run
    * - 1
-     - `signoff sim --at vdd=3.0` keeps the corner's vcm of 1.8 V, so the input swings 1.4 to 2.2 V on a 3.0 V supply, and THD reads -71.5 dBc at a bias the product never sees. A row with `at = {vdd = 3.6}` has the same trap.
+     - ``signoff sim --at vdd=3.0`` keeps the corner's vcm of 1.8 V, so the input swings 1.4 to 2.2 V on a 3.0 V supply, and THD reads -71.5 dBc at a bias the product never sees. A row with ``at = {vdd = 3.6}`` has the same trap.
      - moderate
      - Every supply crossing also sets VCM to half its supply, and the crossing table records the VCM used.
      - Crossing table of ``make crossings``, run on the extracted layout with VCM given in every case. Row device_voltage sets vdd = 3.6 and vcm = 1.8 together, run.
@@ -101,17 +101,17 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - A model fault that widens the Z stage of the shared DVCC moves the transistors and the block runs alike, so the model's f0 error stays near zero, and after layout a patch to the schematic alone moves no simulated figure.
      - serious
      - The model bench also prints the model's own f0 and Q as project rows. The fault patches the DVCC schematic and its layout script together and rebuilds the layout.
-     - Fault tests/faults/z_stage_wide.patch in signoff/dibiq.toml, caught by row model_f0_own. Run: the model bench on a patched copy read f0 = 1.450 MHz at fast_hot (``signoff sim signoff/dibiq.toml model --corner fast_hot``, 2026-12-25), and CI runs the fault at every corner.
+     - Fault tests/faults/z_stage_wide.patch in signoff/dibiq.toml, caught by row model_f0_own. Run: the model bench on a patched copy of the degenerated DVCC read f0 = 1.421 MHz at fast_hot (``signoff sim signoff/dibiq.toml model --corner fast_hot``, 2026-12-25), and CI runs the fault at every corner.
    * - 3
      - At slow_cold THD goes -77.5, -64.5 and -51.4 dBc at 0.8, 1.0 and 1.2 Vpp as DVCC1's pair-A tail current falls to 0.97, 0.84 and 0.57 of its mid-swing value. A model with the pairs' transfer from one DC sweep would plot THD tens of dB better than the transistors above 0.8 Vpp.
      - serious
      - The model carries the tail current against the pairs' common mode, the cascode ranges and the class-A limits from block sweeps at the corner, and is compared with transistor transients where these act.
-     - ``make sweeps`` of 2026-12-25, model against transistor transients. At slow_cold, 1.2 Vpp the model reads -50.1 dBc against -51.5 dBc. At tt 100 kHz and at slow_hot 600 kHz, where the tail headroom does not act, the model reads 13.4 and 8.9 dB less distortion than the transistors, as the datasheet states.
+     - ``make sweeps`` of 2026-12-25, model against transistor transients. At slow_cold, 1.2 Vpp the model reads -53.8 dBc against -53.3 dBc. At tt 100 kHz it reads 0.8 dB less and at slow_hot 600 kHz 2.5 dB less distortion than the transistors, as the datasheet states.
    * - 4
      - With every X and Z stage device free of mismatch the offset sigma is still 9.7 mV (30 samples at tt). Reaching 5 mV by sizing alone needs several times the area on the X loop's high-impedance node.
      - moderate
      - The analysis is recorded as an attempt on the stretch row, and the X and Z stages are sized for matching only as far as phase margin and area allow. Offset trim is the way past it.
-     - Design notes, offset under mismatch (three attempts). Stretch row offset_sigma, run: 13.9 mV on the schematic and 8.1 mV on the extracted layout.
+     - Design notes, Offset under mismatch and Offset by design (three attempts each). Stretch row offset_sigma, run: 8.1 mV from 30 samples on the extracted layout, OFFSET_EXPECTED mV expected from DC sensitivities (``make offset-budget``), missed and listed.
    * - 5
      - C1 and C2 as a 2 x 4 array of 57 um units with a ring of unit-size dummies need a 4 x 6 array of 83,000 um2, and the core exceeds 0.1 mm2 before routing.
      - moderate
@@ -192,4 +192,4 @@ Runs on the first drawn core at tt (extracted layout, 2026-12-25) and of the fir
      - The model read 13 to 25 dB less distortion than the transistors, nearly all HD2, because its pairs were odd and its Z copy linear.
      - moderate
      - The model carries the pair gain against common mode, the Z copy's loss against its output voltage and current and the X error's curvature, each fitted from block runs of the extracted DVCC.
-     - MODEL_THD_COVER
+     - Project row model_thd, run: the model's THD at 100 kHz and 0.8 Vpp within 0.13 to 1.24 dB of the transistors' at the four corners, HD2 and HD3 each within 2 dB. ``make sweeps`` of 2026-12-25: within 0.8 dB at tt and 0.5 dB at slow_cold and 1.2 Vpp. At slow_hot and 600 kHz the model reads 2.5 dB less THD (3.6 dB less HD2), as the datasheet states.

@@ -92,7 +92,7 @@ Every figure below is from the extracted layout in `signoff run signoff/dibiq.to
 | pm_x3 | at least 50 | 57.5 | 56.4 | 57.5 | 58.5 | 54.6 | deg |
 | pm_x4 | at least 50 | 58.4 | 57.4 | 58.4 | 59.3 | 55.0 | deg |
 | startup | at most 50 | 1.30 | 1.37 | 1.30 | 1.24 | 1.37 | us |
-| model_f0 | at most 3 | MODEL_F0 | % |
+| model_f0 | at most 3 | 0.09 | 0.02 | 0.13 | 0.36 | | % |
 | offset_sigma (stretch) | at most 5 | 8.1 (30 samples), OFFSET_EXPECTED expected | | | | 9.0 (30 samples), 8.3 expected | mV |
 | noise_120 (stretch) | at most 120 | 99.1 | 88.4 | 117.5 | 108.7 | 117.9 | uV rms |
 
@@ -112,7 +112,10 @@ Project rows from the same run:
 | recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.003 | -0.003 | -0.006 | -0.003 | | dB |
 | recovery_iref (settled after IREF returns and VIN steps) | at most 50 | 0.43 | 0.51 | 0.43 | 0.35 | | us |
 | device_voltage (at 3.6 V, VCM 1.8 V) | at most 3.3 | 2.04 | 1.88 | 1.99 | 2.21 | | V |
-MODEL_ROWS
+| model_f0_own (f0 of the model) | 0.65 to 1.35 | 1.000 | 0.832 | 0.994 | 1.223 | | MHz |
+| model_q_own (Q of the model) | 0.60 to 0.85 | 0.704 | 0.704 | 0.704 | 0.707 | | |
+| model_q (model against transistors) | at most 3 | 0.20 | 0.20 | 0.29 | 0.46 | | % |
+| model_thd (model against transistors, 100 kHz, 0.8 Vpp) | at most 3 | 0.79 | 0.13 | 0.25 | 1.24 | | dB |
 
 The model rows (model_f0 and the last four) are from the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core, in the same run. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
 
@@ -139,7 +142,7 @@ Each bench in benches/ is a plain ngspice deck, and each prints the figures of i
 | recovery_overload | two cores, VIN held at 0.2 V and at VDD - 0.2 V through 1 kOhm for 20 us, then 100 kHz 0.8 Vpp; gain over two periods from 20 us after the release | recovery_low_gain_db, recovery_high_gain_db |
 | recovery_iref | IREF off for 20 us, then VIN stepped by 100 mV 5 us after it returns; no figure unless LP ends within 10 mV of VIN | iref_recovery_us |
 | device_voltage | 100 kHz 0.8 Vpp in steady state at 3.6 V and VCM 1.8 V; tools/devvolt.py takes every MOS from ngspice's device listing | device_v_max |
-| model | tools/model_bench.py: the DVCC block runs of benches/model/ at the corner, the fit of the model parameters, then the model filter's ac and the transistor filter's ac (benches/ac.sp on the extracted core) | model_f0_mhz, model_q, transistor_f0_mhz, transistor_q, f0_error_pct, q_error_pct |
+| model | tools/model_bench.py: the DVCC block runs of benches/model/ at the corner, the fit of the model parameters, then the ac and the 100 kHz 0.8 Vpp transient of the model filter and of the transistor filter (the extracted core) | model_f0_mhz, model_q, transistor_f0_mhz, transistor_q, f0_error_pct, q_error_pct, model_thd_dbc, transistor_thd_dbc, thd_error_db, with HD2 and HD3 of each |
 
 signoff/dibiq.toml (kind models) holds every row at the four locked corners and plants two circuit faults: tests/faults/r4_as_r1.patch (DVCC4 given the X load of DVCC1 in the schematic and the layout script, caught by row q) and tests/faults/z_stage_wide.patch (every Z stage device of the DVCC 10 % wider than its X twin in the schematic and the layout script, caught by the model's own f0 row model_f0_own, because the block runs that the model is fitted from move with it). signoff/dibiq_core.toml (kind analog) runs DRC, LVS and extraction on the three drawn cells at tt and the two extreme corners, holds their areas, and plants a layout fault (tests/faults/pair_b_gate_open.patch, one pair-B gate left without its via, caught by LVS).
 
