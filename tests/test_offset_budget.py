@@ -24,12 +24,7 @@ def run_tool(*args):
     return toolrun.run("offset_budget.py", *args)
 
 
-def assert_fails(result, *words):
-    assert result.returncode != 0
-    assert result.stderr.startswith("error:"), result.stderr
-    assert "Traceback" not in result.stderr
-    for word in words:
-        assert word in result.stderr, result.stderr
+assert_fails = toolrun.assert_fails
 
 
 def read_rows(path):

@@ -21,12 +21,7 @@ def run_sweeps(*args, cwd=None):
     return toolrun.run("sweeps.py", *args, cwd=cwd)
 
 
-def assert_fails(result, *words):
-    assert result.returncode != 0
-    assert result.stderr.startswith("error:"), result.stderr
-    assert "Traceback" not in result.stderr
-    for word in words:
-        assert word in result.stderr, result.stderr
+assert_fails = toolrun.assert_fails
 
 
 def png_size(path):

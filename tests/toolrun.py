@@ -23,6 +23,14 @@ def figures(stdout):
     return found
 
 
+def assert_fails(result, *words):
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:"), result.stderr
+    assert "Traceback" not in result.stderr
+    for word in words:
+        assert word in result.stderr, result.stderr
+
+
 def pair(f0, q, s):
     w0 = 2 * math.pi * f0
     return w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
