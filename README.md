@@ -57,7 +57,7 @@ The element values at 20 pF come from tools/khn_size.py (R2 to R4 7.96 kOhm, R1 
 | plain mirror and output stages | rppd source resistors under the mirror, the X and Z stages and their loads | they divide the devices' current noise and threshold mismatch without gate area on the X loop's inner nodes |
 | current-source gate line vbn | PMOS tail line vbt | the pairs are PMOS with PMOS tails, so no DVCC device takes an NMOS current-source gate |
 | no X-node capacitance | cap_cmim at each X node | the lead of the copied X current cancels the X-loop lag at f0 |
-| uncompensated X loop | a Miller cap with a nulling resistor and a shunt cap from the high-impedance node to VSS | Z copies the Miller current, whose lead grows with R, so part of the compensation goes to VSS and DVCC1 with the largest R has no excess lead |
+| no compensation capacitor listed (Fig. 4, Table III) | a Miller cap with a nulling resistor and a shunt cap from the high-impedance node to VSS | Z copies the Miller current, whose lead grows with R, so part of the compensation goes to VSS and DVCC1 with the largest R has no excess lead |
 
 ## Layout
 
