@@ -349,6 +349,32 @@ def test_drawn_devices_take_their_schematic_roles():
         ("", "", "dummy"), ("", "", "xload"), ("", "", "unmatched"), ("", "", "dummy")]
 
 
+def test_resistor_on_an_unlabelled_mos_net_takes_its_role():
+    leaves = offset_budget.flatten(SCHEMATIC, core="xcore")
+    devices = [
+        drawn("n.xcore.x1.nsg13_hv_pmos", "pmos", "sg13g2_hv_pmos", ["o1", "in1", "xcore.net_7", "xcore.net_7"]),
+        drawn("n.xcore.x2.nr1", "resistor", "res_rppd", ["xcore.net_7", "vdd", "xcore.net_8", "xcore.x2.dt"], 20e-6),
+        drawn("n.xcore.x3.nr1", "resistor", "res_rppd", ["xcore.net_8", "vdd", "t", "xcore.x3.dt"], 20e-6),
+        drawn("n.xcore.x4.nr1", "resistor", "res_rppd", ["xcore.net_7", "vdd", "o2", "xcore.x4.dt"], 20e-6),
+    ]
+    offset_budget.assign_roles(devices, leaves, core="xcore")
+    assert [(device.instance, device.block, device.role) for device in devices] == [
+        ("xa", "pair", "xp1"), ("xa", "pair", "xr1"), ("xa", "pair", "xr1"), ("", "", "unmatched")]
+
+
+@pytest.mark.parametrize("first, second, ends, fits", [
+    ("a", "b", {frozenset("a"), frozenset("b")}, True),
+    ("b", "a", {frozenset("a"), frozenset("b")}, True),
+    ("a", "b", {frozenset("a"), frozenset("bc")}, True),
+    ("a", "b", {frozenset("a"), frozenset("c")}, False),
+    ("a", "b", {frozenset("ab")}, False),
+    ("a", "b", {frozenset("a"), frozenset("b"), frozenset("c")}, False),
+    ("a", "a", {frozenset("a"), frozenset("ab")}, False),
+])
+def test_resistor_spans_its_two_ends(first, second, ends, fits):
+    assert offset_budget.spans(first, second, ends) is fits
+
+
 def test_schematic_devices_keep_their_paths():
     leaves = offset_budget.flatten(SCHEMATIC, core="xcore")
     devices = [drawn("n.xcore.xa.xp1.nsg13_hv_pmos", "pmos", "sg13g2_hv_pmos", ["a", "b", "c", "d"]),

@@ -705,12 +705,22 @@ def mos_options(device, leaf, domains, core):
     return options
 
 
+def spans(first, second, ends):
+    """Whether a schematic resistor from first to second fits exactly two ends, each a set of allowed nets."""
+    if len(ends) != 2:
+        return False
+    one, other = ends
+    return first != second and ((first in one and second in other) or (first in other and second in one))
+
+
 def assign_roles(devices, leaves, core=None, passes=4):
     """Instance, block and role of each device. Where the netlist is the schematic, the path gives them.
     A drawn device with both ends of its channel or body on one net is a dummy. Any other drawn device
     is matched by its nets. A net the schematic does not know (an unlabelled net, or one
     between resistor strips) takes, over a fixed number of passes, the schematic nets that every MOS on
-    it allows; a resistor strip is followed through such nets to its named ends. A device whose matches
+    it allows. A resistor strip is followed through nets with no MOS to its ends, and takes the role of a
+    schematic resistor whose two nets lie one at each end: the end's own net where it is named, or a net
+    of its domain where MOS sit on it. A device whose matches
     share one role but not one instance (parallel copies in different instances) keeps the role and
     lists the instances."""
     by_path = {leaf.path: leaf for leaf in leaves}
@@ -721,20 +731,6 @@ def assign_roles(devices, leaves, core=None, passes=4):
         ends = device.nodes[:1] + device.nodes[2:3] if device.kind == "resistor" else device.nodes
         for net in ends:
             terminals.setdefault(normal(net, core), []).append(device)
-
-    def follow(device):
-        ends, seen, queue = set(), {device.name}, [device]
-        while queue:
-            current = queue.pop()
-            for net in (normal(current.nodes[0], core), normal(current.nodes[2], core)):
-                if net in known:
-                    ends.add(net)
-                    continue
-                for other in terminals.get(net, []):
-                    if other.kind == "resistor" and other.name not in seen:
-                        seen.add(other.name)
-                        queue.append(other)
-        return ends
 
     transistors = [leaf for leaf in leaves if polarity(leaf.model)]
     domains = {net: set() for net in terminals if net not in known}
@@ -758,6 +754,23 @@ def assign_roles(devices, leaves, core=None, passes=4):
             break
         domains = narrowed
 
+    def follow(device):
+        ends, seen, queue = set(), {device.name}, [device]
+        while queue:
+            current = queue.pop()
+            for net in (normal(current.nodes[0], core), normal(current.nodes[2], core)):
+                if net in known:
+                    ends.add(frozenset([net]))
+                    continue
+                if domains.get(net):
+                    ends.add(frozenset(domains[net]))
+                    continue
+                for other in terminals.get(net, []):
+                    if other.kind == "resistor" and other.name not in seen:
+                        seen.add(other.name)
+                        queue.append(other)
+        return ends
+
     for device in devices:
         leaf = by_path.get(device.path)
         if leaf is not None:
@@ -770,7 +783,7 @@ def assign_roles(devices, leaves, core=None, passes=4):
             ends = follow(device)
             model = device.model[4:] if device.model.startswith("res_") else device.model
             candidates = [leaf for leaf in leaves if leaf.model == model and len(leaf.nodes) >= 2
-                          and {normal(leaf.nodes[0], core), normal(leaf.nodes[1], core)} == ends]
+                          and spans(normal(leaf.nodes[0], core), normal(leaf.nodes[1], core), ends)]
         else:
             candidates = [leaf for leaf, _ in matches[device.name]]
         labels = {(leaf.block, leaf.role) for leaf in candidates}
