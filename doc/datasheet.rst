@@ -588,7 +588,7 @@ The five model rows are from the same run, in which the model bench fits the mod
 
 zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.06 deg at slow_cold and fast_hot, and at two crossings of the locked corners they leave it (Crossings).
 
-The stretch row noise_120 is met at every corner, with 117.5 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.1 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25) is OFFSET_EXPECTED mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
+The stretch row noise_120 is met at every corner, with 117.5 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.1 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25) is 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
 
 Typical curves
 --------------

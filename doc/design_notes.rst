@@ -163,6 +163,8 @@ A sigma from the 30 mismatch samples of the offset_sigma row carries about 13 % 
 
 Every PSP MOS and r3_cmc resistor of the simulated netlist is perturbed alone, so each extracted finger and resistor strip counts with its own area, as in the kit's samples. ``alter`` raises a MOS's delvto by 1 mV, its factuo by 1 %, and its l and w by one kit sigma. For a resistor it sets the r3_cmc switch sw_mman, with nsmm_rsh chosen for 1 % more sheet resistance, then nsmm_w and nsmm_l at one sigma. Each step is its own operating point at reltol 1e-7, started from node sets of the first. Every altered parameter is read back, the first point must return after the last step, and a stepping failure, transient fallback or ngspice error fails the run.
 
+Each drawn device takes the role of the schematic device whose nets it shares, so that the variance can be summed by role and by DVCC, and the run fails when devices without a role carry more than 1 % of it. The extraction leaves some nets without a label, such as the source and drain of the Z load in two of the four DVCCs. A net of that kind stands for the schematic nets that the MOS on it allow, and a resistor strip that ends there takes its role from them. The first run on the redrawn core stopped at the 1 % limit because those strips had no role (2.9 % of the variance), and the rerun named every device.
+
 The sigmas are read from the kit at run time: delvto_mm, factuo_mm, dl_mm and dw_mm from sg13g2_moshv_mismatch.lib, with the 1/sqrt(m l w) law checked in sg13g2_moshv_mod_mismatch.lib, and smm_rsh, smm_w and smm_l of res_rppd from resistors_mod_mismatch.lib. Each change of v(lp) - v(vin) times its sigma is a contribution, and the expected sigma is the root sum of squares of all of them. offset_pelgrom_mv keeps delvto, factuo and sheet resistance alone.
 
 The sum is first order and takes the draws as independent, as the kit makes them. It leaves out capacitor mismatch, which has no DC effect, and the common shift of the resistor draws (nsmm is drawn about 1), which moves the offset by less than 1 uV. The schematic draws dl and dw once for a device of several fingers, the layout once for each finger, so the schematic's geometry part is larger. On five mismatch samples of each view at tt, each device's sensitivity times its drawn deviation (from the listing of the sample) summed to the sample's DC offset within 0.2 mV, for offsets of 5 to 22 mV.
@@ -245,6 +247,8 @@ Offset by design
 ----------------
 
 The degeneration that lowers the noise also divides the threshold mismatch of the mirror, the X and Z NMOS and the PMOS loads by 1 + gm Rs, but adds the resistors' own mismatch. ``make offset-budget`` on the schematic at tt (2026-12-25) gave an expected sigma of 11.09 mV before and 8.30 mV after (6.75 mV from threshold, current factor and sheet resistance alone). The pairs now carry 44 % of the variance, the X and Z NMOS 18 %, the source resistors of the stages 15 %, the mirror 9 % and the pairs' degeneration 9 %. The 30-sample row read 9.03 mV on the schematic. Three attempts were recorded.
+
+On the extracted layout of the redrawn core, ``make offset-budget`` at tt (2026-12-25) gave an expected sigma of 7.25 mV, 6.74 mV of it from threshold, current factor and sheet resistance. The schematic view, rerun the same day, again gave 8.30 mV with 6.75 mV of those parts, so the two views differ only in the length and width part, which the layout draws once for each finger. The pairs carry 28 % of the variance, the X and Z NMOS 23 %, the source resistors of the stages 20 %, the pairs' degeneration 12 %, the mirror 11 %, the mirror's source resistors 5 % and the PMOS loads 1 %. The 30-sample row reads 8.1 mV on the same view, 12 % above, which is within the error of a 30-sample sigma.
 
 .. list-table::
    :header-rows: 1

@@ -111,7 +111,7 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - With every X and Z stage device free of mismatch the offset sigma is still 9.7 mV (30 samples at tt). Reaching 5 mV by sizing alone needs several times the area on the X loop's high-impedance node.
      - moderate
      - The analysis is recorded as an attempt on the stretch row, and the X and Z stages are sized for matching only as far as phase margin and area allow. Offset trim is the way past it.
-     - Design notes, Offset under mismatch and Offset by design (three attempts each). Stretch row offset_sigma, run: 8.1 mV from 30 samples on the extracted layout, OFFSET_EXPECTED mV expected from DC sensitivities (``make offset-budget``), missed and listed.
+     - Design notes, Offset under mismatch and Offset by design (three attempts each). Stretch row offset_sigma, run: 8.1 mV from 30 samples on the extracted layout, 7.3 mV expected from DC sensitivities on the extracted layout (``make offset-budget``), missed and listed.
    * - 5
      - C1 and C2 as a 2 x 4 array of 57 um units with a ring of unit-size dummies need a 4 x 6 array of 83,000 um2, and the core exceeds 0.1 mm2 before routing.
      - moderate

@@ -93,7 +93,7 @@ Every figure below is from the extracted layout in `signoff run signoff/dibiq.to
 | pm_x4 | at least 50 | 58.4 | 57.4 | 58.4 | 59.3 | 55.0 | deg |
 | startup | at most 50 | 1.30 | 1.37 | 1.30 | 1.24 | 1.37 | us |
 | model_f0 | at most 3 | 0.09 | 0.02 | 0.13 | 0.36 | | % |
-| offset_sigma (stretch) | at most 5 | 8.1 (30 samples), OFFSET_EXPECTED expected | | | | 9.0 (30 samples), 8.3 expected | mV |
+| offset_sigma (stretch) | at most 5 | 8.1 (30 samples), 7.3 expected | | | | 9.0 (30 samples), 8.3 expected | mV |
 | noise_120 (stretch) | at most 120 | 99.1 | 88.4 | 117.5 | 108.7 | 117.9 | uV rms |
 
 Project rows from the same run:
@@ -119,7 +119,7 @@ Project rows from the same run:
 
 The model rows (model_f0 and the last four) are from the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core, in the same run. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
 
-The schematic's zphase_2 reaches 0.51 deg at slow_cold because the X caps are sized with the DVCC's own extracted X wiring, which the schematic lacks. The expected offset sigma comes from `make offset-budget` at tt: each device's DC sensitivity times the PDK's mismatch sigma for its area, summed in squares, which carries no sampling error (a 30-sample sigma carries about 13 %). The pairs give the largest share, and the stretch row stays unmet after the three attempts of doc/design_notes.rst.
+The schematic's zphase_2 reaches 0.51 deg at slow_cold because the X caps are sized with the DVCC's own extracted X wiring, which the schematic lacks. The expected offset sigma comes from `make offset-budget` at tt (2026-12-25): each device's DC sensitivity times the PDK's mismatch sigma for its area, summed in squares, which carries no sampling error (a 30-sample sigma carries about 13 %). The pairs give the largest share, and the stretch row stays unmet after the three attempts of doc/design_notes.rst.
 
 `signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for dvcc, dibiq_bias and dibiq_core, and tools/rules.py found no violation of LU.b, of the wide-metal spacing rules or of the metal-over-gate rule in any of the three. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners, run once outside CI on the extracted layout, are in doc/crossings.rst. zphase_2 to zphase_4 leave their band at two of them, and the list names them.
 
