@@ -331,8 +331,12 @@ def drawn(name, kind, model, nodes, length=1e-6):
     return offset_budget.Device(name, kind, model, nodes, {"l": length, "w": 5e-6})
 
 
+def roles(devices):
+    offset_budget.assign_roles(devices, offset_budget.flatten(SCHEMATIC, core="xcore"), core="xcore")
+    return [(device.instance, device.block, device.role) for device in devices]
+
+
 def test_drawn_devices_take_their_schematic_roles():
-    leaves = offset_budget.flatten(SCHEMATIC, core="xcore")
     devices = [
         drawn("n.xcore.x1.nsg13_hv_pmos", "pmos", "sg13g2_hv_pmos", ["o1", "in1", "xcore.net_7", "xcore.net_7"]),
         drawn("n.xcore.x2.nsg13_hv_pmos", "pmos", "sg13g2_hv_pmos", ["xcore.xa_s2", "in2", "o2", "xcore.xa_s2"]),
@@ -343,22 +347,19 @@ def test_drawn_devices_take_their_schematic_roles():
         drawn("n.xcore.x7.nsg13_hv_nmos", "nmos", "sg13g2_hv_nmos", ["o1", "o2", "0", "0"], 1e-6),
         drawn("n.xcore.x8.nr1", "resistor", "res_rppd", ["t", "vdd", "t", "xcore.x8.dt"], 20e-6),
     ]
-    offset_budget.assign_roles(devices, leaves, core="xcore")
-    assert [(device.instance, device.block, device.role) for device in devices] == [
+    assert roles(devices) == [
         ("xa", "pair", "xp1"), ("xa", "pair", "xp2"), ("xa", "pair", "xr2"), ("xa", "pair", "xr2"),
         ("", "", "dummy"), ("", "", "xload"), ("", "", "unmatched"), ("", "", "dummy")]
 
 
 def test_resistor_on_an_unlabelled_mos_net_takes_its_role():
-    leaves = offset_budget.flatten(SCHEMATIC, core="xcore")
     devices = [
         drawn("n.xcore.x1.nsg13_hv_pmos", "pmos", "sg13g2_hv_pmos", ["o1", "in1", "xcore.net_7", "xcore.net_7"]),
         drawn("n.xcore.x2.nr1", "resistor", "res_rppd", ["xcore.net_7", "vdd", "xcore.net_8", "xcore.x2.dt"], 20e-6),
         drawn("n.xcore.x3.nr1", "resistor", "res_rppd", ["xcore.net_8", "vdd", "t", "xcore.x3.dt"], 20e-6),
         drawn("n.xcore.x4.nr1", "resistor", "res_rppd", ["xcore.net_7", "vdd", "o2", "xcore.x4.dt"], 20e-6),
     ]
-    offset_budget.assign_roles(devices, leaves, core="xcore")
-    assert [(device.instance, device.block, device.role) for device in devices] == [
+    assert roles(devices) == [
         ("xa", "pair", "xp1"), ("xa", "pair", "xr1"), ("xa", "pair", "xr1"), ("", "", "unmatched")]
 
 
@@ -376,12 +377,9 @@ def test_resistor_spans_its_two_ends(first, second, ends, fits):
 
 
 def test_schematic_devices_keep_their_paths():
-    leaves = offset_budget.flatten(SCHEMATIC, core="xcore")
     devices = [drawn("n.xcore.xa.xp1.nsg13_hv_pmos", "pmos", "sg13g2_hv_pmos", ["a", "b", "c", "d"]),
                drawn("n.xcore.xa.xr2.nr1", "resistor", "res_rppd", ["a", "vdd", "b", "xcore.xa.xr2.dt"], 40e-6)]
-    offset_budget.assign_roles(devices, leaves, core="xcore")
-    assert [(device.instance, device.block, device.role) for device in devices] == [
-        ("xa", "pair", "xp1"), ("xa", "pair", "xr2")]
+    assert roles(devices) == [("xa", "pair", "xp1"), ("xa", "pair", "xr2")]
 
 
 # known answers in ngspice
