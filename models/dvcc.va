@@ -75,6 +75,12 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
     parameter real zp2 = 0;
     parameter real zp3 = 0;
     parameter real zp4 = 0;
+    // bend of the copy beyond beta, zc2 i^2 + zc3 i^3 + zc4 i^4 + zc5 i^5 with i held inside zimax:
+    // a z stage unlike its x twin copies a current that is not in proportion
+    parameter real zc2 = 0;
+    parameter real zc3 = 0;
+    parameter real zc4 = 0;
+    parameter real zc5 = 0;
 
     real cma, cmb, ita, itb, ga, gb, vda, vdb, ia, ib;
     real ix, ixl, fhi, flo, nlo, nhi;
@@ -144,6 +150,16 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         end
     endfunction
 
+    // bend of the z copy in the x current
+    analog function real copycurve;
+        input iout, zimax, zc2, zc3, zc4, zc5;
+        real iout, zimax, zc2, zc3, zc4, zc5, i;
+        begin
+            i = held(iout, zimax, 0.02 * zimax);
+            copycurve = i * i * (zc2 + i * (zc3 + i * (zc4 + i * zc5)));
+        end
+    endfunction
+
     // share of a class-a side's current kept at h volts from its rail: square law inside the knee, then one
     analog function real kept;
         input h, knee, width;
@@ -196,7 +212,7 @@ module dvcc(y1, y2, x, xs, z, ref, vdd, vss);
         // z copies the x stage, its source falling near vdd and its sink near vss
         fhi = kept(V(vdd, z), vzhi, wzhi);
         flo = kept(V(z, vss), vzlo, wzlo);
-        I(vss, z) <+ beta * (isrc * fhi - (isrc - ixl) * flo);
+        I(vss, z) <+ beta * (isrc * fhi - (isrc - ixl) * flo) + copycurve(ixl, zimax, zc2, zc3, zc4, zc5);
         I(vss, z) <+ ddt(beta * cxz * V(x, vss));
         I(z, ref) <+ gz * V(z, ref);
         I(vss, z) <+ stageloss(V(x, ref), ixl, zimax, zvmax, zi1, zi2, zn1, zn2, zn3, zn4, zn5, zp2, zp3, zp4)

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -161,11 +162,14 @@ def test_gain_fit_refuses_a_ragged_gain():
 ISRC = 58e-6
 LOSS = {"zi1": -7.2e4, "zi2": -2.9e8, "zn1": 3e-8, "zn2": -8e-9, "zn3": 2e-9, "zn4": 5e-9, "zn5": -3e-9,
         "zp2": 7e-10, "zp3": 2.4e-8, "zp4": -4e-9}
+# a bend of about 24 na at 40 ua of sink, as a z stage 10 % wider than x shows
+CURVE = {"zc2": -0.4, "zc3": -8e4, "zc4": 5e9, "zc5": -7e13}
 
 
-def copy_sweeps(loss=LOSS, rx=45.0, edges=None):
+def copy_sweeps(loss=LOSS, rx=45.0, edges=None, curve=CURVE, scale=1.0):
     """i(z) of the z sweep (x at vcm less rx i) and of the x sweep (z at vcm), as the block runs
-    show them: the whole loss, its linear part too, and the current of the given z edges."""
+    show them: the whole loss, its linear part too, and the current of the given z edges. scale is the
+    width of the z stage over that of x, which scales its whole current and loss."""
     current = np.repeat(np.arange(-40e-6, 40.1e-6, 4e-6), 25)
     swept = np.tile(np.arange(-0.6, 0.601, 0.05), 21)
 
@@ -175,10 +179,11 @@ def copy_sweeps(loss=LOSS, rx=45.0, edges=None):
     def edge(v):
         return dvcc_params.edge_current(VCM + v, current, VDD, ISRC, **edges) if edges else 0 * v
 
-    copy = 1.001 * current + 2e-10 + 3e3 * current ** 2
+    copy = 1.001 * current + 2e-10 + dvcc_params.copy_curve(current, **curve)
     held = -rx * current
-    return {"z": (current, held, swept, copy + whole(held) - whole(swept) + edge(swept)),
-            "x": (current, swept, np.zeros_like(swept), copy + whole(swept) - whole(0 * swept) + edge(0 * swept))}
+    return {"z": (current, held, swept, scale * (copy + whole(held) - whole(swept)) + edge(swept)),
+            "x": (current, swept, np.zeros_like(swept),
+                  scale * (copy + whole(swept) - whole(0 * swept)) + edge(0 * swept))}
 
 
 def copy_fit(sweeps, weighted=True):
@@ -192,16 +197,44 @@ def copy_fit(sweeps, weighted=True):
     return dvcc_params.fit_copy_loss(*columns, np.concatenate(tolerances))
 
 
+def loss_of(found):
+    return {name: found[name] for name in dvcc_params.COPY_NAMES}
+
+
 def test_copy_loss_fit_returns_its_parameters():
     found, misfit = copy_fit(copy_sweeps())
     assert misfit < 1e-3
-    for name, value in LOSS.items():
+    for name, value in dict(LOSS, **CURVE).items():
         assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_copy_loss_fit_of_a_z_stage_unlike_x(scale):
+    # every sink coefficient and the curve scale with the stage, zi1 and zi2 do not
+    found, misfit = copy_fit(copy_sweeps(scale=scale))
+    assert misfit < 1e-3
+    for name, value in dict(LOSS, **CURVE).items():
+        assert found[name] == pytest.approx(value * (1 if name.startswith("zi") else scale), rel=0.01), name
+
+
+def test_copy_curve_is_held_past_the_block_runs():
+    def bend(i):
+        return sum(CURVE[f"zc{power}"] * i ** power for power in range(2, 6))
+
+    inside = np.array([-30e-6, 30e-6])
+    assert dvcc_params.copy_curve(inside, **CURVE) == pytest.approx(bend(inside), rel=1e-6)
+    far = dvcc_params.copy_curve(np.array([-1e-3, -1.0, 1.0]), **CURVE)
+    assert far[:2] == pytest.approx(bend(-50e-6), rel=1e-6)
+    assert far[2] == pytest.approx(bend(50e-6), rel=1e-6)
 
 
 def test_copy_loss_fit_keeps_the_sign_of_the_loss():
     turned = {name: (value if name.startswith("zi") else -value) for name, value in LOSS.items()}
     found, _ = copy_fit(copy_sweeps(loss=turned))
+    for name, value in turned.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+    turned = {name: -value for name, value in CURVE.items()}
+    found, _ = copy_fit(copy_sweeps(curve=turned))
     for name, value in turned.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
 
@@ -228,7 +261,7 @@ def test_copy_loss_fit_follows_small_currents_past_a_bent_corner():
     errors = []
     for weighted in (True, False):
         found, _ = copy_fit(sweeps, weighted)
-        errors.append(np.max(np.abs(dvcc_params.stage_loss(v, 0 * v, **found) - truth)) / np.max(np.abs(truth)))
+        errors.append(np.max(np.abs(dvcc_params.stage_loss(v, 0 * v, **loss_of(found)) - truth)) / np.max(np.abs(truth)))
     assert errors[0] < 0.02
     assert errors[1] > 2 * errors[0]
 
@@ -258,8 +291,8 @@ def test_copy_parameters_take_off_the_current_of_the_z_edges(tmp_path, monkeypat
     for name, value in LOSS.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
     monkeypatch.setattr(dvcc_params, "edge_current", lambda vz, *args: 0 * vz)
-    _, misfit = dvcc_params.copy_parameters(tmp_path, VDD, VCM, stage)
-    assert misfit > 1
+    with pytest.raises(WaveError, match="z copy misses"):
+        dvcc_params.copy_parameters(tmp_path, VDD, VCM, stage)
 
 
 def test_copy_parameters_fail_on_a_turned_z_current(tmp_path):
@@ -475,7 +508,7 @@ def test_fit_of_known_block_runs(tmp_path):
         pytest.approx(gain_at_vcm, rel=1e-3)
     for name in ("gc1", "gc2", "gc3", "vgh", "fgh", "vgl", "fgl"):
         assert common[name] == pytest.approx(GAIN[name], rel=0.02), name
-    for name, value in LOSS.items():
+    for name, value in dict(LOSS, **CURVE).items():
         assert common[name] == pytest.approx(value, rel=0.01), name
     assert common["isrc"] == pytest.approx(58e-6)
     assert common["isnk"] == pytest.approx(160e-6)
@@ -524,6 +557,17 @@ def test_fit_command_writes_the_cards(tmp_path):
     assert result.returncode == 0, result.stderr
     cards = (tmp_path / "dvcc_params.sp").read_text()
     assert ".model dvcc_place4 dvcc " in cards and " beta=1.02 " in cards
+
+
+def test_cards_name_only_parameters_of_the_model(tmp_path):
+    synthetic_runs(tmp_path)
+    text, _ = dvcc_params.fit(tmp_path, VDD, VCM, None, "tt")
+    declared = set(re.findall(r"parameter\s+real\s+(\w+)", (ROOT / "models" / "dvcc.va").read_text()))
+    for line in text.splitlines():
+        if line.startswith(".model"):
+            named = {word.split("=")[0] for word in line.split()[3:]}
+            assert named and named <= declared, named - declared
+    assert {"zc2", "zc5", "zn1", "zp4"} <= declared
 
 
 @pytest.mark.parametrize("name", ["pairs.txt", "gain.txt", "stage.txt", "range.txt", "zrange.txt", "rx.txt",

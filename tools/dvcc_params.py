@@ -49,14 +49,14 @@ EDGE_STARTS = [(knee, width) for knee in (0.2, 0.4, 0.6, 0.8, 1.0) for width in 
 MAX_EDGE_MISFIT = 0.03
 
 # z copy and x error over the test currents and voltages of the block runs; the model holds the
-# current and voltage of the copy's loss a quarter past them. Each point of the copy is fitted to within
-# COPY_TOLERANCE (absolute, relative) of its change from the swept voltage's middle. The fit misses by 2 to
-# 5 times that on a sound dvcc and by about 15 with the z stage 10 % wider than x, which the model's f0
-# must still show, so only a far larger miss fails it.
+# current and voltage of the copy a quarter past them. Each point of the copy is fitted to within
+# COPY_TOLERANCE (absolute, relative) of its change from the swept voltage's middle, and the copy's own
+# curve in the x current to within the absolute part at the middle, so that a z stage unlike its x twin
+# (one 10 % wider, say) shows in the model's copy curve. A sound dvcc and that wider z stage miss by 2 to 6.
 COPY_RANGE = (40e-6, 0.6)
 COPY_HOLD = (50e-6, 0.75)
 COPY_TOLERANCE = (1e-11, 0.03)
-MAX_COPY_MISFIT = 40.0
+MAX_COPY_MISFIT = 8.0
 RX_RANGE = 40e-6
 
 DESCRIPTION = f"""\
@@ -351,6 +351,8 @@ def edge_current(vz, i, vdd, isrc, vzlo, wzlo, vzhi, wzhi):
 
 
 COPY_NAMES = ("zi1", "zi2", "zn1", "zn2", "zn3", "zn4", "zn5", "zp2", "zp3", "zp4")
+CURVE_NAMES = ("zc2", "zc3", "zc4", "zc5")
+CURVE_ORDER = 5
 COPY_CURRENT_GRID = (np.linspace(-2e5, 2e5, 41), np.linspace(-4e9, 4e9, 21))
 
 
@@ -363,13 +365,20 @@ def stage_loss(v, i, zi1, zi2, zn1, zn2, zn3, zn4, zn5, zp2, zp3, zp4, zimax=COP
     return sink + v ** 2 * (zp2 + v * (zp3 + v * zp4)) - zn1 * v
 
 
+def copy_curve(i, zc2, zc3, zc4, zc5, zimax=COPY_HOLD[0]):
+    """Bend of the z copy in the x current i, beyond its gain, as models/dvcc.va computes it."""
+    i = held(np.asarray(i, float), zimax, 0.02 * zimax)
+    return i ** 2 * (zc2 + i * (zc3 + i * (zc4 + i * zc5)))
+
+
 def copy_columns(i, vx, vz, zi1, zi2):
-    """Columns of i(z) = f(i) + loss(v(x), i) - loss(v(z), i) for given zi1 and zi2: a cubic f in i,
-    then the sink side's five powers of v and the source side's three, with i and v held as in the model."""
+    """Columns of i(z) = f(i) + loss(v(x), i) - loss(v(z), i) for given zi1 and zi2: the powers 0 to
+    CURVE_ORDER of i, then the sink side's five powers of v and the source side's three, with i and v held
+    as in the model, which takes the gain of the copy unheld."""
     hold = held(i, COPY_HOLD[0], 0.02 * COPY_HOLD[0])
     vx, vz = (held(v, COPY_HOLD[1], 0.02 * COPY_HOLD[1]) for v in (vx, vz))
     weight = np.exp(zi1 * hold + zi2 * hold ** 2)
-    columns = [np.ones_like(i), i, i ** 2, i ** 3]
+    columns = [np.ones_like(i), i] + [hold ** power for power in range(2, CURVE_ORDER + 1)]
     columns += [weight * (vx ** power - vz ** power) for power in range(1, 6)]
     columns += [vx ** power - vz ** power for power in range(2, 5)]
     return np.stack(columns, axis=1)
@@ -388,8 +397,9 @@ def copy_tolerance(current, swept, z_current):
 
 
 def fit_copy_loss(current, x_voltage, z_voltage, z_current, tolerance):
-    """stage_loss coefficients of i(z) = f(i) + loss(v(x), i) - loss(v(z), i), with f a cubic in the
-    x current i, each point weighted by its tolerance; and the rms misfit in tolerances."""
+    """stage_loss and copy_curve coefficients of i(z) = f(i) + loss(v(x), i) - loss(v(z), i), with f a
+    polynomial of CURVE_ORDER in the x current i, each point weighted by its tolerance; and the rms misfit
+    in tolerances. Of f, the model keeps the powers from 2 as its copy curve; beta carries the gain."""
     i, vx, vz, iz, tolerance = (np.asarray(values, float) for values in
                                 (current, x_voltage, z_voltage, z_current, tolerance))
     if len(i) < 60:
@@ -420,8 +430,10 @@ def fit_copy_loss(current, x_voltage, z_voltage, z_current, tolerance):
     scaled, cost = levenberg_marquardt(lambda scaled: residual(*(scaled * steps)), np.array(best[1:]) / steps)
     zi1, zi2 = scaled * steps
     _, solution = solve(zi1, zi2)
-    found = dict(zip(COPY_NAMES, (float(value) for value in [zi1, zi2, *solution[4:]])))
+    first = CURVE_ORDER + 1
+    found = dict(zip(COPY_NAMES, (float(value) for value in [zi1, zi2, *solution[first:]])))
     loss = stage_loss(vx, i, **found) - stage_loss(vz, i, **found)
+    found.update(zip(CURVE_NAMES, (float(value) for value in solution[2:first])))
     if np.sqrt(np.mean(loss ** 2)) <= 1e-9 * np.sqrt(np.mean(iz ** 2)):
         raise WaveError("z copy shows no dependence on the x and z voltages")
     return found, float(np.sqrt(cost / len(i)))
