@@ -12,8 +12,9 @@ vza za vcm dc 0
 vd vd 0 dc 0
 vco co 0 dc 0
 
-* degeneration strip alone, as xra1 of the dvcc, at half the tail current
-xrr rr vss vss rppd w=1u l=16.3u b=0
+* degeneration alone, as xra1 is drawn: two half strips in series, at half the tail current
+xrr1 rr rh vss rppd w=1u l=8.15u b=0
+xrr2 rh vss vss rppd w=1u l=8.15u b=0
 irr vss rr dc 27u
 
 * supplies and reference
