@@ -10,8 +10,11 @@ NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
-METALS = {"Metal1": METAL1, "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+POLYRES = (128, 0)
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5,
           "TopMetal2": TOPMETAL2}
 SIDES = ("right", "left", "above", "below")
 
@@ -44,7 +47,7 @@ def check(tmp_path, boxes, lu_b, wide_spacing):
     assert result.returncode == (1 if lu_b or wide_spacing else 0), result.stdout + result.stderr
     found = figures(result.stdout)
     assert found == {"lu_b_violations": lu_b, "wide_spacing_violations": wide_spacing,
-                     "metal_over_gate_violations": 0}, result.stdout
+                     "metal_over_gate_violations": 0, "metal_over_rppd_violations": 0}, result.stdout
     assert len(violations(result.stdout)) == lu_b + wide_spacing
     return result
 
@@ -183,9 +186,9 @@ def write_placed(path, top_boxes, dvcc_boxes=(), bias_boxes=(), dvcc_at=(100, 0)
     return path
 
 
-def over_gate(path):
+def over_gate(path, kind="gate"):
     result = run_tool(path, "--cell", "CORE")
-    return result, figures(result.stdout)["metal_over_gate_violations"]
+    return result, figures(result.stdout)[f"metal_over_{kind}_violations"]
 
 
 def test_metal_over_gate_crossing(tmp_path):
@@ -216,6 +219,39 @@ def test_metal_over_gate_names_its_dvcc(tmp_path):
     path = write_placed(tmp_path / "case.gds", [(METAL2, 1.0, 0, 5.0, 2)], dvcc_at=(0, 0))
     result, count = over_gate(path)
     assert count == 1 and violations(result.stdout)[0].endswith("over dvcc at (0.000, 0.000)"), result.stdout
+
+
+# two rppd bodies in the dvcc, at 110 to 112 um and at 120 to 122 um of the parent once placed
+RPPD_BODIES = [(POLYRES, 10, 0, 12, 16), (GATPOLY, 10, 0, 12, 16), (POLYRES, 20, 0, 22, 16), (GATPOLY, 20, 0, 22, 16)]
+
+
+def test_metal_over_rppd_crossing_one_of_two(tmp_path):
+    # a metal4 line of the parent across the first body, and a metal3 line between the two bodies
+    path = write_placed(tmp_path / "case.gds", [(METAL4, 105, 7.8, 115, 8.2), (METAL3, 115, -5, 117, 20)],
+                        dvcc_boxes=RPPD_BODIES)
+    result, count = over_gate(path, "rppd")
+    assert result.returncode == 1 and count == 1, result.stdout
+    assert figures(result.stdout)["metal_over_gate_violations"] == 0, result.stdout
+    assert violations(result.stdout) == [
+        "metal_over_rppd Metal4 (110.000, 7.800) to (112.000, 8.200) um over dvcc at (100.000, 0.000)"]
+
+
+def test_metal_over_rppd_clear(tmp_path):
+    # the parent's metal1 and the dvcc's own metal3 cross both bodies, and the parent's metal2 passes beside
+    path = write_placed(tmp_path / "case.gds", [(METAL1, 105, 3, 125, 4), (METAL2, 112.3, -5, 119.7, 20)],
+                        dvcc_boxes=RPPD_BODIES + [(METAL3, 8, 10, 24, 11)])
+    result, count = over_gate(path, "rppd")
+    assert result.returncode == 0 and count == 0, result.stdout
+
+
+def test_metal_over_rppd_of_a_child(tmp_path):
+    # the bias cell's metal5 across the second body counts as the parent's own
+    path = write_placed(tmp_path / "case.gds", [], dvcc_boxes=RPPD_BODIES,
+                        bias_boxes=[(METAL5, -181.0, 5.0, -177.0, 6.0)])
+    result, count = over_gate(path, "rppd")
+    assert result.returncode == 1 and count == 1, result.stdout
+    assert violations(result.stdout) == [
+        "metal_over_rppd Metal5 (120.000, 5.000) to (122.000, 6.000) um over dvcc at (100.000, 0.000)"]
 
 
 def test_metal_over_gate_missing_dvcc(tmp_path):
@@ -269,4 +305,4 @@ def test_named_cell(tmp_path):
     result = run_tool(path, "--cell", "TOP")
     assert result.returncode == 1
     assert figures(result.stdout) == {"lu_b_violations": 1, "wide_spacing_violations": 0,
-                                      "metal_over_gate_violations": 0}
+                                      "metal_over_gate_violations": 0, "metal_over_rppd_violations": 0}

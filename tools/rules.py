@@ -13,6 +13,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 IND = (27, 0)
+POLYRES = (128, 0)
 
 TIE_REACH = 20.0
 CIRCLE_POINTS = 360
@@ -20,7 +21,8 @@ CIRCLE_POINTS = 360
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 
-# metal of the parent cell that may not cross a gate of a placed dvcc, so that the four dvccs see alike metal
+# metal of the parent cell that may not cross a gate or an rppd body of a placed dvcc, so that the four dvccs
+# see alike metal over their matched devices
 OVER_GATE = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # rule, metal, space, line wider than, parallel run above, all in um
@@ -110,13 +112,15 @@ def wide_spacing(layout, cell):
 
 
 def metal_over_gate(layout, cell, name):
-    """shapes of the cell's own and of its children other than the cell called name, over a gate of that cell"""
+    """shapes of the cell's own and of its children other than the cell called name, over a gate or an rppd
+    body of that cell, each with its metal, its marker, the placement and what it crosses"""
     found = []
     placed = layout.cell(name)
     if placed is None or placed.cell_index() == cell.cell_index():
         return found
-    gates = shapes(layout, placed, ACTIV) & shapes(layout, placed, GATPOLY)
-    if gates.is_empty():
+    guarded = {"gate": shapes(layout, placed, ACTIV) & shapes(layout, placed, GATPOLY),
+               "rppd": shapes(layout, placed, POLYRES)}
+    if all(region.is_empty() for region in guarded.values()):
         return found
 
     own = {}
@@ -135,9 +139,11 @@ def metal_over_gate(layout, cell, name):
         placements += 1
         trans = instances.trans() * instances.inst_trans()
         where = trans.disp
-        for metal, region in own.items():
-            for marker in (region & gates.transformed(trans)).each():
-                found.append((metal, marker, f"{name} at ({where.x * layout.dbu:.3f}, {where.y * layout.dbu:.3f})"))
+        for kind, areas in guarded.items():
+            for metal, region in own.items():
+                for marker in (region & areas.transformed(trans)).each():
+                    found.append((metal, marker, f"{name} at ({where.x * layout.dbu:.3f}, {where.y * layout.dbu:.3f})",
+                                  kind))
     if not placements:
         raise LayoutError(f"cell {cell.name} places no {name}")
     return found
@@ -160,11 +166,13 @@ def parse(argv):
         prog="rules.py",
         description="Check LU.b (every part of N+ Activ in the p-well within 20 um of a pSD tie) and the wide "
         "metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on the flattened top cell of a GDS, and that "
-        "no metal above Metal1 of the cell's own or of its other children crosses a gate of a placed dvcc. "
+        "no metal above Metal1 of the cell's own or of its other children crosses a gate or an rppd body "
+        "(PolyRes) of a placed dvcc. "
         "Exit 0 without violations, 1 with any, 2 when the layout cannot be read.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default the only top cell)")
-    parser.add_argument("--dvcc", help="cell whose gates the metal may not cross (default dvcc, if the layout has it)")
+    parser.add_argument("--dvcc", help="cell whose gates and rppd bodies the metal may not cross (default dvcc, if the "
+                        "layout has it)")
     return parser.parse_args(argv)
 
 
@@ -190,11 +198,12 @@ def main(argv=None):
         return 2
     for rule, layer, marker in latchup_found + spacing_found:
         print(f"{rule} {layer} {location(marker, layout.dbu)}")
-    for layer, marker, instance in gate_found:
-        print(f"metal_over_gate {layer} {location(marker, layout.dbu)} over {instance}")
+    for layer, marker, instance, kind in gate_found:
+        print(f"metal_over_{kind} {layer} {location(marker, layout.dbu)} over {instance}")
     print(f"lu_b_violations = {len(latchup_found)}")
     print(f"wide_spacing_violations = {len(spacing_found)}")
-    print(f"metal_over_gate_violations = {len(gate_found)}")
+    for kind in ("gate", "rppd"):
+        print(f"metal_over_{kind}_violations = {sum(1 for *_, found in gate_found if found == kind)}")
     return 1 if latchup_found or spacing_found or gate_found else 0
 
 
