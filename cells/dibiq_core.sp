@@ -37,13 +37,13 @@ xcx x vss cap_cmim w=15.6u l=15.6u
 xr5 hp vcm vss rppd w=1u l=43.53u b=0 $ 11.25 kohm, equal to r1
 .ends dibiq_hpload
 
-* c1 on bp, four units of c2's size and one for the 1 pf that lp's load adds to c2
+* c1 on bp, four units of c2's size and one for what lp has beyond them
 .subckt dibiq_c1 bp vss
 xa bp vss cap_cmim w=56u l=56u
 xb bp vss cap_cmim w=56u l=56u
 xc bp vss cap_cmim w=56u l=56u
 xd bp vss cap_cmim w=56u l=56u
-xe bp vss cap_cmim w=21.3u l=21.3u
+xe bp vss cap_cmim w=21.3u l=28.8u $ 0.92 pf from the extracted node totals: lp's 1 pf load less what bp has beyond lp in wiring, pin load and its third y
 .ends dibiq_c1
 
 * c2 on lp, four units

@@ -37,7 +37,7 @@ UNIT = 56.0
 ARRAY_PITCH = 60.0
 ARRAY_LEFT = 1.0
 ARRAY = [["bp", "lp", "lp", "bp"], ["lp", "bp", "bp", "lp"]]
-EXTRA = (239.8, 21.3)
+EXTRA_LEFT = 239.8
 
 # x caps in one column, each with its wire to the channel
 X_CAPS = [("x2", 0.0, 264.8), ("x3", 20.0, 266.4), ("x4", 40.0, 268.0), ("x1", 60.0, 269.6)]
@@ -163,12 +163,13 @@ def draw(layout):
     sheet_top = array_bottom + ARRAY_PITCH + UNIT + 0.6
     rect("metal5", ARRAY_LEFT - 0.6, array_bottom - 0.6, sheet_right, sheet_top)
 
-    # the 1 pf difference on c1, beside the array
-    x, size = EXTRA
+    # c1's extra unit beside the array, its size from the schematic
+    extra = loads["dibiq_c1"]["xe"]
+    x, width, height = EXTRA_LEFT, microns(extra["w"]), microns(extra["l"])
     y = array_bottom
-    pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
-    rect("metal5", sheet_right - 1.0, y + 2.0, x, y + size - 2.0)
-    exit_x, exit_y = x + size / 2, y - 3.2
+    pcell("cmim", x, y, w=f"{width:g}u", l=f"{height:g}u")
+    rect("metal5", sheet_right - 1.0, y + 2.0, x, y + height - 2.0)
+    exit_x, exit_y = x + width / 2, y - 3.2
     rect("topmetal1", exit_x - 0.82, exit_y - 0.82, exit_x + 0.82, y + 1.0)
     plate_exit(exit_x, exit_y, "bp")
 
