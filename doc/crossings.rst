@@ -25,8 +25,8 @@ The figures below are from the extracted layout in the ``make crossings`` run of
      - -40
      - 3.6 / 1.8
      - high, high
-     - 0.832
-     - 0.702
+     - 0.827
+     - 0.707
      - 65.4 / 56.1
      - 73.5
      - +0.311 / +0.460
@@ -37,8 +37,8 @@ The figures below are from the extracted layout in the ``make crossings`` run of
      - -40
      - 3.6 / 1.8
      - typical
-     - 1.006
-     - 0.701
+     - 1.000
+     - 0.706
      - 63.3 / 55.2
      - 74.5
      - +0.202 / +0.274
@@ -49,8 +49,8 @@ The figures below are from the extracted layout in the ``make crossings`` run of
      - 105
      - 3.0 / 1.5
      - low, low
-     - 1.227
-     - 0.705
+     - 1.219
+     - 0.709
      - 63.4 / 58.3
      - 72.9
      - -0.263 / -0.479
@@ -61,8 +61,8 @@ The figures below are from the extracted layout in the ``make crossings`` run of
      - 105
      - 3.0 / 1.5
      - low, low
-     - 1.229
-     - 0.705
+     - 1.222
+     - 0.710
      - 64.1 / 59.1
      - 72.4
      - -0.319 / -0.563
@@ -73,12 +73,12 @@ The figures below are from the extracted layout in the ``make crossings`` run of
      - -40
      - 3.6 / 1.8
      - high, high
-     - 0.831
-     - 0.702
+     - 0.826
+     - 0.706
      - 64.5 / 55.1
      - 73.4
      - +0.351 / +0.521
      - 0.940
      - 1.39
 
-Every block worked in every case. Every row was met except zphase_2 to zphase_4 at two crossings. With slow MOS at 105 C and low R and C, where the X loop is slowest against the largest X current, they read -0.507, -0.528 and -0.563 deg, and with fast MOS at -40 C and high R and C zphase_2 reads +0.521 deg, against the +/-0.5 deg band that the locked corners meet. The misses stand in signoff/pending as a project item. Q stays between 0.701 and 0.705 in every case, so the filter figures are not at risk. The least phase margin of the crossings is 55.1 deg (fast MOS, -40 C, high R and C), against 56.1 deg at slow_cold.
+Every block worked in every case. Every row was met except zphase_2 to zphase_4 at two crossings. With slow MOS at 105 C and low R and C, where the X loop is slowest against the largest X current, they read -0.507, -0.528 and -0.563 deg, and with fast MOS at -40 C and high R and C zphase_2 reads +0.521 deg, against the +/-0.5 deg band that the locked corners meet. The misses stand in signoff/pending as a project item. Q stays between 0.705 and 0.710 in every case, so the filter figures are not at risk. The least phase margin of the crossings is 55.1 deg (fast MOS, -40 C, high R and C), against 56.1 deg at slow_cold.

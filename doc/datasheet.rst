@@ -97,7 +97,7 @@ The expressions for w0 and Q are equations (6) of "Kerwin-Huelsman-Newcomb Filte
      - rppd, 1 um by 30.7 um
    * - C1 (BP)
      - 20 pF node total
-     - four cap_cmim units of 56 um by 56 um and one of 21.3 um by 21.3 um for the 1 pF of the LP load
+     - four cap_cmim units of 56 um by 56 um and one of 21.3 um by 28.8 um (0.92 pF) for what the LP node carries beyond them: its 1 pF load, less what BP carries beyond LP in wiring, pin load and its third Y input
    * - C2 (LP)
      - 20 pF node total with the 1 pF LP load
      - four cap_cmim units of 56 um by 56 um
@@ -270,18 +270,18 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - source
    * - lp_f0
      - frequency of the dominant LP pole pair, untrimmed
-     - 0.832
-     - 1.001
-     - 1.228
+     - 0.827
+     - 0.995
+     - 1.220
      - 0.65 to 1.35
      - MHz
      - met
      - extracted
    * - q
      - quality factor of the dominant LP pole pair
-     - 0.702
-     - 0.703
-     - 0.704
+     - 0.706
+     - 0.707
+     - 0.709
      - 0.60 to 0.85
      -
      - met
@@ -297,18 +297,18 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - atten_10m
      - attenuation from VIN to LP at 10 MHz
-     - 33.6
-     - 36.6
-     - 39.1
+     - 33.7
+     - 36.7
+     - 39.3
      - at least 30
      - dB
      - met
      - extracted
    * - noise
      - LP output noise from 1 kHz to 1 MHz, rms, from .noise
-     - 88.4
-     - 99.1
-     - 117.5
+     - 88.6
+     - 99.3
+     - 117.7
      - at most 200
      - uV
      - met
@@ -334,7 +334,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - function_tt
      - 10 MHz ripple attenuation in a transient from power-up with a 100 kHz 0.8 Vpp signal passing, at tt only
      -
-     - 36.7
+     - 36.8
      -
      - at least 30
      - dB
@@ -342,9 +342,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - function
      - as function_tt, at every corner
-     - 33.7
-     - 36.7
-     - 39.2
+     - 33.8
+     - 36.8
+     - 39.3
      - at least 30
      - dB
      - met
@@ -414,18 +414,18 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - noise_120
      - as noise
-     - 88.4
-     - 99.1
-     - 117.5
+     - 88.6
+     - 99.3
+     - 117.7
      - at most 120
      - uV
      - met (stretch)
      - extracted
    * - tran_gain
      - 100 kHz gain to LP in the function transient after power-up
-     - -0.006
-     - -0.003
-     - -0.003
+     - -0.005
+     - -0.002
+     - -0.002
      - -0.5 to 0.5
      - dB
      - met
@@ -434,7 +434,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - THD at 600 kHz (0.6 f0) with 0.8 Vpp about VCM, from a transient
      - -57.4
      - -57.4
-     - -56.5
+     - -56.4
      - at most -50
      - dBc
      - met
@@ -495,36 +495,36 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - q_mismatch
      - Q of every one of 30 mismatch samples at tt
-     - 0.698
+     - 0.702
      -
-     - 0.712
+     - 0.716
      - 0.60 to 0.85
      -
      - met
      - extracted
    * - lp_f0_mismatch
      - f0 of every one of 30 mismatch samples at tt
-     - 0.992
+     - 0.986
      -
-     - 1.010
+     - 1.004
      - 0.65 to 1.35
      - MHz
      - met
      - extracted
    * - recovery_overload_low
      - 100 kHz gain 20 us after VIN is released from 0.2 V, held there for 20 us through 1 kOhm
-     - -0.006
-     - -0.003
-     - -0.003
+     - -0.005
+     - -0.002
+     - -0.002
      - -0.5 to 0.5
      - dB
      - met
      - extracted
    * - recovery_overload_high
      - as recovery_overload_low, released from VDD - 0.2 V
-     - -0.006
-     - -0.003
-     - -0.003
+     - -0.005
+     - -0.002
+     - -0.002
      - -0.5 to 0.5
      - dB
      - met
@@ -549,25 +549,25 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - model_f0_own
      - f0 of the model with DVCC parameters fitted at the corner
-     - 0.832
-     - 1.000
-     - 1.223
+     - 0.827
+     - 0.994
+     - 1.216
      - 0.65 to 1.35
      - MHz
      - met
      - model
    * - model_q_own
      - Q of the model with DVCC parameters fitted at the corner
-     - 0.704
-     - 0.704
-     - 0.707
+     - 0.708
+     - 0.709
+     - 0.712
      - 0.60 to 0.85
      -
      - met
      - model
    * - model_q
      - difference of the model's Q from the transistors' Q, in percent of the latter
-     - 0.20
+     - 0.19
      - 0.20
      - 0.46
      - at most 3
@@ -577,8 +577,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - model_thd
      - difference of the model's THD from the transistors' THD at 100 kHz and 0.8 Vpp, in dB
      - 0.13
-     - 0.79
-     - 1.24
+     - 0.80
+     - 1.22
      - at most 3
      - dB
      - met
@@ -588,7 +588,7 @@ The five model rows are from the same run, in which the model bench fits the mod
 
 zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.06 deg at slow_cold and fast_hot, and at two crossings of the locked corners they leave it (Crossings).
 
-The stretch row noise_120 is met at every corner, with 117.5 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.1 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25) is 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
+The stretch row noise_120 is met at every corner, with 117.7 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.1 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25) is 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
 
 Typical curves
 --------------
@@ -642,8 +642,8 @@ The published design is variant C as simulated in Section III of "Kerwin-Huelsma
      - Z copies the Miller current, which leads the current in R by about w Cc (R + 1/gm2), so it grows with R. With Miller compensation alone DVCC1, which has the largest R, read +1.3 deg at slow_cold with no X cap. The shunt part adds lag and no copied current. The resistor places a left-half-plane zero near the loop's unity gain.
    * - A cap_cmim sits on each X node, 3 um a side on X1 and 15.6 um a side on X2 to X4, sized with the wiring of the drawn core included.
      - Z copies every current that leaves X, including the capacitive current, so i(Z) leads v(Y1) - v(Y2) while the finite X loop lags. The caps set the copied lead to cancel the X-loop lag at f0, and R1, the larger resistor, needs the smaller cap.
-   * - C1 and C2 are drawn from one unit size, and C1 carries an extra unit for 1 pF.
-     - LP carries the 1 pF gate of the ADC driver, so C2 is drawn smaller by that 1 pF and both integrating nodes carry the same total, as the design equations assume.
+   * - C1 and C2 are drawn from one unit size, and C1 carries an extra unit of 0.92 pF.
+     - LP carries the 1 pF gate of the ADC driver, so C2 is drawn smaller by that 1 pF and both integrating nodes carry the same total, as the design equations assume. The extra unit is that 1 pF less what BP carries beyond LP in the extracted core (14 fF more wiring, its 50 fF pin load and a third Y input). With a unit of 0.68 pF, for the 1 pF alone, Q read 0.702 to 0.704 at the four corners.
    * - Only LP is a product output. HP and BP reach pins for characterization alone.
      - A load on HP places a pole at 1/(2 pi R5 C_HP) inside the loop and raises Q, to about 0.86 at fast_hot with 1 pF by the design review's hand calculation.
 
@@ -654,7 +654,7 @@ The figures in this section are from the extracted layout in ``signoff run signo
 
 LP must be loaded by the 1 pF gate of the ADC driver with no DC path. C2 is drawn for that load, and a different load changes the LP node's total capacitance and so f0 and Q. HP and BP must see at most 50 fF each, which is the load of every testbench. A larger load on HP raises Q, and a load on BP adds to C1.
 
-The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run once on the extracted layout (Crossings). Every block works there, and zphase_2 to zphase_4 reach -0.56 and +0.52 deg, outside the +/-0.5 deg band of their rows, with Q between 0.701 and 0.705.
+The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run once on the extracted layout (Crossings). Every block works there, and zphase_2 to zphase_4 reach -0.56 and +0.52 deg, outside the +/-0.5 deg band of their rows, with Q between 0.705 and 0.710.
 
 IREF must be 10 uA into iref. Other values are not characterized. With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
 
@@ -679,9 +679,9 @@ models/dvcc.va is a Verilog-A model of the DVCC, compiled by OpenVAF. models/dib
 
 where i(X) is the current that X delivers into its load, and cxz is the X-node capacitance inside the DVCC and on the core's X wiring, whose current Z copies. Together with the X-node cap of each place it sets the lead that cancels the lag of the X loop.
 
-The large-signal terms are these. Internally the X loop integrates the difference of the two pair currents. Each pair gives i = It u / (1 + psoft u^2 + abs(u)^psharp)^(1/psharp) with u = G vd / It, linear at first and flat past It, and It falls as the pair's common mode rises into the tail's headroom. The pair gain is G = g0 exp(gc1 c + gc2 c^2 + gc3 c^3) times a knee above and a knee below, where c is the common mode from VCM. The X error adds rx2 i(X)^2 + rx3 i(X)^3 to rx i(X). Z loses part of the copied current as a function of its own voltage and of i(X), and the X side loses the same function of v(X), so i(Z) gains loss(v(X), i(X)) - loss(v(Z), i(X)). The class-A X stage sources at most isrc and sinks at most isnk, and the X voltage stays inside the range of its cascodes. Within vzhi of VDD and vzlo of VSS, Z keeps a square-law share of its source or sink current, rounded over wzhi and wzlo.
+The large-signal terms are these. Internally the X loop integrates the difference of the two pair currents. Each pair gives i = It u / (1 + psoft u^2 + abs(u)^psharp)^(1/psharp) with u = G vd / It, linear at first and flat past It, and It falls as the pair's common mode rises into the tail's headroom. The pair gain is G = g0 exp(gc1 c + gc2 c^2 + gc3 c^3) times a knee above and a knee below, where c is the common mode from VCM. The X error adds rx2 i(X)^2 + rx3 i(X)^3 to rx i(X). Z loses part of the copied current as a function of its own voltage and of i(X), and the X side loses the same function of v(X), so i(Z) gains loss(v(X), i(X)) - loss(v(Z), i(X)). The copy itself may bend beyond beta i(X), by zc2 i(X)^2 + zc3 i(X)^3 + zc4 i(X)^4 + zc5 i(X)^5, which a Z stage unlike its X twin shows. The class-A X stage sources at most isrc and sinks at most isnk, and the X voltage stays inside the range of its cascodes. Within vzhi of VDD and vzlo of VSS, Z keeps a square-law share of its source or sink current, rounded over wzhi and wzlo.
 
-tools/dvcc_params.py fits every parameter at the corner from block runs of the extracted DVCC (benches/model): DC sweeps of the pair current against difference and common mode (common modes down to 0.45 V below VCM, the input range), of the DVCC's gain against common mode, of the class-A limits, of the X and Z ranges, of the X error against i(X), and of i(Z) against a forced X current with v(Z) and with v(X) moved, and AC runs of each DVCC with the X load of its place and of the Y and Z port admittances. No parameter is fitted to the filter's response or distortion. The values at tt are below (``signoff sim signoff/dibiq.toml model --corner tt``, 2026-12-25).
+tools/dvcc_params.py fits every parameter at the corner from block runs of the extracted DVCC (benches/model): DC sweeps of the pair current against difference and common mode (common modes down to 0.45 V below VCM, the input range), of the DVCC's gain against common mode, of the class-A limits, of the X and Z ranges, of the X error against i(X), and of i(Z) against a forced X current with v(Z) and with v(X) moved, and AC runs of each DVCC with the X load of its place and of the Y and Z port admittances. No parameter is fitted to the filter's response or distortion. The values at tt are below (the model bench of ``signoff run signoff/dibiq.toml``, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -701,6 +701,9 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
    * - beta
      - Z current gain
      - 1.0018 (DVCC1), 1.0012 (DVCC2 to DVCC4)
+   * - zc2, zc3, zc4, zc5
+     - bend of the Z copy beyond beta, per A, A^2, A^3 and A^4
+     - 0.039, -3.0e3, -2.6e7, 1.7e12 (less than 0.4 nA within 50 uA of X current)
    * - cxz
      - X-node capacitance copied to Z
      - 522 fF (DVCC1), 605 to 626 fF (DVCC2 to DVCC4)
@@ -712,7 +715,7 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
      - 32.6 fF
    * - it0, g0
      - pair saturation current and gain with the tail in saturation
-     - 55.0 uA, 146 uS
+     - 54.0 uA, 144 uS
    * - psharp, psoft
      - sharpness and softness of the pair law
      - 9, 1.27
@@ -732,7 +735,7 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
      - Z range knees from VSS and from VDD, and their rounding
      - 0.518 V, 54 mV, 0.685 V, 28 mV
 
-The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted core), and takes f0 and Q of both from the dominant pole pair. It also runs both filters with 100 kHz and 0.8 Vpp about VCM and compares their THD. The results of ``signoff sim signoff/dibiq.toml model`` at each corner on 2026-12-25 are below.
+The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted core), and takes f0 and Q of both from the dominant pole pair. It also runs both filters with 100 kHz and 0.8 Vpp about VCM and compares their THD. The results of the model bench in ``signoff run signoff/dibiq.toml`` of 2026-12-25 at each corner are below.
 
 .. list-table::
    :header-rows: 1
@@ -745,32 +748,32 @@ The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the 
      - transistor Q
      - Q difference (%)
    * - tt
-     - 1.0002
-     - 1.0010
+     - 0.9941
+     - 0.9949
      - 0.09
-     - 0.7043
-     - 0.7028
+     - 0.7086
+     - 0.7072
      - 0.20
    * - slow_cold
-     - 0.8317
-     - 0.8318
+     - 0.8267
+     - 0.8268
      - 0.02
-     - 0.7039
-     - 0.7025
-     - 0.20
+     - 0.7082
+     - 0.7068
+     - 0.19
    * - slow_hot
-     - 0.9942
-     - 0.9955
+     - 0.9881
+     - 0.9894
      - 0.13
-     - 0.7040
-     - 0.7019
+     - 0.7083
+     - 0.7063
      - 0.29
    * - fast_hot
-     - 1.2233
-     - 1.2277
+     - 1.2157
+     - 1.2200
      - 0.36
-     - 0.7075
-     - 0.7042
+     - 0.7119
+     - 0.7086
      - 0.46
 
 .. list-table::
@@ -783,26 +786,26 @@ The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the 
    * - tt
      - -88.4, -92.6, -90.5
      - -87.6, -90.6, -90.7
-     - 0.79
+     - 0.80
    * - slow_cold
      - -78.3, -83.6, -80.7
      - -78.4, -82.3, -81.2
      - 0.13
    * - slow_hot
-     - -73.1, -76.0, -76.6
+     - -73.1, -76.0, -76.7
      - -72.8, -75.3, -76.8
-     - 0.25
+     - 0.32
    * - fast_hot
-     - -87.7, -88.9, -94.1
+     - -87.7, -88.9, -94.2
      - -89.0, -90.4, -94.6
-     - 1.24
+     - 1.22
 
-A slip in the DVCC that moves its block runs moves the model too. With every Z stage device and source resistor drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.421 MHz at fast_hot against 1.426 MHz on the transistors (one run of the model bench on a patched copy, 2026-12-25). The model's own f0 row then fails, and CI plants this slip as a fault.
+A slip in the DVCC that moves its block runs moves the model too. With every Z stage device and source resistor drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.411 MHz at fast_hot (the planted fault in ``signoff run signoff/dibiq.toml`` of 2026-12-25), and the model's own f0 row fails. The copy fit of that slip misses its block runs by 3.3 to 5.7 times its tolerance, within its limit of 8, and the model carries the slip's Z copy as beta = 1.10 and a bend of about 24 nA at 40 uA of X sink current at tt.
 
 Distortion
 ----------
 
-The THD curves come from the model, run by ``make sweeps`` on 2026-12-25 at the four locked corners, at 100 kHz from 0.1 to 1.2 Vpp and at 0.8 Vpp from 10 kHz to 1 MHz. THD is taken over harmonics 2 to 10 of LP in the last five periods. The same run simulates the transistors (the extracted core) at three points.
+The THD curves come from the model, run on 2026-12-25 by the commands of ``make sweeps`` (the four corners at once, each in its own copy of the tree) at the four locked corners, at 100 kHz from 0.1 to 1.2 Vpp and at 0.8 Vpp from 10 kHz to 1 MHz. THD is taken over harmonics 2 to 10 of LP in the last five periods. The same run simulates the transistors (the extracted core) at three points.
 
 .. figure:: thd_amplitude.png
 
@@ -820,16 +823,16 @@ The THD curves come from the model, run by ``make sweeps`` on 2026-12-25 at the 
      - transistor THD, HD2, HD3 (dBc)
      - model less transistors (dB)
    * - tt, 100 kHz, 0.8 Vpp
-     - -88.4, -92.6, -90.5
+     - -88.4, -92.7, -90.5
      - -87.6, -90.6, -90.7
      - -0.8
    * - slow_cold, 100 kHz, 1.2 Vpp
      - -53.8, -60.6, -58.1
-     - -53.3, -59.7, -57.9
+     - -53.3, -59.7, -57.8
      - -0.5
    * - slow_hot, 600 kHz, 0.8 Vpp
-     - -59.0, -61.6, -62.6
-     - -56.5, -58.0, -61.9
-     - -2.5
+     - -58.9, -61.4, -62.5
+     - -56.4, -58.0, -61.8
+     - -2.4
 
-At 100 kHz the model follows the transistors within 1.3 dB at every corner, with HD2 and HD3 each within 2 dB, and at slow_cold and 1.2 Vpp, where the tail of DVCC1's input pair runs out of headroom on the positive peaks, within 0.5 dB. At 600 kHz and slow_hot the model reads 3.6 dB less second harmonic than the transistors. There X sinks up to about 40 uA, and no block run covers the X loop's gain at that current, so the model's THD near f0 is a lower bound by about that much. The THD rows of this datasheet come from the transistors.
+At 100 kHz the model follows the transistors within 1.3 dB at every corner, with HD2 and HD3 each within 2 dB, and at slow_cold and 1.2 Vpp, where the tail of DVCC1's input pair runs out of headroom on the positive peaks, within 0.5 dB. At 600 kHz and slow_hot the model reads 3.4 dB less second harmonic than the transistors. There X sinks up to about 40 uA, and no block run covers the X loop's gain at that current, so the model's THD near f0 is a lower bound by about that much. The THD rows of this datasheet come from the transistors.

@@ -117,13 +117,13 @@ The bias block folds its long rppd resistors into strips of up to 20 um. At the 
 Area
 ----
 
-The DVCC is 8,670 um2 (``signoff run signoff/dibiq_core.toml`` of 2026-12-24) against the 4,000 um2 a DVCC of the plan's budget. Its PMOS X and Z loads carry 288 um2 each for matching, each pair half sits in its own n-well, and the HV devices need wider spacing. The core is 91,648 um2, under the 0.1 mm2 of its row, because the capacitor array has no dummy units and the X caps, resistors and bias block share the space beside it.
+The DVCC is 9,400 um2, a 100 um slot of the core's row, against the 4,000 um2 of a DVCC in the plan's budget (``signoff run signoff/dibiq_core.toml`` of 2026-12-25). Its PMOS X and Z loads carry 288 um2 each for matching, each pair half sits in its own n-well, and the HV devices need wider spacing. The core is 95,787 um2, under the 0.1 mm2 of its row, because the capacitor array has no dummy units and the X caps, resistors and bias block share the space beside it. The first drawn circuit was 8,670 um2 a DVCC and 91,648 um2 in all (the same command, 2026-12-24).
 
 Figures away from the plan's budgets
 ------------------------------------
 
-- The supply current is 0.82 mA at tt against the 600 uA budget (limit 1 mA), because the X and Z stages carry 60 uA instead of 40 uA.
-- The LP noise is 156.0 uV at slow_hot against the 120 uV budget (limit 200 uV). At slow_hot the PMOS loads of the X and Z stages give the largest share, then the NMOS common-source devices and the mirror. Source degeneration of the pairs (gm Rs of about 1.1) roughly doubles the mirror noise referred to the inputs, and it was kept for the linear range.
+- The supply current is 0.936 mA at tt against the 600 uA budget (limit 1 mA), because the X and Z stages carry 60 uA instead of 40 uA and the tails 54 uA instead of 40 uA (``signoff run signoff/dibiq.toml`` of 2026-12-25). The first drawn circuit drew 0.82 mA.
+- The LP noise is 117.7 uV at slow_hot against the 120 uV budget (limit 200 uV), in the same run. The first drawn circuit read 156.0 uV, and the steps that brought it down are in Noise at slow_hot by source degeneration. Source degeneration of the pairs (gm Rs of about 1.1) roughly doubles the mirror noise referred to the inputs, and it was kept for the linear range.
 - The bias lines differ from the plan. The plan names vbn, vbnc, vbp and vbpc, but the DVCC has no NMOS current source, since its tails are PMOS. The tail gate line is vbt instead of vbn.
 
 Model filter settled with LP at VSS
@@ -296,9 +296,26 @@ Z copy fit ruled by its corners
 
 With the edges fixed, the model still read HD3 of -90.5 dBc at fast_hot against -94.6 dBc on the transistors. The copy fit was plain least squares over its grid, and the points where X sinks 40 uA with Z 0.6 V from VCM, which lose tens to hundreds of nA, ruled it. At small X current its third-order loss came out 3 to 7 times too large: the third harmonic of i(Z) for 0.4 V on Z and no X current was 0.71, 1.20, 3.85 and 0.97 nA (tt, slow_cold, slow_hot, fast_hot) against 0.13, 0.31, 1.71 and 0.13 nA in the block run. The filter never meets those corners, because the X current and the Z voltage of DVCC3 are in quadrature.
 
-Fix: each point of the copy is fitted to within 10 pA plus 3 % of its change from the middle of its sweep, as the gain fit does. On elliptical paths of up to 5 uA and 0.4 V the largest error in the second or third harmonic of i(Z) fell from 0.57, 0.93, 2.13 and 0.82 nA to 0.25, 0.27, 1.14 and 0.27 nA, and the relative error at 20 and 40 uA stayed about as it was. The fit misses by 2.4 to 4.5 times its tolerance at the four corners. With the planted fault (every Z device 10 % wider than its X twin) it misses by 15, because one loss then cannot serve both stages, and the bench must still run for the model's f0 to show the fault. The fit therefore fails only past 40.
+Fix: each point of the copy is fitted to within 10 pA plus 3 % of its change from the middle of its sweep, as the gain fit does. On elliptical paths of up to 5 uA and 0.4 V the largest error in the second or third harmonic of i(Z) fell from 0.57, 0.93, 2.13 and 0.82 nA to 0.25, 0.27, 1.14 and 0.27 nA, and the relative error at 20 and 40 uA stayed about as it was. The fit misses by 2.4 to 4.5 times its tolerance at the four corners. With the planted fault (every Z device 10 % wider than its X twin) it missed by 12 to 31, and its limit was raised from 8 to 40 so that the bench still ran for the model's f0 to show the fault. That eased limit was taken back (Z copy of a stage unlike its twin, below).
 
 Pair law of the degenerated pairs
 ---------------------------------
 
 The tanh fit of the pair sweep gave a saturation current of 68.3 uA and a gain of 153.7 uS at VCM at tt, against a tail of 54.0 uA and a small-signal slope of 144.9 uS, and missed the sweep by 0.74 uA rms. With 4.2 kOhm of degeneration the pair stays close to linear and then levels off abruptly. The gain of a tanh falls too early and its current levels off too late. Fix: the pair law is i = It u / (1 + psoft u^2 + |u|^psharp)^(1/psharp) with u = G vd / It, where psoft sets the cubic at small difference and psharp how abruptly the current levels off. Both are fitted at VCM and held for the other common modes. At tt the fit gives 54.9 uA and 146.1 uS (psharp 9, psoft 1.27), misses the sweep by 0.05 uA rms, and follows the pair's transconductance within 2 % up to 0.35 V of difference. At 100 kHz and 0.8 Vpp no harmonic of the model filter moved by more than 0.15 dB. At 600 kHz and 0.8 Vpp at tt the model's HD3 went from -55.7 to -61.5 dBc, against -59.0 dBc on the transistors (one scratch run of benches/model/transistor_thd.sp). In ``make sweeps`` of the same day the model reads 2.5 dB less THD than the transistors at slow_hot, 600 kHz and 0.8 Vpp (HD2 -61.6 against -58.0 dBc, HD3 -62.6 against -61.9 dBc). The missing second harmonic was not traced. X then sinks up to about 40 uA of its 53 uA limit, and no block run covers the X loop's gain at that current.
+
+Z copy of a stage unlike its twin
+---------------------------------
+
+With the copy fit's limit at 40 times its tolerance, a fit 9 times worse than any sound corner's reached the model unseen. The planted fault's block runs were fitted again with one part of the law changed at a time (a scratch script over tools/dvcc_params.py, on the fault runs of ``signoff run signoff/dibiq.toml`` of 2026-12-25). The Z stage's loss scaled against that of X, as a stage 1.1 times as wide would have it, left the miss at 24 at tt. A fifth-order polynomial in the X current, in place of the cubic that took the copy's own current, brought it to 3.3. The fault's Z stage does not copy the X current in proportion. Its i(Z) bends from 1.1 i(X) by about 24 nA at 40 uA of sink, and the middle of each sweep, held to 10 pA, shows it. The model carried only beta i(X), so the bend was in no model.
+
+Fix: the copy's own curve in the X current is a fifth-order polynomial, and the model carries its powers from the second (zc2 to zc5, with the current held at 50 uA as in the loss) beside beta. The limit is 8 again. In the same run after the fix the sound DVCC misses by 2.3 to 4.5 and the fault by 3.3 to 5.7, the sound DVCC bends by less than 0.4 nA within 50 uA, and the fault's model reads f0 = 1.411 MHz at fast_hot, which fails row model_f0_own. In that run, which also has the resized C1 below, model_thd moved by at most 0.07 dB (0.25 to 0.32 dB at slow_hot) and model_q by at most 0.01 %.
+
+Pair fit's reference strip
+--------------------------
+
+benches/model/dvcc_pairs.sp reads the pair currents as the drops across the degeneration over the resistance of a reference strip. The reference was one 16.3 um strip, while the drawn degeneration of each pair half is two 8.15 um strips in series, whose two extra heads add about 70 Ohm (1.6 %). The fit's saturation current read 55.0 uA at tt, against 54.0 uA across the degeneration at zero difference in the same sweep. Fix: the reference is two 8.15 um strips in series, as drawn. The model bench of the signoff run then gives 54.0 uA and 144 uS at tt, against 53.2 uA at zero difference: both readings moved by 1.6 %, and the fit's current stays 1.6 % above the tail, because the pair law's current is the level it reaches past the 0.5 V of the sweep (52.7 uA at 0.5 V).
+
+C1's fifth unit
+---------------
+
+C1 had a fifth unit, 21.3 um square, for the 1 pF that LP's load adds to C2, 0.684 pF with the kit's area and perimeter terms. Q read 0.702 to 0.704 at every corner. In the extracted core at tt, the C2 units, the 1 pF load and 180 fF of wiring sit on LP. The C1 units, 194 fF of wiring and the 50 fF pin load sit on BP, which also carries one more Y input than LP. In a scratch copy of the ac deck of the signoff run at tt, 0.2, 0.3 and 0.4 pF more on BP gave Q of 0.7064, 0.7082 and 0.7100, 0.018 per pF, so BP was 0.24 pF short. Fix: the unit is 21.3 um by 28.8 um, 0.924 pF, taller than before to keep clear of the X caps' wires. ``signoff run signoff/dibiq.toml`` then reads Q = 0.7072 at tt and 0.706 to 0.709 over the four corners, with f0 0.6 % lower (0.995 MHz at tt). The schematic, which has no wiring, reads Q of 0.709 to 0.711.

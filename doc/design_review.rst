@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 1 pF load on HP puts a pole at 1/(2 pi R5 C_HP) inside the loop and raises Q to about 0.86 at fast_hot.
      - serious
      - Only LP carries the 1 pF load. HP and BP see at most 50 fF in every bench, and the HP wire load is 20 fF.
-     - Row q at four corners, run: 0.702 to 0.704. The crossing of slow MOS, hot, low R and low C, run: 0.705.
+     - Row q at four corners, run: 0.706 to 0.709. The crossing of slow MOS, hot, low R and low C, run: 0.710.
    * - 2
      - Z copies the capacitive current that leaves X, so i(Z)/v(Y) leads by several degrees at f0 and Q falls below 0.60.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The output stages' current noise was left out of the noise budget, and at 10 pF it leaves 7 % margin on the 200 uV row.
      - serious
      - C = 20 pF with R halved. The output stages, their loads and the mirror have rppd source resistors.
-     - Row noise, run: 117.5 uV at slow_hot, met. Stretch row noise_120, run: met.
+     - Row noise, run: 117.7 uV at slow_hot, met. Stretch row noise_120, run: met.
    * - 5
      - The worst noise and Q case (hot, high R, low C) was in no locked corner.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Loads and parasitics on BP and LP moved f0 by about -10 %.
      - moderate
      - C2 is drawn smaller by the 1 pF load, and wire loads are in the schematic.
-     - Row lp_f0, run: 0.832 to 1.228 MHz. The crossings of the resistor corner against temperature, run: 0.831 MHz (fast MOS, -40 C, R and C high) and 1.229 MHz (slow MOS, 105 C, R and C low).
+     - Row lp_f0, run: 0.827 to 1.220 MHz. The crossings of the resistor corner against temperature, run: 0.826 MHz (fast MOS, -40 C, R and C high) and 1.222 MHz (slow MOS, 105 C, R and C low).
    * - 10
      - With pair bodies on VSS, pair A's gm moves with VIN and HD2 reaches about -55 dBc.
      - moderate
@@ -101,12 +101,12 @@ After the whole filter ran on transistors at the four locked corners on the sche
      - A model fault that widens the Z stage of the shared DVCC moves the transistors and the block runs alike, so the model's f0 error stays near zero, and after layout a patch to the schematic alone moves no simulated figure.
      - serious
      - The model bench also prints the model's own f0 and Q as project rows. The fault patches the DVCC schematic and its layout script together and rebuilds the layout.
-     - Fault tests/faults/z_stage_wide.patch in signoff/dibiq.toml, caught by row model_f0_own. Run: the model bench on a patched copy of the degenerated DVCC read f0 = 1.421 MHz at fast_hot (``signoff sim signoff/dibiq.toml model --corner fast_hot``, 2026-12-25), and CI runs the fault at every corner.
+     - Fault tests/faults/z_stage_wide.patch in signoff/dibiq.toml, caught by row model_f0_own. Signoff run: the fault's model reads f0 = 1.411 MHz at fast_hot through a copy fit within its limit, and CI runs the fault at every corner.
    * - 3
      - At slow_cold THD goes -77.5, -64.5 and -51.4 dBc at 0.8, 1.0 and 1.2 Vpp as DVCC1's pair-A tail current falls to 0.97, 0.84 and 0.57 of its mid-swing value. A model with the pairs' transfer from one DC sweep would plot THD tens of dB better than the transistors above 0.8 Vpp.
      - serious
      - The model carries the tail current against the pairs' common mode, the cascode ranges and the class-A limits from block sweeps at the corner, and is compared with transistor transients where these act.
-     - ``make sweeps`` of 2026-12-25, model against transistor transients. At slow_cold, 1.2 Vpp the model reads -53.8 dBc against -53.3 dBc. At tt 100 kHz it reads 0.8 dB less and at slow_hot 600 kHz 2.5 dB less distortion than the transistors, as the datasheet states.
+     - ``make sweeps`` of 2026-12-25, model against transistor transients. At slow_cold, 1.2 Vpp the model reads -53.8 dBc against -53.3 dBc. At tt 100 kHz it reads 0.8 dB less and at slow_hot 600 kHz 2.4 dB less distortion than the transistors, as the datasheet states.
    * - 4
      - With every X and Z stage device free of mismatch the offset sigma is still 9.7 mV (30 samples at tt). Reaching 5 mV by sizing alone needs several times the area on the X loop's high-impedance node.
      - moderate
@@ -115,7 +115,7 @@ After the whole filter ran on transistors at the four locked corners on the sche
    * - 5
      - C1 and C2 as a 2 x 4 array of 57 um units with a ring of unit-size dummies need a 4 x 6 array of 83,000 um2, and the core exceeds 0.1 mm2 before routing.
      - moderate
-     - One unit size for both, interleaved in two rows without dummy units. The 1 pF difference is a separate unit on C1.
+     - One unit size for both, interleaved in two rows without dummy units. C1 has a fifth, smaller unit for what LP carries beyond BP.
      - Row core_area in signoff/dibiq_core.toml, run: 95,787 um2.
 
 
@@ -137,12 +137,12 @@ After the brief was built (core drawn, every binding row met on the extracted la
      - Four times the gate area on the X and Z NMOS (24u/8u) cut the X loop's unity gain at slow_hot from 22.8 to 10.9 MHz and put f0 at 1.391 MHz and Q at 0.744 at fast_hot. Four times the mirror area put pm_x2 at 50.5 deg at slow_hot.
      - serious
      - No gate area is added on n1 or nd for noise or matching. rppd source resistors under the mirror, the X and Z NMOS and the PMOS loads cut their noise and threshold mismatch instead, and every step was checked on the margins, zphase and f0 at fast_hot.
-     - Design notes, Noise at slow_hot by source degeneration (five attempts, each with its margin, zphase and fast_hot f0, schematic). Rows pm_x1 to pm_x4, zphase_1 to zphase_4 and lp_f0, run: at least 56.1 deg, within 0.47 deg, 1.228 MHz at fast_hot.
+     - Design notes, Noise at slow_hot by source degeneration (five attempts, each with its margin, zphase and fast_hot f0, schematic). Rows pm_x1 to pm_x4, zphase_1 to zphase_4 and lp_f0, run: at least 56.1 deg, within 0.47 deg, 1.220 MHz at fast_hot.
    * - 2
      - The 110 uV noise budget rested on a degeneration noise cut with no lever behind it, and the supply table no longer matched the built currents.
      - serious
      - The noise budget is the stretch row itself, with the class-A floor (a stage's noise conductance at least its current over the headroom given to its degeneration) as the analysis behind any decision that it is out of reach. The supply was held at 0.95 mA.
-     - Stretch row noise_120, run: 117.5 uV at slow_hot, met. The floor analysis is in the Design notes (near 115 uV at slow_hot for this architecture at 0.95 mA). Row idd, run: 0.936 mA.
+     - Stretch row noise_120, run: 117.7 uV at slow_hot, met. The floor analysis is in the Design notes (near 115 uV at slow_hot for this architecture at 0.95 mA). Row idd, run: 0.936 mA.
    * - 3
      - Tap switches at 1 % of R at slow_hot need 77 to 97 um of gate each, more area than the resistor row has.
      - serious
@@ -177,7 +177,7 @@ Runs on the first drawn core at tt (extracted layout, 2026-12-25) and of the fir
      - Metal4 of the core crossed matched gates in three DVCCs and not in the fourth (the VSS sheet's drops and the bias lines).
      - moderate
      - The VSS sheet drops on the boundaries between DVCC slots, and the bias lines come down past the right end of the DVCC row.
-     - tools/rules.py checks that no metal above Metal1 of the core's own crosses a gate of a placed DVCC, in ``make rules`` and CI, run: none. tests/test_rules.py draws a crossing case and a clear case.
+     - tools/rules.py checks that no metal above Metal1 of the core's own crosses a gate or an rppd body of a placed DVCC, in ``make rules`` and CI, run: none. tests/test_rules.py draws a crossing case and a clear case of each.
    * - 3
      - The four-finger groups md|vss|mo|vss|md and nx|vss|nz|vss|nx gave m1 and xnx both diffusion-edge fingers and m2 and xnz none, and 0.1 % of i(Z)/i(X) moves LP by 2.5 mV.
      - moderate
@@ -192,4 +192,49 @@ Runs on the first drawn core at tt (extracted layout, 2026-12-25) and of the fir
      - The model read 13 to 25 dB less distortion than the transistors, nearly all HD2, because its pairs were odd and its Z copy linear.
      - moderate
      - The model carries the pair gain against common mode, the Z copy's loss against its output voltage and current and the X error's curvature, each fitted from block runs of the extracted DVCC.
-     - Project row model_thd, run: the model's THD at 100 kHz and 0.8 Vpp within 0.13 to 1.24 dB of the transistors' at the four corners, HD2 and HD3 each within 2 dB. ``make sweeps`` of 2026-12-25: within 0.8 dB at tt and 0.5 dB at slow_cold and 1.2 Vpp. At slow_hot and 600 kHz the model reads 2.5 dB less THD (3.6 dB less HD2), as the datasheet states.
+     - Project row model_thd, run: the model's THD at 100 kHz and 0.8 Vpp within 0.13 to 1.24 dB of the transistors' at the four corners, HD2 and HD3 each within 2 dB. ``make sweeps`` of 2026-12-25: within 0.8 dB at tt and 0.5 dB at slow_cold and 1.2 Vpp. At slow_hot and 600 kHz the model reads 2.4 dB less THD (3.4 dB less HD2), as the datasheet states.
+
+Review of the landed work
+-------------------------
+
+The landed work (core drawn, every binding row met on the extracted layout) was reviewed by reading the netlists, benches, layout scripts and a GDS build. The runs named below are ``signoff run signoff/dibiq.toml`` and ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and whether run
+   * - 1
+     - The copy fit's limit had been raised from 8 to 40 times its tolerance so that the planted z_stage_wide fault still gave a model. Sound corners missed by 2.4 to 4.5 and the fault by 12 to 31 (its runs in the signoff run before the fix), so a copy fit 9 times worse than any sound corner's would have reached the THD sweeps unseen.
+     - moderate
+     - The fault's miss came from the copy's own curve in the X current, which a cubic could not follow at the middle of each sweep, and not from its loss. The fit now takes that curve to fifth order, the model carries it beyond beta (zc2 to zc5), and the limit is 8 again.
+     - Signoff run: the copy fit misses by 2.3 to 4.5 at the four corners and by 3.3 to 5.7 with the fault, whose model f0 of 1.411 MHz at fast_hot fails row model_f0_own. tests/test_dvcc_params.py returns the curve and the loss from synthetic runs, for a Z stage 0.9 and 1.1 times as wide too, and checks that every card parameter is declared in the model.
+   * - 2
+     - The rule against metal over a placed DVCC covered its gates alone, while the rppd source resistors of the stages and the pairs' degeneration carry 32 % of the offset variance on the extracted layout (Design notes, Offset by design).
+     - moderate
+     - tools/rules.py guards the rppd bodies (PolyRes) of each placed DVCC as it guards the gates.
+     - ``make rules`` and CI, run: no crossing in the core. tests/test_rules.py draws two bodies, one crossed by the parent's Metal4 and one clear, and a body crossed by another child's Metal5.
+   * - 3
+     - C1's fifth unit, 21.3 um square, gave 0.68 pF for the 1 pF of the LP load, and BP's total was about 0.24 pF short of LP's, so Q read 0.702 to 0.704 at every corner.
+     - minor
+     - The unit is sized from the node totals of the extracted core: LP's 1 pF load and 180 fF of wiring against BP's 194 fF of wiring, 50 fF pin load and third Y input, 0.92 pF (21.3 um by 28.8 um).
+     - Row q, signoff run: 0.7072 at tt, 0.706 to 0.709 over the four corners.
+   * - 4
+     - The pair fit read the pair currents across one 16.3 um strip, while the drawn degeneration is two 8.15 um strips in series, about 70 Ohm (1.6 %) more.
+     - minor
+     - benches/model/dvcc_pairs.sp draws its reference as two 8.15 um strips in series.
+     - Model bench of the signoff run at tt: the fit's saturation current is 54.0 uA, 1.6 % above the 53.2 uA that the sweep reads across the degeneration at zero difference (55.0 against 54.0 uA before).
+   * - 5
+     - The design notes gave the first drawn circuit's area, supply current and noise in the present tense.
+     - minor
+     - Each such figure is now from the present runs or marked as the first drawn circuit's.
+     - Design notes, Area and Figures away from the plan's budgets.
+   * - 6
+     - The README, the datasheet and this review carried a placeholder where the expected offset sigma of the extracted layout belongs.
+     - minor
+     - ``make offset-budget`` was run on the extracted layout: 7.25 mV expected at tt.
+     - README, datasheet and finding 4 of the second table give the figure with its run.

@@ -67,9 +67,9 @@ Each cell is drawn by a short KLayout script in layout/ from the PDK's PCells, w
 |---|---|---|---|
 | dvcc | 100 x 94 um | 9,400 um2 | pairs A and B each ABBA from half devices, each half in its own n-well tied to its source; the pair degeneration resistors as two halves each in one row, mirrored about its centre between dummies; the source resistors of the mirror and of the X and Z stages as ABBA pairs of folded strips with dummies between the pairs; the mirror, its cascodes, the X and Z stages and their cascodes ABBA from one- or two-finger units with a dummy at each row end; the X and Z loads as a cross-coupled quad of eight-finger units; the tails in one diffusion with one edge finger each; xcc over rz and xcn over the mirror's source resistors |
 | dibiq_bias | 115.5 x 24 um | 2,772 um2 | the four NMOS sinks in one row with end dummies, cascodes above them, long rppd resistors folded into strips of up to 20 um, decoupling caps over the devices |
-| dibiq_core | 405.5 x 236.2 um | 95,787 um2 | the four DVCCs abutted in one row on shared metal3 straps, a channel of metal3 tracks above it in which the X and XS wires of each DVCC run apart to the signal end of its resistor, C1 and C2 as eight 56 um units in two rows (ABBA over BAAB, no dummy units) on one metal5 VSS sheet with the 1 pF difference as a separate unit on C1, the X-node caps in one column, R1 to R5 in one row of 1 um rppd strips with a dummy at each end and the VCM port on a metal3 bus across their VCM ends, and the bias block with its lines dropped on metal4 past the right end of the DVCC row |
+| dibiq_core | 405.5 x 236.2 um | 95,787 um2 | the four DVCCs abutted in one row on shared metal3 straps, a channel of metal3 tracks above it in which the X and XS wires of each DVCC run apart to the signal end of its resistor, C1 and C2 as eight 56 um units in two rows (ABBA over BAAB, no dummy units) on one metal5 VSS sheet with a fifth unit on C1 for what LP carries beyond BP, the X-node caps in one column, R1 to R5 in one row of 1 um rppd strips with a dummy at each end and the VCM port on a metal3 bus across their VCM ends, and the bias block with its lines dropped on metal4 past the right end of the DVCC row |
 
-Sizes and areas are those of the drawn cells in `signoff run signoff/dibiq_core.toml` of 2026-12-25. Substrate ties on VSS lie within 20 um of every N+ area outside a well, and every n-well is tied. The VSS sheet comes down to the DVCC straps on the boundaries between DVCC slots, so no metal of the core's own above metal1 crosses a gate of any DVCC, and the four DVCCs see the same metal above them. tools/rules.py checks this rule along with LU.b and the wide-metal spacing. Each end of R1 to R5 has a via stack of two by two cuts. Every core port is labelled on metal in the top cell. doc/layout.png is drawn from the GDS by `make doc/layout.png`.
+Sizes and areas are those of the drawn cells in `signoff run signoff/dibiq_core.toml` of 2026-12-25. Substrate ties on VSS lie within 20 um of every N+ area outside a well, and every n-well is tied. The VSS sheet comes down to the DVCC straps on the boundaries between DVCC slots, so no metal of the core's own above metal1 crosses a gate or an rppd body of any DVCC, and the four DVCCs see the same metal above their matched devices. tools/rules.py checks this rule along with LU.b and the wide-metal spacing. Each end of R1 to R5 has a via stack of two by two cuts. Every core port is labelled on metal in the top cell. doc/layout.png is drawn from the GDS by `make doc/layout.png`.
 
 ![layout](doc/layout.png)
 
@@ -79,14 +79,14 @@ Every figure below is from the extracted layout in `signoff run signoff/dibiq.to
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | schematic, worst | unit |
 |---|---|---|---|---|---|---|---|
-| lp_f0 | 0.65 to 1.35 | 1.001 | 0.832 | 0.995 | 1.228 | 0.837 to 1.235 | MHz |
-| q | 0.60 to 0.85 | 0.703 | 0.703 | 0.702 | 0.704 | 0.704 to 0.707 | |
+| lp_f0 | 0.65 to 1.35 | 0.995 | 0.827 | 0.989 | 1.220 | 0.832 to 1.227 | MHz |
+| q | 0.60 to 0.85 | 0.707 | 0.707 | 0.706 | 0.709 | 0.709 to 0.711 | |
 | lp_gain_10k | -0.5 to 0.5 | -0.002 | -0.002 | -0.003 | -0.002 | -0.003 | dB |
-| atten_10m | at least 30 | 36.6 | 39.1 | 36.3 | 33.6 | 34.1 | dB |
-| noise (1 kHz to 1 MHz) | at most 200 | 99.1 | 88.4 | 117.5 | 108.7 | 117.9 | uV rms |
+| atten_10m | at least 30 | 36.7 | 39.3 | 36.5 | 33.7 | 34.2 | dB |
+| noise (1 kHz to 1 MHz) | at most 200 | 99.3 | 88.6 | 117.7 | 108.8 | 118.1 | uV rms |
 | thd (100 kHz, 0.8 Vpp) | at most -50 | -87.6 | -78.4 | -72.8 | -89.0 | -73.4 | dBc |
 | idd | at most 1.0, tt only | 0.936 | | | | 0.934 | mA |
-| function (ripple attenuation) | at least 30 | 36.7 | 39.2 | 36.4 | 33.7 | 34.2 | dB |
+| function (ripple attenuation) | at least 30 | 36.8 | 39.3 | 36.5 | 33.8 | 34.3 | dB |
 | pm_x1 | at least 50 | 64.6 | 65.4 | 63.5 | 63.4 | 61.6 | deg |
 | pm_x2 | at least 50 | 57.2 | 56.1 | 57.3 | 58.2 | 54.3 | deg |
 | pm_x3 | at least 50 | 57.5 | 56.4 | 57.5 | 58.5 | 54.6 | deg |
@@ -94,34 +94,34 @@ Every figure below is from the extracted layout in `signoff run signoff/dibiq.to
 | startup | at most 50 | 1.30 | 1.37 | 1.30 | 1.24 | 1.37 | us |
 | model_f0 | at most 3 | 0.09 | 0.02 | 0.13 | 0.36 | | % |
 | offset_sigma (stretch) | at most 5 | 8.1 (30 samples), 7.3 expected | | | | 9.0 (30 samples), 8.3 expected | mV |
-| noise_120 (stretch) | at most 120 | 99.1 | 88.4 | 117.5 | 108.7 | 117.9 | uV rms |
+| noise_120 (stretch) | at most 120 | 99.3 | 88.6 | 117.7 | 108.8 | 118.1 | uV rms |
 
 Project rows from the same run:
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | schematic, worst | unit |
 |---|---|---|---|---|---|---|---|
-| tran_gain (100 kHz after power-up) | -0.5 to 0.5 | -0.003 | -0.004 | -0.006 | -0.003 | -0.006 | dB |
-| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -57.4 | -56.7 | -56.5 | -56.6 | -56.9 | dBc |
+| tran_gain (100 kHz after power-up) | -0.5 to 0.5 | -0.002 | -0.002 | -0.005 | -0.002 | -0.005 | dB |
+| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -57.4 | -56.6 | -56.4 | -56.6 | -56.7 | dBc |
 | pm_xpeak_source (DVCC1, 31 uA out of X) | at least 50 | 73.2 | 73.6 | 69.3 | 72.9 | 68.9 | deg |
 | pm_xpeak_sink (DVCC1, 31 uA into X) | at least 50 | 75.3 | 76.1 | 72.9 | 73.3 | 71.9 | deg |
 | zphase_1 (DVCC1, R1) | -0.5 to 0.5 | 0.05 | 0.31 | -0.04 | -0.26 | -0.26 to 0.27 | deg |
 | zphase_2 (R2) | -0.5 to 0.5 | 0.05 | 0.46 | -0.13 | -0.42 | -0.33 to 0.51 | deg |
 | zphase_3 (R3) | -0.5 to 0.5 | 0.03 | 0.43 | -0.15 | -0.44 | -0.35 to 0.48 | deg |
 | zphase_4 (R4) | -0.5 to 0.5 | -0.02 | 0.38 | -0.19 | -0.47 | -0.38 to 0.43 | deg |
-| q_mismatch, lp_f0_mismatch (30 samples at tt) | 0.60 to 0.85, 0.65 to 1.35 | Q 0.698 to 0.712, f0 0.992 to 1.010 | | | | | |
+| q_mismatch, lp_f0_mismatch (30 samples at tt) | 0.60 to 0.85, 0.65 to 1.35 | Q 0.702 to 0.716, f0 0.986 to 1.004 | | | | | |
 | recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.003 | -0.003 | -0.006 | -0.003 | | dB |
 | recovery_iref (settled after IREF returns and VIN steps) | at most 50 | 0.43 | 0.51 | 0.43 | 0.35 | | us |
 | device_voltage (at 3.6 V, VCM 1.8 V) | at most 3.3 | 2.04 | 1.88 | 1.99 | 2.21 | | V |
-| model_f0_own (f0 of the model) | 0.65 to 1.35 | 1.000 | 0.832 | 0.994 | 1.223 | | MHz |
-| model_q_own (Q of the model) | 0.60 to 0.85 | 0.704 | 0.704 | 0.704 | 0.707 | | |
-| model_q (model against transistors) | at most 3 | 0.20 | 0.20 | 0.29 | 0.46 | | % |
-| model_thd (model against transistors, 100 kHz, 0.8 Vpp) | at most 3 | 0.79 | 0.13 | 0.25 | 1.24 | | dB |
+| model_f0_own (f0 of the model) | 0.65 to 1.35 | 0.994 | 0.827 | 0.988 | 1.216 | | MHz |
+| model_q_own (Q of the model) | 0.60 to 0.85 | 0.709 | 0.708 | 0.708 | 0.712 | | |
+| model_q (model against transistors) | at most 3 | 0.20 | 0.19 | 0.29 | 0.46 | | % |
+| model_thd (model against transistors, 100 kHz, 0.8 Vpp) | at most 3 | 0.80 | 0.13 | 0.32 | 1.22 | | dB |
 
 The model rows (model_f0 and the last four) are from the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core, in the same run. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
 
-The schematic's zphase_2 reaches 0.51 deg at slow_cold because the X caps are sized with the DVCC's own extracted X wiring, which the schematic lacks. The expected offset sigma comes from `make offset-budget` at tt (2026-12-25): each device's DC sensitivity times the PDK's mismatch sigma for its area, summed in squares, which carries no sampling error (a 30-sample sigma carries about 13 %). The pairs give the largest share, and the stretch row stays unmet after the three attempts of doc/design_notes.rst.
+The schematic's zphase_2 reaches 0.51 deg at slow_cold because the X caps are sized with the DVCC's own extracted X wiring, which the schematic lacks. Its Q reads 0.709 to 0.711 for the same reason: C1's fifth unit is sized to the node totals of BP and LP in the extracted core. The expected offset sigma comes from `make offset-budget` at tt (2026-12-25): each device's DC sensitivity times the PDK's mismatch sigma for its area, summed in squares, which carries no sampling error (a 30-sample sigma carries about 13 %). The pairs give the largest share, and the stretch row stays unmet after the three attempts of doc/design_notes.rst.
 
-`signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for dvcc, dibiq_bias and dibiq_core, and tools/rules.py found no violation of LU.b, of the wide-metal spacing rules or of the metal-over-gate rule in any of the three. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners, run once outside CI on the extracted layout, are in doc/crossings.rst. zphase_2 to zphase_4 leave their band at two of them, and the list names them.
+`signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for dvcc, dibiq_bias and dibiq_core, and tools/rules.py found no violation of LU.b, of the wide-metal spacing rules or of the rule on metal over the DVCCs' gates and rppd bodies in any of the three. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners, run once outside CI on the extracted layout, are in doc/crossings.rst. zphase_2 to zphase_4 leave their band at two of them, and the list names them.
 
 ## Verification
 
