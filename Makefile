@@ -7,7 +7,7 @@ CELLS := dvcc dibiq_bias dibiq_core
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build layout model rules sim test pytest signoff gmid crossings plots sweeps offset-budget clean
+.PHONY: build layout model rules sim test pytest signoff gmid crossings window plots sweeps offset-budget clean
 
 build:
 	$(PYTHON) -m py_compile tools/*.py
@@ -73,6 +73,22 @@ crossings: build layout
 			$(SIGNOFF) sim $$config $$bench --corner $$corner --at vdd=$$supply --at vcm=$$mid > $$log 2>&1 || status=1; \
 			echo "== $$corner vdd=$$supply vcm=$$mid $$bench"; grep -E "^$$bench |^row " $$log; \
 		done; \
+	done; exit $$status
+
+# both ends of iref and of vcm at every locked corner, outside ci; the ci rows take each end where it binds
+WINDOW_CORNERS := tt:1.6:1.7 slow_cold:1.45:1.55 slow_hot:1.45:1.55 fast_hot:1.75:1.85
+
+window: build layout
+	@mkdir -p build/window; status=0; \
+	for case in $(WINDOW_CORNERS); do \
+		IFS=: read corner low high <<< "$$case"; \
+		$(SIGNOFF) sim signoff/dibiq.toml window --corner $$corner --samples 0 --at iref=9e-6,11e-6 --at freq=1e5,6e5 \
+			> build/window/$$corner-iref.log 2>&1 || status=1; \
+		$(SIGNOFF) sim signoff/dibiq.toml window --corner $$corner --samples 0 --at iref=1e-5 --at freq=1e5,6e5 --at vcm=$$low,$$high \
+			> build/window/$$corner-vcm.log 2>&1 || status=1; \
+		$(SIGNOFF) sim signoff/dibiq.toml window_stab --corner $$corner --samples 0 --at iref=9e-6,1e-5,11e-6 \
+			> build/window/$$corner-stab.log 2>&1 || status=1; \
+		grep -hE "^window" build/window/$$corner-iref.log build/window/$$corner-vcm.log build/window/$$corner-stab.log; \
 	done; exit $$status
 
 # datasheet curves from the extracted layout; each run empties its spec folder, so its file is copied out first

@@ -21,7 +21,7 @@ cbp bp 0 50f
 set wr_singlescale
 set wr_vecnames
 save all
-tran 20n 60u 40u 20n uic
+tran 50n 60u 40u 50n uic
 listing e > devices.lst
 wrdata device_voltage.txt all
 .endc

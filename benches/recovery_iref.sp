@@ -20,7 +20,7 @@ cbp bp 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(lp)
-tran 10n 100u 0 20n uic
+tran 25n 100u 0 50n uic
 wrdata recovery_iref.txt v(vin) v(lp)
 .endc
 .end

@@ -32,7 +32,7 @@ cbph bph 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(vinl) v(lpl) v(vinh) v(lph)
-tran 5n 73u 0 10n uic
+tran 25n 73u 0 50n uic
 wrdata recovery_overload.txt v(vinl) v(lpl) v(vinh) v(lph)
 .endc
 .end

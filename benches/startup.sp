@@ -20,7 +20,7 @@ cbp bp 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(lp) v(vdd)
-tran 10n 80u 0 20n uic
+tran 25n 80u 0 50n uic
 wrdata startup.txt v(vin) v(lp) v(vdd)
 .endc
 .end

@@ -20,7 +20,7 @@ cbp bp 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(lp)
-tran 2n 20u 0 4n
+tran 4n 15u 0 8n
 wrdata thd600k.txt v(vin) v(lp)
 .endc
 .end

@@ -17,11 +17,12 @@ clp lp 0 1p
 chp hp 0 50f
 cbp bp 0 50f
 
+* ripple and gain read over the last 100 khz period, 15 to 25 us
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(lp)
-tran 1n 50u 0 2n uic
+tran 1n 25u 0 2n uic
 wrdata tran.txt v(vin) v(lp)
 .endc
 .end
