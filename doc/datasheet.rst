@@ -172,15 +172,15 @@ Operating conditions
      - V
      -
    * - VCM
-     - 1.5
-     - 1.65
-     - 1.8
+     - VDD/2 - 0.05
+     - VDD/2
+     - VDD/2 + 0.05
      - V
-     - VDD/2 at every supply
+     - 1.65 V at 3.3 V
    * - IREF
-     -
+     - 9
      - 10
-     -
+     - 11
      - uA
      - into iref
    * - temperature
@@ -590,6 +590,95 @@ zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, aft
 
 The stretch row noise_120 is met at every corner, with 117.7 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.1 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25) is 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
 
+Operating window
+----------------
+
+The rows below hold the THD and the X-loop margins at the ends of the IREF and VCM ranges. Each is judged at the one corner where its end binds among the four (Design notes, Operating window, from the commands of ``make window``). The figures are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - condition
+     - corner
+     - value
+     - limit
+     - unit
+   * - thd_iref_low
+     - THD, 100 kHz, 0.8 Vpp, IREF 9 uA
+     - slow_hot
+     - -77.2
+     - at most -50
+     - dBc
+   * - thd_iref_high
+     - THD, 100 kHz, 0.8 Vpp, IREF 11 uA
+     - slow_hot
+     - -67.4
+     - at most -50
+     - dBc
+   * - thd_vcm_low
+     - THD, 100 kHz, 0.8 Vpp, VCM 1.45 V
+     - slow_hot
+     - -68.7
+     - at most -50
+     - dBc
+   * - thd_vcm_high
+     - THD, 100 kHz, 0.8 Vpp, VCM 1.55 V
+     - slow_cold
+     - -72.8
+     - at most -50
+     - dBc
+   * - thd600k_iref_low
+     - THD, 600 kHz, 0.8 Vpp, IREF 9 uA
+     - slow_cold
+     - -51.4
+     - at most -50
+     - dBc
+   * - thd600k_iref_high
+     - THD, 600 kHz, 0.8 Vpp, IREF 11 uA
+     - slow_hot
+     - -53.8
+     - at most -50
+     - dBc
+   * - thd600k_vcm_low
+     - THD, 600 kHz, 0.8 Vpp, VCM 1.45 V
+     - slow_hot
+     - -54.0
+     - at most -50
+     - dBc
+   * - thd600k_vcm_high
+     - THD, 600 kHz, 0.8 Vpp, VCM 1.55 V
+     - slow_cold
+     - -56.6
+     - at most -50
+     - dBc
+   * - pm_xpeak_source_iref_low
+     - X-loop phase margin of DVCC1 sourcing its largest bench current, IREF 9 uA
+     - slow_hot
+     - 71.3
+     - at least 50
+     - deg
+   * - pm_xpeak_source_iref_high
+     - as above, IREF 11 uA
+     - slow_hot
+     - 67.5
+     - at least 50
+     - deg
+   * - pm_xpeak_sink_iref_low
+     - X-loop phase margin of DVCC1 sinking its largest bench current, IREF 9 uA
+     - slow_hot
+     - 73.8
+     - at least 50
+     - deg
+   * - pm_xpeak_sink_iref_high
+     - as above, IREF 11 uA
+     - fast_hot
+     - 71.4
+     - at least 50
+     - deg
+
+The least margin is at 600 kHz with IREF at 9 uA at slow_cold, 1.4 dB inside the limit.
+
 Typical curves
 --------------
 
@@ -656,7 +745,7 @@ LP must be loaded by the 1 pF gate of the ADC driver with no DC path. C2 is draw
 
 The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run once on the extracted layout (Crossings). Every block works there, and zphase_2 to zphase_4 reach -0.56 and +0.52 deg, outside the +/-0.5 deg band of their rows, with Q between 0.705 and 0.710.
 
-IREF must be 10 uA into iref. Other values are not characterized. With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
+IREF may lie from 9 to 11 uA and VCM within 50 mV of VDD/2. Every row of this datasheet is met at 10 uA and VDD/2, and the THD rows at 100 kHz and 600 kHz and the phase margins of DVCC1 at its largest X current are met at each end of both ranges (Operating window). With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
 
 The supply range is 3.0 to 3.6 V with VCM at half the supply. Every testbench drives VDD and VCM from ideal sources, so the rejection of supply and mid-rail disturbances and the source impedance that VCM may have are not characterized. At 3.6 V with the 100 kHz 0.8 Vpp signal, no MOS sees more than 2.21 V in steady state, against the 3.3 V rating of sg13_hv.
 

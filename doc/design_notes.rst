@@ -319,3 +319,161 @@ C1's fifth unit
 ---------------
 
 C1 had a fifth unit, 21.3 um square, for the 1 pF that LP's load adds to C2, 0.684 pF with the kit's area and perimeter terms. Q read 0.702 to 0.704 at every corner. In the extracted core at tt, the C2 units, the 1 pF load and 180 fF of wiring sit on LP. The C1 units, 194 fF of wiring and the 50 fF pin load sit on BP, which also carries one more Y input than LP. In a scratch copy of the ac deck of the signoff run at tt, 0.2, 0.3 and 0.4 pF more on BP gave Q of 0.7064, 0.7082 and 0.7100, 0.018 per pF, so BP was 0.24 pF short. Fix: the unit is 21.3 um by 28.8 um, 0.924 pF, taller than before to keep clear of the X caps' wires. ``signoff run signoff/dibiq.toml`` then reads Q = 0.7072 at tt and 0.706 to 0.709 over the four corners, with f0 0.6 % lower (0.995 MHz at tt). The schematic, which has no wiring, reads Q of 0.709 to 0.711.
+
+Testbench CPU time
+------------------
+
+``time signoff run signoff/dibiq.toml`` took 5,973 s of CPU, about 55 minutes on a two-core machine. Most of it went to transients whose step was set finer than their figures need. Fix: each deck below was run before and after its change at tt on the extracted core of the same build, outside signoff, with ngspice alone on one core (2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - change
+     - figure before
+     - figure after
+     - CPU before (s)
+     - CPU after (s)
+   * - tran
+     - 50 us at 2 ns, read over two periods from 30 us, to 25 us at 2 ns, read over the last period from 15 us
+     - 36.7884 dB, -0.00174721 dB
+     - 36.7884 dB, -0.00174721 dB
+     - 280
+     - 133
+   * - recovery_overload
+     - largest step 10 ns to 50 ns
+     - -0.00164078 dB (both cores)
+     - -0.00165015 dB (both cores)
+     - 157
+     - 44
+   * - recovery_iref
+     - largest step 20 ns to 50 ns
+     - 0.4292 us
+     - 0.4299 us
+     - 44
+     - 25
+   * - startup
+     - largest step 20 ns to 50 ns
+     - 1.30318 us
+     - 1.30352 us
+     - 39
+     - 16
+   * - thd600k
+     - 20 us at 4 ns to 15 us at 8 ns, the last 5 of 9 periods
+     - -57.358 dBc
+     - -57.371 dBc
+     - 69
+     - 29
+   * - offset
+     - mean of LP - VIN from 30 to 40 us after a supply ramp, to the operating point
+     - -9.34099 mV (sample 1)
+     - -9.34103 mV (sample 1)
+     - 12
+     - 5
+   * - device_voltage
+     - largest step 20 ns to 50 ns
+     - 2.04181 V
+     - 2.04181 V
+     - 33
+     - 17
+
+Four other changes were tried and not kept. The tran bench with a 4 ns or a 5 ns step read 37.00 or 37.16 dB of ripple attenuation against 36.79 dB, so its step stays 2 ns. The thd bench with a 40 ns step read -86.4 dBc at tt against -87.6 dBc, which is the bench's own accuracy at that level, for 21 s against 32 s. In the stab bench 20 points a decade in place of 40 saved nothing, because its twelve operating points (one for each ac run, each with gmin stepping) take the time. Opening all six loops in one pair of ac runs took 11 s against 49 s, but each margin moved by 0.2 to 0.45 deg, because the loops share the bias lines.
+
+With these changes and the twelve rows of the operating window below, ``time signoff run signoff/dibiq.toml`` reported 3,524 s of CPU (user 3,492 s, sys 32 s) and 534 s of wall time on 8 cores (2026-12-25). Every row was met.
+
+Operating point of the core
+---------------------------
+
+The operating point of every bench that starts from DC needs dynamic gmin stepping at every corner. At slow_cold, slow_hot and fast_hot it prints thousands of r3_cmc warnings ("V(i1,c) voltage is greater than specified by vmax") on the rppd strips of the iref node, 2,656 in the thd run at slow_cold. vmax is the model's default of 9.9e9 V, so these are Newton iterates far from any solution, not voltages of the circuit. Attempts, each on the operating point of the thd deck at slow_cold on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nodeset
+     - gmin stepping
+     - warnings
+     - CPU (s)
+   * - none
+     - yes
+     - 2,656
+     - 7.1
+   * - iref, vbt, vbp, vbpc, vbnc, LP, BP, HP and VIN at their solution
+     - yes
+     - 0
+     - 8.0
+   * - the same nets at offsets from VDD
+     - yes
+     - 140 to 328
+     - 6.9 to 7.1
+   * - every labelled net of the extracted core, 98 nets, at its solution
+     - no
+     - 0
+     - 1.7
+
+Only the nets inside the DVCCs bring the Newton iteration home without gmin stepping, and each of the seven groups of DVCC nets tried alone with the bias lines still needed it. Those nets are named xcore.xdvcc1_tb in the extracted core and xcore.xdvcc1.tb in the schematic, and their values move with temperature, which a deck cannot read. The decks therefore carry no nodeset, and the warnings stay in the logs of gmin stepping. The operating point that gmin stepping reaches was not compared with the one reached from the full nodeset.
+
+Operating window
+----------------
+
+A reference current made from a bandgap voltage across an untrimmed rppd resistor spreads about +/-10 % with the kit's sheet-resistance corners. The window testbenches (window and window_stab in signoff/dibiq.toml) take IREF, VCM and the input frequency from the row. The commands of ``make window`` were run on 2026-12-25 on the extracted core at the four locked corners, each corner in its own copy of the tree. The THD figures are in dBc, at 0.8 Vpp, with VCM at VDD/2 where IREF moves and IREF at 10 uA where VCM moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - THD, 100 kHz, IREF 9 uA
+     - -88.4
+     - -80.2
+     - -77.2
+     - -89.8
+   * - THD, 100 kHz, IREF 11 uA
+     - -85.8
+     - -75.4
+     - -67.4
+     - -87.4
+   * - THD, 100 kHz, VCM - 50 mV
+     - -85.9
+     - -79.9
+     - -68.7
+     - -86.9
+   * - THD, 100 kHz, VCM + 50 mV
+     - -87.9
+     - -72.8
+     - -76.3
+     - -90.9
+   * - THD, 600 kHz, IREF 9 uA
+     - -53.9
+     - -51.4
+     - -55.7
+     - -54.2
+   * - THD, 600 kHz, IREF 11 uA
+     - -59.7
+     - -59.9
+     - -53.8
+     - -58.0
+   * - THD, 600 kHz, VCM - 50 mV
+     - -57.2
+     - -56.5
+     - -54.0
+     - -56.5
+   * - THD, 600 kHz, VCM + 50 mV
+     - -57.5
+     - -56.6
+     - -58.0
+     - -56.7
+   * - PM at the largest X source current, IREF 9 / 10 / 11 uA (deg)
+     - 76.1 / 73.2 / 71.1
+     - 76.9 / 73.6 / 71.1
+     - 71.3 / 69.3 / 67.5
+     - 75.7 / 72.9 / 70.8
+   * - PM at the largest X sink current, IREF 9 / 10 / 11 uA (deg)
+     - 77.9 / 75.3 / 73.0
+     - 79.8 / 76.1 / 73.0
+     - 73.8 / 72.9 / 73.5
+     - 75.8 / 73.3 / 71.4
+
+Each end binds at one corner. For the 100 kHz THD this is slow_hot for both ends of IREF and for the low end of VCM, and slow_cold for the high end of VCM. At 600 kHz it is slow_cold for IREF at 9 uA and VCM + 50 mV, and slow_hot for IREF at 11 uA and VCM - 50 mV. The project rows of the window are judged at those corners alone, which keeps them to about 280 s of CPU. The low end of IREF at slow_cold and 600 kHz is the closest to its limit, 1.4 dB inside -50 dBc. Near f0 the class-A stages run short of current there. The high end at slow_hot is 3.8 dB inside, where headroom at 3.0 V runs out. A bias change that centres the window moves the supply current, the noise and every margin at once, and was not tried. The datasheet gives IREF from 9 to 11 uA and VCM within 50 mV of VDD/2, the range these runs cover.

@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At 0.6 f0 and 0.8 Vpp, |VIN - LP| reaches 0.35 V, and DVCC1 must carry 31 uA in X, which a 40 uA class-A stage barely gives.
      - serious
      - Both pairs are degenerated equally (4.2 kOhm a side on 54 uA tails), and the X and Z stages run at 60 uA.
-     - Project row thd_600k, run: -56.5 dBc at slow_hot, met. Row noise, run: met.
+     - Project row thd_600k, run: -56.4 dBc at slow_hot, met. Row noise, run: met.
 
 Second review
 -------------
@@ -197,7 +197,7 @@ Runs on the first drawn core at tt (extracted layout, 2026-12-25) and of the fir
 Review of the landed work
 -------------------------
 
-The landed work (core drawn, every binding row met on the extracted layout) was reviewed by reading the netlists, benches, layout scripts and a GDS build. The runs named below are ``signoff run signoff/dibiq.toml`` and ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 after the fixes.
+The landed work (core drawn, every binding row met on the extracted layout) was reviewed by reading the netlists, benches, layout scripts and a GDS build. The runs named below are ``signoff run signoff/dibiq.toml`` and ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 after the fixes. Findings 7 to 9 came from a later review that also ran copies of the CI's decks with IREF and VCM moved and timed the signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,18 @@ The landed work (core drawn, every binding row met on the extracted layout) was 
      - minor
      - ``make offset-budget`` was run on the extracted layout: 7.25 mV expected at tt.
      - README, datasheet and finding 4 of the second table give the figure with its run.
+   * - 7
+     - ``signoff run signoff/dibiq.toml`` took 5,973 s of CPU, about 55 minutes on two cores before the trim and its logic add their benches. The function transient alone took 1,246 s with a 2 ns step over 50 us.
+     - moderate
+     - Transient steps and lengths cut to what each figure needs, each deck run before and after at tt, and the offset read from the operating point.
+     - ``time signoff run signoff/dibiq.toml`` after the change, run: 3,524 s of CPU (user 3,492 s, sys 32 s) with the window rows below, 534 s on 8 cores. The figures before and after each change are in the Design notes, Testbench CPU time.
+   * - 8
+     - The rppd strips on the iref node print thousands of r3_cmc vmax warnings during dynamic gmin stepping of the operating point at three corners.
+     - minor
+     - None in the decks. A nodeset on the core's pins and bias lines removes the warnings but not the gmin stepping, and the nets that would end it are named differently in the schematic and the extracted core.
+     - Design notes, Operating point of the core, runs of the thd deck's operating point at slow_cold with four nodesets.
+   * - 9
+     - The rows hold only in a narrow window of IREF (about 8.7 to 11.8 uA for thd_600k), and the datasheet gave no range for IREF or VCM.
+     - moderate
+     - The datasheet gives IREF 9 to 11 uA and VCM within 50 mV of VDD/2. The THD rows at 100 kHz and 600 kHz and the margins of DVCC1 at its largest X current are project rows at each end, judged where each end binds. The window was not centred.
+     - The commands of ``make window`` at the four corners, run, and the twelve window rows of the signoff run, met. The least margin is -51.4 dBc at 600 kHz, IREF 9 uA, slow_cold.

@@ -101,7 +101,7 @@ Project rows from the same run:
 | row | limit | tt | slow_cold | slow_hot | fast_hot | schematic, worst | unit |
 |---|---|---|---|---|---|---|---|
 | tran_gain (100 kHz after power-up) | -0.5 to 0.5 | -0.002 | -0.002 | -0.005 | -0.002 | -0.005 | dB |
-| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -57.4 | -56.6 | -56.4 | -56.6 | -56.7 | dBc |
+| thd_600k (0.6 f0, 0.8 Vpp) | at most -50 | -57.4 | -56.6 | -56.4 | -56.6 | -56.8 | dBc |
 | pm_xpeak_source (DVCC1, 31 uA out of X) | at least 50 | 73.2 | 73.6 | 69.3 | 72.9 | 68.9 | deg |
 | pm_xpeak_sink (DVCC1, 31 uA into X) | at least 50 | 75.3 | 76.1 | 72.9 | 73.3 | 71.9 | deg |
 | zphase_1 (DVCC1, R1) | -0.5 to 0.5 | 0.05 | 0.31 | -0.04 | -0.26 | -0.26 to 0.27 | deg |
@@ -109,7 +109,7 @@ Project rows from the same run:
 | zphase_3 (R3) | -0.5 to 0.5 | 0.03 | 0.43 | -0.15 | -0.44 | -0.35 to 0.48 | deg |
 | zphase_4 (R4) | -0.5 to 0.5 | -0.02 | 0.38 | -0.19 | -0.47 | -0.38 to 0.43 | deg |
 | q_mismatch, lp_f0_mismatch (30 samples at tt) | 0.60 to 0.85, 0.65 to 1.35 | Q 0.702 to 0.716, f0 0.986 to 1.004 | | | | | |
-| recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.003 | -0.003 | -0.006 | -0.003 | | dB |
+| recovery_overload (gain 20 us after release from 0.2 V and from VDD - 0.2 V) | -0.5 to 0.5 | -0.002 | -0.002 | -0.005 | -0.002 | | dB |
 | recovery_iref (settled after IREF returns and VIN steps) | at most 50 | 0.43 | 0.51 | 0.43 | 0.35 | | us |
 | device_voltage (at 3.6 V, VCM 1.8 V) | at most 3.3 | 2.04 | 1.88 | 1.99 | 2.21 | | V |
 | model_f0_own (f0 of the model) | 0.65 to 1.35 | 0.994 | 0.827 | 0.988 | 1.216 | | MHz |
@@ -117,7 +117,24 @@ Project rows from the same run:
 | model_q (model against transistors) | at most 3 | 0.20 | 0.19 | 0.29 | 0.46 | | % |
 | model_thd (model against transistors, 100 kHz, 0.8 Vpp) | at most 3 | 0.80 | 0.13 | 0.32 | 1.22 | | dB |
 
-The model rows (model_f0 and the last four) are from the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core, in the same run. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
+Rows of the operating window from the same run, each at the corner where its end binds (doc/design_notes.rst, Operating window):
+
+| row | condition | corner | limit | value | unit |
+|---|---|---|---|---|---|
+| thd_iref_low | THD, 100 kHz, 0.8 Vpp, IREF 9 uA | slow_hot | at most -50 | -77.2 | dBc |
+| thd_iref_high | THD, 100 kHz, 0.8 Vpp, IREF 11 uA | slow_hot | at most -50 | -67.4 | dBc |
+| thd_vcm_low | THD, 100 kHz, 0.8 Vpp, VCM 1.45 V | slow_hot | at most -50 | -68.7 | dBc |
+| thd_vcm_high | THD, 100 kHz, 0.8 Vpp, VCM 1.55 V | slow_cold | at most -50 | -72.8 | dBc |
+| thd600k_iref_low | THD, 600 kHz, 0.8 Vpp, IREF 9 uA | slow_cold | at most -50 | -51.4 | dBc |
+| thd600k_iref_high | THD, 600 kHz, 0.8 Vpp, IREF 11 uA | slow_hot | at most -50 | -53.8 | dBc |
+| thd600k_vcm_low | THD, 600 kHz, 0.8 Vpp, VCM 1.45 V | slow_hot | at most -50 | -54.0 | dBc |
+| thd600k_vcm_high | THD, 600 kHz, 0.8 Vpp, VCM 1.55 V | slow_cold | at most -50 | -56.6 | dBc |
+| pm_xpeak_source_iref_low | X-loop phase margin of DVCC1 sourcing its largest bench current, IREF 9 uA | slow_hot | at least 50 | 71.3 | deg |
+| pm_xpeak_source_iref_high | as above, IREF 11 uA | slow_hot | at least 50 | 67.5 | deg |
+| pm_xpeak_sink_iref_low | X-loop phase margin of DVCC1 sinking its largest bench current, IREF 9 uA | slow_hot | at least 50 | 73.8 | deg |
+| pm_xpeak_sink_iref_high | as above, IREF 11 uA | fast_hot | at least 50 | 71.4 | deg |
+
+The model rows (model_f0 and the last four project rows) are from the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted core, in the same run. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
 
 The schematic's zphase_2 reaches 0.51 deg at slow_cold because the X caps are sized with the DVCC's own extracted X wiring, which the schematic lacks. Its Q reads 0.709 to 0.711 for the same reason: C1's fifth unit is sized to the node totals of BP and LP in the extracted core. The expected offset sigma comes from `make offset-budget` at tt (2026-12-25): each device's DC sensitivity times the PDK's mismatch sigma for its area, summed in squares, which carries no sampling error (a 30-sample sigma carries about 13 %). The pairs give the largest share, and the stretch row stays unmet after the three attempts of doc/design_notes.rst.
 
@@ -132,16 +149,18 @@ Each bench in benches/ is a plain ngspice deck, and each prints the figures of i
 | ac | AC sweep from a 1 kOhm source; tools/acread.py fits 1/LP(jw) over 0.1 to 3 f0 and takes the dominant pole pair | lp_f0_mhz, q, lp_gain_10k_db, atten_10m_db |
 | noise | .noise at LP, integrated from 1 kHz to 1 MHz | lp_noise_uv |
 | thd | 100 kHz, 0.8 Vpp about VCM, the last 5 of 7 periods | thd_dbc |
-| thd600k | 600 kHz, 0.8 Vpp about VCM, the last 5 of 12 periods | thd600k_dbc |
-| tran | supply, VCM and IREF ramp in 10 us, then 100 kHz 0.8 Vpp with a 10 MHz 100 mVpp ripple; no figure unless the 100 kHz gain is within 0.5 dB of 0 dB | ripple_atten_db, tran_gain_db |
+| thd600k | 600 kHz, 0.8 Vpp about VCM, the last 5 of 9 periods | thd600k_dbc |
+| tran | supply, VCM and IREF ramp in 10 us, then 100 kHz 0.8 Vpp with a 10 MHz 100 mVpp ripple, read over the last period from 15 to 25 us; no figure unless the 100 kHz gain is within 0.5 dB of 0 dB | ripple_atten_db, tran_gain_db |
 | supply | supply ramp, then idle, mean VDD current | idd_ma |
 | startup | supply ramp from discharged capacitors, VIN 100 mV above VCM; no figure unless LP ends within 50 mV of VIN | settle_us |
-| offset | supply ramp, then the mean of LP - VIN at DC, one value per mismatch sample | lp_offset_mv |
+| offset | operating point, LP - VIN at DC, one value per mismatch sample | lp_offset_mv |
 | stab | each DVCC with the X resistor, X cap and Z load of its place, loop opened between x and xs by a Tian probe, and DVCC1 at its largest X current in either direction | pm_x1_deg to pm_x4_deg, pm_xpeak_source_deg, pm_xpeak_sink_deg |
 | zphase | each DVCC with the X resistor and X cap of its place, phase of i(Z) over v(Y1) - v(Y2) at 1 MHz | zphase_1_deg to zphase_4_deg |
 | recovery_overload | two cores, VIN held at 0.2 V and at VDD - 0.2 V through 1 kOhm for 20 us, then 100 kHz 0.8 Vpp; gain over two periods from 20 us after the release | recovery_low_gain_db, recovery_high_gain_db |
 | recovery_iref | IREF off for 20 us, then VIN stepped by 100 mV 5 us after it returns; no figure unless LP ends within 10 mV of VIN | iref_recovery_us |
 | device_voltage | 100 kHz 0.8 Vpp in steady state at 3.6 V and VCM 1.8 V; tools/devvolt.py takes every MOS from ngspice's device listing | device_v_max |
+| window | one core with IREF, VCM and the input frequency taken from the row, 0.8 Vpp, two periods or 6.7 us to settle and five measured | thd_dbc |
+| window_stab | DVCC1 at its largest X current in either direction, loaded as in stab, on a bias block fed with IREF taken from the row | pm_xpeak_source_deg, pm_xpeak_sink_deg |
 | model | tools/model_bench.py: the DVCC block runs of benches/model/ at the corner, the fit of the model parameters, then the ac and the 100 kHz 0.8 Vpp transient of the model filter and of the transistor filter (the extracted core) | model_f0_mhz, model_q, transistor_f0_mhz, transistor_q, f0_error_pct, q_error_pct, model_thd_dbc, transistor_thd_dbc, thd_error_db, with HD2 and HD3 of each |
 
 signoff/dibiq.toml (kind models) holds every row at the four locked corners and plants two circuit faults: tests/faults/r4_as_r1.patch (DVCC4 given the X load of DVCC1 in the schematic and the layout script, caught by row q) and tests/faults/z_stage_wide.patch (every Z stage device of the DVCC 10 % wider than its X twin in the schematic and the layout script, caught by the model's own f0 row model_f0_own, because the block runs that the model is fitted from move with it). signoff/dibiq_core.toml (kind analog) runs DRC, LVS and extraction on the three drawn cells at tt and the two extreme corners, holds their areas, and plants a layout fault (tests/faults/pair_b_gate_open.patch, one pair-B gate left without its via, caught by LVS).
@@ -158,6 +177,7 @@ make sim        # the whole filter at tt: f0, Q, the LP figures, noise and the f
 make test       # pytest, tools/rules.py on every cell, then signoff run on every configuration in signoff/, then the pending list
 make model      # build/model/dvcc.osdi from models/dvcc.va
 make crossings  # the crossings of doc/crossings.rst, outside CI
+make window     # both ends of IREF and of VCM at the four corners, outside CI
 make sweeps     # THD of the model over amplitude and frequency at the four corners, outside CI
 make offset-budget  # expected LP offset sigma from DC sensitivities at tt, each device's share, outside CI
 make plots      # the datasheet's curves from the extracted layout
