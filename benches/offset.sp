@@ -3,11 +3,11 @@ dibiq lp offset from the input at dc
 xcore vin lp bp hp vcm iref vdd vss dibiq_core
 .include cells/dibiq_core.sp
 
-* supplies and reference
-vdd vdd 0 dc {vdd}
+* supply, mid-rail and reference ramp in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 dc 0
-vcm vcm 0 dc {vcm}
-iref vdd iref dc 10u
+vcm vcm 0 pwl(0 0 10u {vcm})
+iref vdd iref pwl(0 0 10u 10u)
 
 * input at mid-rail through 1 kohm, loads
 rsrc vcm vin 1k
@@ -16,8 +16,10 @@ chp hp 0 50f
 cbp bp 0 50f
 
 .control
-op
-let lp_offset_mv = (v(lp) - v(vin)) * 1e3
-print lp_offset_mv
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(lp)
+tran 10n 20u 0 50n uic
+wrdata offset.txt v(vin) v(lp)
 .endc
 .end

@@ -365,11 +365,11 @@ Testbench CPU time
      - 69
      - 29
    * - offset
-     - mean of LP - VIN from 30 to 40 us after a supply ramp, to the operating point
+     - mean of LP - VIN from 30 to 40 us after a supply ramp, to the mean from 15 to 20 us
      - -9.34099 mV (sample 1)
-     - -9.34103 mV (sample 1)
+     - -9.34099 mV (sample 1)
      - 12
-     - 5
+     - 8
    * - device_voltage
      - largest step 20 ns to 50 ns
      - 2.04181 V
@@ -377,7 +377,7 @@ Testbench CPU time
      - 33
      - 17
 
-Four other changes were tried and not kept. The tran bench with a 4 ns or a 5 ns step read 37.00 or 37.16 dB of ripple attenuation against 36.79 dB, so its step stays 2 ns. The thd bench with a 40 ns step read -86.4 dBc at tt against -87.6 dBc, which is the bench's own accuracy at that level, for 21 s against 32 s. In the stab bench 20 points a decade in place of 40 saved nothing, because its twelve operating points (one for each ac run, each with gmin stepping) take the time. Opening all six loops in one pair of ac runs took 11 s against 49 s, but each margin moved by 0.2 to 0.45 deg, because the loops share the bias lines.
+Five other changes were tried and not kept. The offset read from the operating point gave the same figure to 0.0001 mV in 5 s, but a failed operating point in ngspice silently becomes a transient one, so the offset stays a transient mean. The tran bench with a 4 ns or a 5 ns step read 37.00 or 37.16 dB of ripple attenuation against 36.79 dB, so its step stays 2 ns. The thd bench with a 40 ns step read -86.4 dBc at tt against -87.6 dBc, which is the bench's own accuracy at that level, for 21 s against 32 s. In the stab bench 20 points a decade in place of 40 saved nothing, because its twelve operating points (one for each ac run, each with gmin stepping) take the time. Opening all six loops in one pair of ac runs took 11 s against 49 s, but each margin moved by 0.2 to 0.45 deg, because the loops share the bias lines.
 
 With these changes and the twelve rows of the operating window below, ``time signoff run signoff/dibiq.toml`` reported 3,524 s of CPU (user 3,492 s, sys 32 s) and 534 s of wall time on 8 cores (2026-12-25). Every row was met. Under ``taskset -c 0,1`` in a copy of the same tree it took 1,799 s of wall time and 3,164 s of CPU (user 3,133 s, sys 30 s).
 

@@ -153,7 +153,7 @@ Each bench in benches/ is a plain ngspice deck, and each prints the figures of i
 | tran | supply, VCM and IREF ramp in 10 us, then 100 kHz 0.8 Vpp with a 10 MHz 100 mVpp ripple, read over the last period from 15 to 25 us; no figure unless the 100 kHz gain is within 0.5 dB of 0 dB | ripple_atten_db, tran_gain_db |
 | supply | supply ramp, then idle, mean VDD current | idd_ma |
 | startup | supply ramp from discharged capacitors, VIN 100 mV above VCM; no figure unless LP ends within 50 mV of VIN | settle_us |
-| offset | operating point, LP - VIN at DC, one value per mismatch sample | lp_offset_mv |
+| offset | supply ramp, then the mean of LP - VIN at DC from 15 to 20 us, one value per mismatch sample | lp_offset_mv |
 | stab | each DVCC with the X resistor, X cap and Z load of its place, loop opened between x and xs by a Tian probe, and DVCC1 at its largest X current in either direction | pm_x1_deg to pm_x4_deg, pm_xpeak_source_deg, pm_xpeak_sink_deg |
 | zphase | each DVCC with the X resistor and X cap of its place, phase of i(Z) over v(Y1) - v(Y2) at 1 MHz | zphase_1_deg to zphase_4_deg |
 | recovery_overload | two cores, VIN held at 0.2 V and at VDD - 0.2 V through 1 kOhm for 20 us, then 100 kHz 0.8 Vpp; gain over two periods from 20 us after the release | recovery_low_gain_db, recovery_high_gain_db |
