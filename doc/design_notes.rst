@@ -379,7 +379,7 @@ Testbench CPU time
 
 Five other changes were tried and not kept. The offset read from the operating point gave the same figure to 0.0001 mV in 5 s, but a failed operating point in ngspice silently becomes a transient one, so the offset stays a transient mean. The tran bench with a 4 ns or a 5 ns step read 37.00 or 37.16 dB of ripple attenuation against 36.79 dB, so its step stays 2 ns. The thd bench with a 40 ns step read -86.4 dBc at tt against -87.6 dBc, which is the bench's own accuracy at that level, for 21 s against 32 s. In the stab bench 20 points a decade in place of 40 saved nothing, because its twelve operating points (one for each ac run, each with gmin stepping) take the time. Opening all six loops in one pair of ac runs took 11 s against 49 s, but each margin moved by 0.2 to 0.45 deg, because the loops share the bias lines.
 
-With these changes and the twelve rows of the operating window below, ``time signoff run signoff/dibiq.toml`` reported 3,524 s of CPU (user 3,492 s, sys 32 s) and 534 s of wall time on 8 cores (2026-12-25). Every row was met. Under ``taskset -c 0,1`` in a copy of the same tree it took 1,799 s of wall time and 3,164 s of CPU (user 3,133 s, sys 30 s).
+With these changes and the twelve rows of the operating window below, ``time signoff run signoff/dibiq.toml`` reported 3,267 s of CPU (user 3,236 s, sys 31 s) and 503 s of wall time on 8 cores (2026-12-25, with other ngspice runs on four of the cores for part of the time). Every row was met. An earlier run of the same tree, with the offset read from the operating point, took 3,524 s of CPU and 534 s on 8 cores, and under ``taskset -c 0,1`` 1,799 s of wall time and 3,164 s of CPU (user 3,133 s, sys 30 s). The two-core run was not repeated with the transient offset, which adds about 90 s of CPU.
 
 Operating point of the core
 ---------------------------

@@ -242,7 +242,7 @@ The landed work (core drawn, every binding row met on the extracted layout) was 
      - ``signoff run signoff/dibiq.toml`` took 5,973 s of CPU, about 55 minutes on two cores before the trim and its logic add their benches. The function transient alone took 1,246 s with a 2 ns step over 50 us.
      - moderate
      - Transient steps and lengths cut to what each figure needs, each deck run before and after at tt.
-     - ``time signoff run signoff/dibiq.toml`` after the change, run: 3,524 s of CPU (user 3,492 s, sys 32 s) with the window rows below, 534 s on 8 cores, and 1,799 s under ``taskset -c 0,1``. The figures before and after each change are in the Design notes, Testbench CPU time.
+     - ``time signoff run signoff/dibiq.toml`` after the change, run: 3,267 s of CPU (user 3,236 s, sys 31 s) with the window rows below, and 503 s on 8 cores. Under ``taskset -c 0,1`` an earlier run of the same rows took 1,799 s (Design notes, Testbench CPU time). The figures before and after each change are in the Design notes, Testbench CPU time.
    * - 8
      - The rppd strips on the iref node print thousands of r3_cmc vmax warnings during dynamic gmin stepping of the operating point at three corners.
      - minor
