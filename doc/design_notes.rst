@@ -477,3 +477,51 @@ A reference current made from a bandgap voltage across an untrimmed rppd resisto
      - 75.8 / 73.3 / 71.4
 
 Each end binds at one corner. For the 100 kHz THD this is slow_hot for both ends of IREF and for the low end of VCM, and slow_cold for the high end of VCM. At 600 kHz it is slow_cold for IREF at 9 uA and VCM + 50 mV, and slow_hot for IREF at 11 uA and VCM - 50 mV. The project rows of the window are judged at those corners alone, which keeps them to about 280 s of CPU. The low end of IREF at slow_cold and 600 kHz is the closest to its limit, 1.4 dB inside -50 dBc. Near f0 the class-A stages run short of current there. The high end at slow_hot is 3.8 dB inside, where headroom at 3.0 V runs out. A bias change that centres the window moves the supply current, the noise and every margin at once, and was not tried. The datasheet gives IREF from 9 to 11 uA and VCM within 50 mV of VDD/2, the range these runs cover.
+
+Trim ladder and tap switch
+--------------------------
+
+The trim of R2 and R3 is not in the core yet. Its ladder comes from tools/trim_ladder.py. At 7.96 kOhm, 32 codes from 0.80 to 1.28 of nominal and a 10 um wide string, the f0 step is 1.505 % and code 15 lies 0.43 % above nominal, so code 15 is the reset code. Codes 1 to 31 each add a piece of 97 to 153 Ohm, 3.5 to 5.6 um long, whose two heads are 4.6 to 7.2 % of it. At 1 um width the pieces would be about 0.1 um long, below the rppd minimum, and the tool refuses that width.
+
+The tap switch was measured with benches/blocks/tap_switch.sp (``signoff sim blocks/dibiq_blocks.toml tap_switch`` and the same deck run directly with ngspice at the four corners, 2026-12-25). Every device has L = 0.45 um, its gate at VDD and both ends at VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - tt (Ohm)
+     - slow_cold (Ohm)
+     - slow_hot (Ohm)
+     - fast_hot (Ohm)
+   * - 20 um, body on VSS
+     - 181.9
+     - 200.9
+     - 343.2
+     - 186.3
+   * - 40 um, body on VSS
+     - 90.9
+     - 100.5
+     - 171.6
+     - 93.2
+   * - 60 um, body on VSS
+     - 60.6
+     - 67.0
+     - 114.4
+     - 62.1
+   * - 80 um, body on VSS
+     - 45.5
+     - 50.2
+     - 85.8
+     - 46.6
+   * - 40 um, body on VCM
+     - 64.8
+     - 62.4
+     - 110.9
+     - 70.8
+   * - 60 um, body on VCM
+     - 43.2
+     - 41.6
+     - 73.9
+     - 47.2
+
+At slow_hot R2 is about 8.9 kOhm (sheet resistance at wcs and 105 C), so 2 % of it is 177 Ohm. A 40 um switch with its body on VSS just meets that (171.6 Ohm, 1.9 %), and 60 um leaves room (1.3 %). An off 60 um switch adds 21 to 23 fF to its tap at 1 MHz. The width is not chosen yet.

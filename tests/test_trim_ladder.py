@@ -1,0 +1,95 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+import toolrun
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import trim_ladder  # noqa: E402
+
+R2 = 1.0 / (2.0 * math.pi * 1e6 * 20e-12)
+
+
+def run_tool(*args):
+    return toolrun.run("trim_ladder.py", *args)
+
+
+def rows(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        words = line.split()
+        if words and words[0].isdigit():
+            found[int(words[0])] = [float(word) for word in words[1:]]
+    return found
+
+
+# ladder
+
+def test_ratios_are_geometric_from_low_to_high():
+    values = trim_ladder.ratios(0.80, 1.28, 32)
+    assert values[0] == pytest.approx(0.80)
+    assert values[-1] == pytest.approx(1.28)
+    steps = [upper / lower for lower, upper in zip(values, values[1:])]
+    assert steps == pytest.approx([1.6 ** (1 / 31)] * 31)
+
+
+def test_reset_code_is_nearest_nominal_on_either_side():
+    assert trim_ladder.reset_code([0.90, 0.99, 1.02, 1.10]) == 1
+    assert trim_ladder.reset_code([0.90, 0.98, 1.01, 1.10]) == 2
+
+
+def test_first_piece_gives_up_the_switch():
+    pieces = trim_ladder.pieces(1000.0, [0.8, 0.9, 1.0], 50.0)
+    assert pieces == pytest.approx([750.0, 100.0, 100.0])
+
+
+def test_known_ladder_of_r2():
+    result = run_tool("--r", R2, "--width", "10e-6", "--switch", "100")
+    assert result.returncode == 0, result.stderr
+    figures = toolrun.figures(result.stdout)
+    assert figures["reset_code"] == 15
+    assert figures["reset_error_pct"] == pytest.approx(100 * (0.8 * 1.6 ** (15 / 31) - 1), abs=0.01)
+    assert figures["f0_step_max_pct"] == pytest.approx(100 * (1 - 1.6 ** (-1 / 31)), abs=0.01)
+    table = rows(result.stdout)
+    assert sorted(table) == list(range(32))
+    assert table[0][0] == pytest.approx(0.80, abs=1e-4)
+    assert table[31][0] == pytest.approx(1.28, abs=1e-4)
+    # code 1's piece: 0.8 R (1.6^(1/31) - 1) less two heads of 35e-6 / w, at 260 Ohm a square of w + 12 nm
+    piece = 0.8 * R2 * (1.6 ** (1 / 31) - 1)
+    assert table[1][2] == pytest.approx(piece, rel=1e-3)
+    assert table[1][1] == pytest.approx((piece - 7.0) * 10.012 / 260.0, abs=0.005)
+    assert table[1][3] == pytest.approx(100 * 7.0 / piece, rel=1e-3)
+
+
+def test_switch_moves_only_the_first_piece():
+    plain = rows(run_tool("--r", R2, "--width", "10e-6").stdout)
+    switched = rows(run_tool("--r", R2, "--width", "10e-6", "--switch", "200").stdout)
+    assert plain[0][1] - switched[0][1] == pytest.approx(200.0 * 10.012 / 260.0, abs=0.01)
+    assert [row[1] for code, row in switched.items() if code] == [row[1] for code, row in plain.items() if code]
+    assert switched[15][0] == pytest.approx(plain[15][0], abs=3e-5)
+
+
+def test_narrow_string_is_refused():
+    toolrun.assert_fails(run_tool("--r", R2, "--width", "1e-6"), "minimum")
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--codes", "1"], ["--codes"]),
+    (["--low", "1.1"], ["either side"]),
+    (["--high", "0.9"], ["either side"]),
+    (["--switch", "-5"], ["--switch"]),
+    (["--switch", "nan"], ["--switch"]),
+    (["--switch", "7000"], ["not below"]),
+    (["--width", "0.3e-6"], ["minimum"]),
+])
+def test_bad_arguments_fail(args, words):
+    toolrun.assert_fails(run_tool("--r", R2, "--width", "10e-6", *args), *words)
+
+
+def test_garbled_number_fails():
+    result = run_tool("--r", "eight", "--width", "10e-6")
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
