@@ -525,3 +525,31 @@ The tap switch was measured with benches/blocks/tap_switch.sp (``signoff sim blo
      - 47.2
 
 At slow_hot R2 is about 8.9 kOhm (sheet resistance at wcs and 105 C), so 2 % of it is 177 Ohm. A 40 um switch with its body on VSS just meets that (171.6 Ohm, 1.9 %), and 60 um leaves room (1.3 %). An off 60 um switch adds 21 to 23 fF to its tap at 1 MHz. The width is not chosen yet.
+
+cells/dibiq_trim_string.sp is written by tools/trim_ladder.py (its first line gives the command) with 40 um switches, the first piece giving up their 91 Ohm at tt. benches/blocks/trim_string.sp closes one tap at a time and reads the resistance from X to VCM (``signoff sim blocks/dibiq_blocks.toml trim_string --samples 0``, 2026-12-25, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt (kOhm)
+     - slow_cold (kOhm)
+     - slow_hot (kOhm)
+     - fast_hot (kOhm)
+   * - 0
+     - 6.366
+     - 6.937
+     - 7.181
+     - 5.829
+   * - 15 (reset)
+     - 7.991
+     - 8.704
+     - 8.976
+     - 7.316
+   * - 31
+     - 10.182
+     - 11.088
+     - 11.403
+     - 9.320
+
+At tt code 15 lies 0.42 % above the 7.958 kOhm of R2. The string is not in the core yet.

@@ -93,3 +93,35 @@ def test_garbled_number_fails():
     result = run_tool("--r", "eight", "--width", "10e-6")
     assert result.returncode != 0
     assert "Traceback" not in result.stderr
+
+
+# netlist
+
+def test_netlist_follows_the_table(tmp_path):
+    path = tmp_path / "string.sp"
+    result = run_tool("--r", R2, "--width", "10e-6", "--switch", "91", "--switch-width", "50e-6",
+                      "--switch-fingers", "10", "--netlist", path)
+    assert result.returncode == 0, result.stderr
+    table = rows(result.stdout)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("* ") and "tools/trim_ladder.py" in lines[0]
+    assert lines[1].split()[:5] == [".subckt", "dibiq_trim_string", "x", "vcm", "vss"]
+    assert lines[1].split()[5:] == [f"t{code}" for code in range(32)]
+    pieces = [line.split() for line in lines if line.startswith("xp")]
+    switches = [line.split() for line in lines if line.startswith("xs")]
+    assert len(pieces) == 32 and len(switches) == 32
+    assert pieces[0][1] == "x" and pieces[0][2] == "n0"
+    for code, words in enumerate(pieces[1:], start=1):
+        assert words[1:3] == [f"n{code - 1}", f"n{code}"]
+    lengths = [float(words[6].removeprefix("l=").removesuffix("u")) for words in pieces]
+    assert lengths == pytest.approx([table[code][1] for code in range(32)], abs=1e-3)
+    for code, words in enumerate(switches):
+        assert words[1:6] == [f"n{code}", f"t{code}", "vcm", "vss", "sg13_hv_nmos"]
+        assert words[6:] == ["w=50u", "l=0.45u", "ng=10"]
+    assert lines[-1] == ".ends dibiq_trim_string"
+
+
+def test_no_fingers_fails(tmp_path):
+    toolrun.assert_fails(run_tool("--r", R2, "--width", "10e-6", "--switch-fingers", "0",
+                                  "--netlist", tmp_path / "string.sp"), "--switch-fingers")
+    assert not (tmp_path / "string.sp").exists()

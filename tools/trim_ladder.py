@@ -2,6 +2,7 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import khn_size
 
@@ -47,6 +48,25 @@ def ladder(resistance, low, high, codes, switch, width):
     return values, lengths, drawn, taps
 
 
+def microns(value):
+    return f"{value * 1e6:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def netlist(lengths, width, switch_width, fingers, command):
+    codes = len(lengths)
+    taps = " ".join(f"t{code}" for code in range(codes))
+    lines = [f"* tapped r2 or r3 with its tap switches, written by {command}",
+             f".subckt dibiq_trim_string x vcm vss {taps}"]
+    previous = "x"
+    for code, length in enumerate(lengths):
+        lines.append(f"xp{code} {previous} n{code} vss rppd w={microns(width)} l={microns(length)} b=0")
+        previous = f"n{code}"
+    for code in range(codes):
+        lines.append(f"xs{code} n{code} t{code} vcm vss sg13_hv_nmos w={microns(switch_width)} l=0.45u ng={fingers}")
+    lines.append(".ends dibiq_trim_string")
+    return "\n".join(lines) + "\n"
+
+
 def positive(text):
     return khn_size.positive(text)
 
@@ -60,6 +80,9 @@ def parse(argv):
     parser.add_argument("--codes", type=int, default=32, help="number of codes (default 32)")
     parser.add_argument("--switch", type=float, default=0.0, help="on-resistance of a tap switch, Ohm (default 0)")
     parser.add_argument("--width", type=positive, required=True, help="drawn rppd width of the string, m")
+    parser.add_argument("--netlist", help="also write the string with its tap switches as a subcircuit to this file")
+    parser.add_argument("--switch-width", type=positive, default=40e-6, help="tap switch width, m (default 40e-6)")
+    parser.add_argument("--switch-fingers", type=int, default=8, help="tap switch fingers (default 8)")
     return parser.parse_args(argv)
 
 
@@ -72,6 +95,8 @@ def check(args):
         raise ValueError(f"--switch must be zero or more, got {args.switch:g}")
     if args.width < khn_size.MIN_WIDTH:
         raise ValueError(f"rppd width {args.width * 1e6:g} um is below the minimum of 0.5 um")
+    if args.switch_fingers < 1:
+        raise ValueError(f"--switch-fingers must be at least 1, got {args.switch_fingers}")
     if args.switch >= args.r * args.low:
         raise ValueError(f"switch of {args.switch:g} Ohm is not below code 0's {args.r * args.low:g} Ohm")
 
@@ -102,6 +127,9 @@ def main(argv=None):
     print(f"reset_error_pct = {100.0 * (taps[reset] / args.r - 1.0):.4f}")
     print(f"f0_step_max_pct = {max(steps):.4f}")
     print(f"head_share_max_pct = {100.0 * heads / min(drawn[1:]):.3f}")
+    if args.netlist:
+        command = "tools/trim_ladder.py " + " ".join(argv if argv is not None else sys.argv[1:])
+        Path(args.netlist).write_text(netlist(lengths, args.width, args.switch_width, args.switch_fingers, command))
     return 0
 
 
