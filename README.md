@@ -185,6 +185,8 @@ make plots      # the datasheet's curves from the extracted layout
 
 `.ci/run` installs the Python and Debian packages it uses, builds the layout and then calls `make test`. `make gmid` regenerates the gm/ID table.
 
+The f0 trim is not in the core yet. tools/trim_ladder.py sizes the tap ladder of R2 and R3 and writes cells/dibiq_trim_string.sp, and `signoff sim blocks/dibiq_blocks.toml BENCH --samples 0` runs the trim's block benches (tap_switch, trim_string) outside CI.
+
 ## Documents
 
 - doc/datasheet.rst is the datasheet: pins, operating conditions, electrical characteristics, typical curves and limits of use.
