@@ -17,7 +17,8 @@ build:
 layout:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/dibiq_core.py
-	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/dibiq_trim_string.py
+	@for cell in $(CELLS) dibiq_trim_string; do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
 
 # the model bench compiles its own copy, so a fault in the source is seen at every corner
 model:
@@ -25,7 +26,7 @@ model:
 	openvaf models/dvcc.va -o build/model/dvcc.osdi
 
 rules: layout
-	@for cell in dvcc dibiq_bias; do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
+	@for cell in dvcc dibiq_bias dibiq_trim_string; do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
 	@echo "dibiq_core:"; $(PYTHON) tools/rules.py build/gds/dibiq_core.gds --cell dibiq_core --dvcc dvcc
 
 doc/layout.png: layout tools/layout_png.py
