@@ -555,3 +555,51 @@ cells/dibiq_trim_string.sp is written by tools/trim_ladder.py (its first line gi
 At tt code 15 lies 0.42 % above the 7.958 kOhm of R2. The string is not in the core yet.
 
 layout/dibiq_trim_string.py draws the string alone, 246.7 by 31.2 um. xp0 is one strip along the top, the short pieces run back below it in order, all at 10 um width and one orientation, and the 32 switches sit in a row under their junctions with the vcm bus on Metal2 above them. ``signoff run signoff/dibiq_trim_string.toml`` (2026-12-25) found no DRC violation and an LVS match of 64 devices and 35 ports. Its first run failed rule V1.c1 at a Via1 of the vss tie that sat on the corner of the tie's Metal1. The vias were moved inside. On the extracted string the resistance at codes 0, 15 and 31 was 6.366, 7.992 and 10.186 kOhm at tt, 6.937, 8.705 and 11.092 at slow_cold, and 5.829, 7.317 and 9.324 at fast_hot, within 0.04 % of the schematic. The extraction carries wiring capacitance only (754 fF), so the Metal1 bridges between pieces are not in these figures.
+
+Tap-line level shifter
+----------------------
+
+cells/dibiq_shift.sp holds the two shifters from dvdd to VDD, dibiq_shift for every tap line but the reset code's and dibiq_shift_reset for that one, and dibiq_shift_detect, one for the core, whose output ok is high once dvdd is up. Each shifter is a latch of cascoded stacks in which no cascode gate rests on dvdd, with an output stack whose pull-down is weak, so a tap closes before the one it replaces opens. The block benches of blocks/dibiq_blocks.toml (shift_delay, shift_static, shift_power_up) load each output with 0.15 pF and drive the input from two sg13g2_inv_1 on dvdd (``signoff sim blocks/dibiq_blocks.toml BENCH --samples 0``, 2026-12-25, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - dibiq_shift closing (rise) (ns)
+     - 22.2
+     - 37.6
+     - 30.0
+     - 14.7
+   * - dibiq_shift_reset closing (rise) (ns)
+     - 23.5
+     - 36.0
+     - 33.3
+     - 16.9
+   * - dibiq_shift opening (fall) (ns)
+     - 73.6
+     - 84.2
+     - 132.7
+     - 72.1
+   * - detector current with dvdd up (nA)
+     - 317
+     - 263
+     - 183
+     - 356
+   * - largest shifter current from VDD or dvdd (nA)
+     - 0.2
+     - 0.2
+     - 0.2
+     - 3.0
+   * - largest MOS voltage (V)
+     - 3.35
+     - 3.04
+     - 3.06
+     - 3.65
+
+With dvdd absent the outputs read 0 V (dibiq_shift) and VDD (dibiq_shift_reset) at every corner, and when dvdd is lost while a line is high, the line falls and the reset line rises within 13 us. A helper run of the same benches with the mixed corners sf and fs at slow_cold and fast_hot, outside signoff, gave the same states. There the closest closing and opening edges were 50.2 ns against 63.6 ns (slow_cold, fs).
+
+The first cut held the dvdd-absent state with an off PMOS whose leakage was to outweigh that of the off input stack. It worked in runs without a shunt, but under signoff's 1e12 Ohm node shunt dibiq_shift read VDD with dvdd absent at tt, a closed tap. The leakage balance has no margin. Fix: the detector switches that PMOS on while dvdd is absent. The detector and that PMOS see the full supply from gate or drain to source, 3.65 V at fast_hot, over the 3.3 V rating. That is still open, and the shifters are not in the core.

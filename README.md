@@ -185,7 +185,7 @@ make plots      # the datasheet's curves from the extracted layout
 
 `.ci/run` installs the Python and Debian packages it uses, builds the layout and then calls `make test`. `make gmid` regenerates the gm/ID table.
 
-The f0 trim is not in the core yet. tools/trim_ladder.py sizes the tap ladder of R2 and R3 and writes cells/dibiq_trim_string.sp, and `signoff sim blocks/dibiq_blocks.toml BENCH --samples 0` runs the trim's block benches (tap_switch, trim_string) outside CI. layout/dibiq_trim_string.py draws one string with its 32 tap switches alone (246.7 by 31.2 um, Metal1 and Metal2 only), and signoff/dibiq_trim_string.toml checks its DRC, its LVS and its extracted resistance at code 15 in CI.
+The f0 trim is not in the core yet. tools/trim_ladder.py sizes the tap ladder of R2 and R3 and writes cells/dibiq_trim_string.sp, and `signoff sim blocks/dibiq_blocks.toml BENCH --samples 0` runs the trim's block benches (tap_switch, trim_string and the level shifters' shift_delay, shift_static and shift_power_up) outside CI. cells/dibiq_shift.sp is a first cut of the level shifters whose dvdd detector still overstresses its devices at 3.6 V. layout/dibiq_trim_string.py draws one string with its 32 tap switches alone (246.7 by 31.2 um, Metal1 and Metal2 only), and signoff/dibiq_trim_string.toml checks its DRC, its LVS and its extracted resistance at code 15 in CI.
 
 ## Documents
 
