@@ -600,6 +600,6 @@ cells/dibiq_shift.sp holds the two shifters from dvdd to VDD, dibiq_shift for ev
      - 3.06
      - 3.65
 
-With dvdd absent the outputs read 0 V (dibiq_shift) and VDD (dibiq_shift_reset) at every corner, and when dvdd is lost while a line is high, the line falls and the reset line rises within 13 us. A helper run of the same benches with the mixed corners sf and fs at slow_cold and fast_hot, outside signoff, gave the same states. There the closest closing and opening edges were 50.2 ns against 63.6 ns (slow_cold, fs).
+With dvdd absent the outputs read 0 V (dibiq_shift) and VDD (dibiq_shift_reset) at every corner, and when dvdd is lost while a line is high, that line reads 0 V and the reset line VDD 13 us later. Runs of the same decks outside signoff with the mixed MOS corners sf and fs at slow_cold and fast_hot gave the same states. There the closest closing and opening edges were 50.2 ns against 63.6 ns (slow_cold, fs).
 
 The first cut held the dvdd-absent state with an off PMOS whose leakage was to outweigh that of the off input stack. It worked in runs without a shunt, but under signoff's 1e12 Ohm node shunt dibiq_shift read VDD with dvdd absent at tt, a closed tap. The leakage balance has no margin. Fix: the detector switches that PMOS on while dvdd is absent. The detector and that PMOS see the full supply from gate or drain to source, 3.65 V at fast_hot, over the 3.3 V rating. That is still open, and the shifters are not in the core.
