@@ -1,6 +1,10 @@
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from dibiq_core import microns, subcircuits  # noqa: E402
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "dibiq_trim_string.sp")
 
@@ -27,21 +31,6 @@ DRAIN_BAR = (5.4, 5.8)
 HEAD = 0.43
 
 
-def pieces(path):
-    """(w, l) in um of xp0 ... xp31, and the switch sizes, from the schematic"""
-    found = {}
-    with open(path) as deck:
-        for line in deck:
-            words = line.split()
-            if words and words[0].startswith(("xp", "xs")):
-                found[words[0]] = {key: value for key, value in (word.split("=") for word in words if "=" in word)}
-    return found
-
-
-def microns(value):
-    return float(value.rstrip("u"))
-
-
 def snap(value):
     return round(value / 0.005) * 0.005
 
@@ -49,7 +38,7 @@ def snap(value):
 def draw(layout):
     top = layout.create_cell("dibiq_trim_string")
     layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-    devices = pieces(SCHEMATIC)
+    devices = subcircuits(SCHEMATIC)["dibiq_trim_string"]
     width = microns(devices["xp0"]["w"])
     lengths = [microns(devices[f"xp{k}"]["l"]) for k in range(TAPS)]
     switch = devices["xs0"]
