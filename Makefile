@@ -80,16 +80,19 @@ crossings: build layout
 WINDOW_CORNERS := tt:1.6:1.7 slow_cold:1.45:1.55 slow_hot:1.45:1.55 fast_hot:1.75:1.85
 
 window: build layout
-	@mkdir -p build/window; status=0; \
+	@mkdir -p build/window; rm -f build/window/*.log; status=0; \
 	for case in $(WINDOW_CORNERS); do \
 		IFS=: read corner low high <<< "$$case"; \
-		$(SIGNOFF) sim signoff/dibiq.toml window --corner $$corner --samples 0 --at iref=9e-6,11e-6 --at freq=1e5,6e5 \
-			> build/window/$$corner-iref.log 2>&1 || status=1; \
-		$(SIGNOFF) sim signoff/dibiq.toml window --corner $$corner --samples 0 --at iref=1e-5 --at freq=1e5,6e5 --at vcm=$$low,$$high \
-			> build/window/$$corner-vcm.log 2>&1 || status=1; \
+		for bench in window:1e5 window600k:6e5; do \
+			IFS=: read name freq <<< "$$bench"; \
+			$(SIGNOFF) sim signoff/dibiq.toml $$name --corner $$corner --samples 0 --at iref=9e-6,11e-6 --at freq=$$freq \
+				> build/window/$$corner-$$name-iref.log 2>&1 || status=1; \
+			$(SIGNOFF) sim signoff/dibiq.toml $$name --corner $$corner --samples 0 --at iref=1e-5 --at freq=$$freq --at vcm=$$low,$$high \
+				> build/window/$$corner-$$name-vcm.log 2>&1 || status=1; \
+		done; \
 		$(SIGNOFF) sim signoff/dibiq.toml window_stab --corner $$corner --samples 0 --at iref=9e-6,1e-5,11e-6 \
 			> build/window/$$corner-stab.log 2>&1 || status=1; \
-		grep -hE "^window" build/window/$$corner-iref.log build/window/$$corner-vcm.log build/window/$$corner-stab.log; \
+		grep -hE "^window" build/window/$$corner-*.log; \
 	done; exit $$status
 
 # datasheet curves from the extracted layout; each run empties its spec folder, so its file is copied out first

@@ -415,7 +415,7 @@ Only the nets inside the DVCCs bring the Newton iteration home without gmin step
 Operating window
 ----------------
 
-A reference current made from a bandgap voltage across an untrimmed rppd resistor spreads about +/-10 % with the kit's sheet-resistance corners. The window testbenches (window and window_stab in signoff/dibiq.toml) take IREF, VCM and the input frequency from the row. The commands of ``make window`` were run on 2026-12-25 on the extracted core at the four locked corners, each corner in its own copy of the tree. The THD figures are in dBc, at 0.8 Vpp, with VCM at VDD/2 where IREF moves and IREF at 10 uA where VCM moves.
+A reference current made from a bandgap voltage across an untrimmed rppd resistor spreads about +/-10 % with the kit's sheet-resistance corners. The window testbenches (window, window600k and window_stab in signoff/dibiq.toml) take IREF, VCM and the input frequency from the row. window and window600k run one deck and differ only in the gain band that their reader accepts, that of thd at 100 kHz and that of thd600k. The runs below were made on 2026-12-25 on the extracted core at the four locked corners, each corner in its own copy of the tree, with the commands that ``make window`` now runs, except that both frequencies then ran as one window bench whose reader accepted -6 to 3 dB of gain. The band does not change a THD figure, and every gain read lay within the narrower band of its frequency (-0.007 to -0.001 dB at 100 kHz). The THD figures are in dBc, at 0.8 Vpp, with VCM at VDD/2 where IREF moves and IREF at 10 uA where VCM moves.
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +483,7 @@ Trim ladder and tap switch
 
 The trim of R2 and R3 is not in the core yet. Its ladder comes from tools/trim_ladder.py. At 7.96 kOhm, 32 codes from 0.80 to 1.28 of nominal and a 10 um wide string, the f0 step is 1.505 % and code 15 lies 0.43 % above nominal, so code 15 is the reset code. Codes 1 to 31 each add a piece of 97 to 153 Ohm, 3.5 to 5.6 um long, whose two heads are 4.6 to 7.2 % of it. At 1 um width the pieces would be about 0.1 um long, below the rppd minimum, and the tool refuses that width.
 
-The tap switch was measured with benches/blocks/tap_switch.sp (``signoff sim blocks/dibiq_blocks.toml tap_switch`` and the same deck run directly with ngspice at the four corners, 2026-12-25). Every device has L = 0.45 um, its gate at VDD and both ends at VCM.
+The tap switch was measured with benches/blocks/tap_switch.sp (``signoff sim blocks/dibiq_blocks.toml tap_switch`` and the same deck run directly with ngspice at the four corners, 2026-12-25), on schematic devices. Every device has L = 0.45 um, its gate at VDD and both ends at VCM.
 
 .. list-table::
    :header-rows: 1
@@ -602,4 +602,4 @@ cells/dibiq_shift.sp holds the two shifters from dvdd to VDD, dibiq_shift for ev
 
 With dvdd absent the outputs read 0 V (dibiq_shift) and VDD (dibiq_shift_reset) at every corner, and when dvdd is lost while a line is high, that line reads 0 V and the reset line VDD 13 us later. Runs of the same decks outside signoff with the mixed MOS corners sf and fs at slow_cold and fast_hot gave the same states. There the closest closing and opening edges were 50.2 ns against 63.6 ns (slow_cold, fs).
 
-The first cut held the dvdd-absent state with an off PMOS whose leakage was to outweigh that of the off input stack. It worked in runs without a shunt, but under signoff's 1e12 Ohm node shunt dibiq_shift read VDD with dvdd absent at tt, a closed tap. The leakage balance has no margin. Fix: the detector switches that PMOS on while dvdd is absent. The detector and that PMOS see the full supply from gate or drain to source, 3.65 V at fast_hot, over the 3.3 V rating. That is still open, and the shifters are not in the core.
+The first cut held the dvdd-absent state with an off PMOS whose leakage was to outweigh that of the off input stack. It worked in runs without a shunt, but under signoff's 1e12 Ohm node shunt dibiq_shift read VDD with dvdd absent at tt, a closed tap. The leakage balance has no margin. Fix: the detector switches that PMOS on while dvdd is absent. Two sizes of that first cut were also set by failures and are kept: at fast_hot with fast NMOS and slow PMOS the 1 um leak device lost to the off input stack (it was widened to 8 um, and is now the 1 um switched device), and at slow_cold with fast NMOS and slow PMOS the output closed in 48.6 ns but opened in 34.6 ns, so the output pull-down was lengthened from 3 um to 6 um. The detector and that PMOS see the full supply from gate or drain to source, 3.65 V at fast_hot, over the 3.3 V rating. That is still open, and the shifters are not in the core.

@@ -159,7 +159,7 @@ Each bench in benches/ is a plain ngspice deck, and each prints the figures of i
 | recovery_overload | two cores, VIN held at 0.2 V and at VDD - 0.2 V through 1 kOhm for 20 us, then 100 kHz 0.8 Vpp; gain over two periods from 20 us after the release | recovery_low_gain_db, recovery_high_gain_db |
 | recovery_iref | IREF off for 20 us, then VIN stepped by 100 mV 5 us after it returns; no figure unless LP ends within 10 mV of VIN | iref_recovery_us |
 | device_voltage | 100 kHz 0.8 Vpp in steady state at 3.6 V and VCM 1.8 V; tools/devvolt.py takes every MOS from ngspice's device listing | device_v_max |
-| window | one core with IREF, VCM and the input frequency taken from the row, 0.8 Vpp, two periods or 6.7 us to settle and five measured | thd_dbc |
+| window, window600k | one deck: one core with IREF, VCM and the input frequency taken from the row, 0.8 Vpp, two periods or 6.7 us to settle and five measured; no figure unless the gain is within -1 to 1 dB (window, 100 kHz) or -6 to 3 dB (window600k, 600 kHz), as in thd and thd600k | thd_dbc |
 | window_stab | DVCC1 at its largest X current in either direction, loaded as in stab, on a bias block fed with IREF taken from the row | pm_xpeak_source_deg, pm_xpeak_sink_deg |
 | model | tools/model_bench.py: the DVCC block runs of benches/model/ at the corner, the fit of the model parameters, then the ac and the 100 kHz 0.8 Vpp transient of the model filter and of the transistor filter (the extracted core) | model_f0_mhz, model_q, transistor_f0_mhz, transistor_q, f0_error_pct, q_error_pct, model_thd_dbc, transistor_thd_dbc, thd_error_db, with HD2 and HD3 of each |
 
