@@ -554,7 +554,7 @@ cells/dibiq_trim_string.sp is written by tools/trim_ladder.py (its first line gi
 
 At tt code 15 lies 0.42 % above the 7.958 kOhm of R2. The string is not in the core yet.
 
-layout/dibiq_trim_string.py draws the string alone, 246.7 by 31.2 um. xp0 is one strip along the top, the short pieces run back below it in order, all at 10 um width and one orientation, and the 32 switches sit in a row under their junctions with the vcm bus on Metal2 above them. ``signoff run signoff/dibiq_trim_string.toml`` (2026-12-25) found no DRC violation and an LVS match of 64 devices and 35 ports. Its first run failed rule V1.c1 at a Via1 of the vss tie that sat on the corner of the tie's Metal1. The vias were moved inside. On the extracted string the resistance at codes 0, 15 and 31 was 6.366, 7.992 and 10.186 kOhm at tt, 6.937, 8.705 and 11.092 at slow_cold, and 5.829, 7.317 and 9.324 at fast_hot, within 0.04 % of the schematic. The extraction carries wiring capacitance only (754 fF), so the Metal1 bridges between pieces are not in these figures.
+layout/dibiq_trim_string.py draws the string alone, 246.7 by 31.2 um. xp0 is one strip along the top, the short pieces run back below it in order, all at 10 um width and one orientation, and the 32 switches sit in a row under their junctions with the vcm bus on Metal2 above them. ``signoff run signoff/dibiq_trim_string.toml`` (2026-12-25) found no DRC violation and an LVS match of 64 devices and 35 ports. Its first run failed rule V1.c1 at a Via1 of the vss tie that sat on the corner of the tie's Metal1. The vias were moved inside. On the extracted string the resistance at codes 0, 15 and 31 was 6.366, 7.992 and 10.186 kOhm at tt, 6.937, 8.705 and 11.092 at slow_cold, and 5.829, 7.317 and 9.324 at fast_hot, within 0.04 % of the schematic. The extraction carries wiring capacitance only (754 fF), so the Metal1 bridges between pieces are not in these figures. The string is now listed with its layout in signoff/dibiq.toml, so the trim_string block bench simulates the extracted string.
 
 Tap-line level shifter
 ----------------------
