@@ -13,11 +13,15 @@ build:
 	$(PYTHON) -m py_compile tools/*.py
 	test -s tools/gmid_sg13_hv.csv
 
+# the kit's pcell library writes its preprocessed modules under one fixed name in the temp folder and deletes them,
+# so klayout runs in parallel (the fault builds) get a temp folder each
+klayout_run = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t $(1); status=$$?; rm -rf $$tmp; exit $$status
+
 # the core's script draws its children into its own layout and writes every cell
 layout:
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/dibiq_core.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds -r layout/dibiq_trim_string.py
+	$(call klayout_run,-rd gds=build/gds -r layout/dibiq_core.py)
+	$(call klayout_run,-rd gds=build/gds -r layout/dibiq_trim_string.py)
 	@for cell in $(CELLS) dibiq_trim_string; do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
 
 # the model bench compiles its own copy, so a fault in the source is seen at every corner
@@ -30,7 +34,7 @@ rules: layout
 	@echo "dibiq_core:"; $(PYTHON) tools/rules.py build/gds/dibiq_core.gds --cell dibiq_core --dvcc dvcc
 
 doc/layout.png: layout tools/layout_png.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -t -rd gds=build/gds/dibiq_core.gds -rd png=$@ -r tools/layout_png.py
+	$(call klayout_run,-rd gds=build/gds/dibiq_core.gds -rd png=$@ -r tools/layout_png.py)
 
 sim: build
 	$(SIGNOFF) sim signoff/dibiq.toml ac --corner tt

@@ -320,6 +320,11 @@ C1's fifth unit
 
 C1 had a fifth unit, 21.3 um square, for the 1 pF that LP's load adds to C2, 0.684 pF with the kit's area and perimeter terms. Q read 0.702 to 0.704 at every corner. In the extracted core at tt, the C2 units, the 1 pF load and 180 fF of wiring sit on LP. The C1 units, 194 fF of wiring and the 50 fF pin load sit on BP, which also carries one more Y input than LP. In a scratch copy of the ac deck of the signoff run at tt, 0.2, 0.3 and 0.4 pF more on BP gave Q of 0.7064, 0.7082 and 0.7100, 0.018 per pF, so BP was 0.24 pF short. Fix: the unit is 21.3 um by 28.8 um, 0.924 pF, taller than before to keep clear of the X caps' wires. ``signoff run signoff/dibiq.toml`` then reads Q = 0.7072 at tt and 0.706 to 0.709 over the four corners, with f0 0.6 % lower (0.995 MHz at tt). The schematic, which has no wiring, reads Q of 0.709 to 0.711.
 
+Layout build of the fault runs
+------------------------------
+
+A CI run failed with fault r4_as_r1 reported as not built. Its ``make layout`` had stopped in the kit's PCell library with FileNotFoundError on /tmp/rfnmosHV_code_pre.py. The library writes each preprocessed PCell module to the temp folder under a fixed name, loads it and deletes it, and signoff builds the two faults at the same time, so one KLayout run deleted the other's file. Eight KLayout runs of layout/dibiq_trim_string.py started together, three times over, failed once in 24. Fix: the Makefile gives every KLayout run a temp folder of its own (TMPDIR from mktemp). With it, 32 such runs in four groups of eight all passed.
+
 Testbench CPU time
 ------------------
 
