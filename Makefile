@@ -3,11 +3,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS := dvcc dibiq_bias dibiq_core
+CELLS := dvcc dibiq_bias dibiq_trim_string dibiq_filter dibiq_shift dibiq_shift_reset dibiq_shift_detect dibiq_core
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build layout model rules sim test pytest signoff gmid crossings window plots sweeps offset-budget clean
+.PHONY: build layout extract model rules sim test pytest signoff gmid crossings window plots sweeps offset-budget clean
 
 build:
 	$(PYTHON) -m py_compile tools/*.py
@@ -21,8 +21,13 @@ klayout_run = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(K
 layout:
 	@mkdir -p build/gds
 	$(call klayout_run,-rd gds=build/gds -r layout/dibiq_core.py)
-	$(call klayout_run,-rd gds=build/gds -r layout/dibiq_trim_string.py)
-	@for cell in $(CELLS) dibiq_trim_string; do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
+	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
+
+# magic writes one device a finger, so signoff/dibiq.toml simulates the netlists with the fingers merged
+extract: layout
+	$(SIGNOFF) extract signoff/dibiq_core.toml
+	@mkdir -p build/merged
+	@for cell in $(CELLS); do $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # the model bench compiles its own copy, so a fault in the source is seen at every corner
 model:
@@ -30,7 +35,8 @@ model:
 	openvaf models/dvcc.va -o build/model/dvcc.osdi
 
 rules: layout
-	@for cell in dvcc dibiq_bias dibiq_trim_string; do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
+	@for cell in dvcc dibiq_bias dibiq_trim_string dibiq_shift dibiq_shift_reset dibiq_shift_detect; do echo "$$cell:"; $(PYTHON) tools/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
+	@echo "dibiq_filter:"; $(PYTHON) tools/rules.py build/gds/dibiq_filter.gds --cell dibiq_filter --dvcc dvcc
 	@echo "dibiq_core:"; $(PYTHON) tools/rules.py build/gds/dibiq_core.gds --cell dibiq_core --dvcc dvcc
 
 doc/layout.png: layout tools/layout_png.py
@@ -45,7 +51,7 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole even after a failed one, and the target fails at the end
-signoff: build layout model
+signoff: build layout extract model
 	@mkdir -p build; status=0; \
 	for config in $(RUNS); do \
 		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).log; \
@@ -69,7 +75,7 @@ CROSSING_CASES := \
 	crossings/dibiq_crossings.toml:slow_low_rc:3.0:1.5 \
 	crossings/dibiq_crossings.toml:fast_high_rc:3.6:1.8
 
-crossings: build layout
+crossings: build extract
 	@mkdir -p build/crossings; status=0; \
 	for case in $(CROSSING_CASES); do \
 		IFS=: read config corner supply mid <<< "$$case"; \
@@ -83,7 +89,7 @@ crossings: build layout
 # both ends of iref and of vcm at every locked corner, outside ci; the ci rows take each end where it binds
 WINDOW_CORNERS := tt:1.6:1.7 slow_cold:1.45:1.55 slow_hot:1.45:1.55 fast_hot:1.75:1.85
 
-window: build layout
+window: build extract
 	@mkdir -p build/window; rm -f build/window/*.log; status=0; \
 	for case in $(WINDOW_CORNERS); do \
 		IFS=: read corner low high <<< "$$case"; \
@@ -104,7 +110,7 @@ PLOT_AC_CORNERS := tt slow_cold fast_hot
 PLOT_NOISE_CORNERS := tt slow_hot
 PLOT_RUNS := $(foreach c,$(PLOT_AC_CORNERS),ac:$(c):ac.txt) $(foreach c,$(PLOT_NOISE_CORNERS),noise:$(c):noise.txt) startup:tt:startup.txt
 
-plots: layout
+plots: extract
 	@mkdir -p build/plots doc; \
 	for run in $(PLOT_RUNS); do \
 		IFS=: read bench corner file <<< "$$run"; \
@@ -124,7 +130,7 @@ plots: layout
 SWEEP_CORNERS := tt slow_cold slow_hot fast_hot
 SWEEP_RUN := build/signoff/dibiq_sweeps.sim.sweep/spec/sweep
 
-sweeps: layout
+sweeps: extract
 	@mkdir -p build/sweeps doc; rm -f build/sweeps/failed build/sweeps/thd.csv build/sweeps/compare.csv; status=0; \
 	for corner in $(SWEEP_CORNERS); do \
 		rm -f build/sweeps/sweep-$$corner.csv build/sweeps/compare-$$corner.csv; \
@@ -149,7 +155,7 @@ OFFSET_VIEWS ?= extracted schematic
 OFFSET_RUN := build/signoff/dibiq_offset.sim.offset_budget/spec/offset_budget/tt
 OFFSET_FILES := offset_budget.csv offset_groups.csv offset_budget.md
 
-offset-budget: layout
+offset-budget: extract
 	@mkdir -p build/offset; \
 	for view in $(OFFSET_VIEWS); do \
 		case $$view in extracted) flag= ;; schematic) flag=--schematic ;; *) echo "unknown view $$view"; exit 1 ;; esac; \

@@ -1,7 +1,9 @@
 dibiq recovery after iref is lost and returns, then a 100 mv input step
 
-xcore vin lp bp hp vcm iref vdd vss dibiq_core
-.include cells/dibiq_core.sp
+xcore vin lp bp hp vcm iref vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+.include cells/dibiq_filter.sp
 
 * supply and mid-rail ramp in 10 us, iref off from 15 to 35 us
 vdd vdd 0 pwl(0 0 10u {vdd})

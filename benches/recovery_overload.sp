@@ -1,8 +1,12 @@
 dibiq recovery from an input held at either rail, then the 100 khz signal
 
-xlow vinl lpl bpl hpl vcm iref vdd vss dibiq_core
-xhigh vinh lph bph hph vcm iref2 vdd vss dibiq_core
-.include cells/dibiq_core.sp
+xlow vinl lpl bpl hpl vcm iref vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+xhigh vinh lph bph hph vcm iref2 vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+.include cells/dibiq_filter.sp
 
 * supply, mid-rail and references ramp in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})

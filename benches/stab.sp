@@ -1,6 +1,6 @@
 dibiq x-loop stability of each dvcc with the loads of its place, tian probe between x and xs
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * dvcc1 to dvcc4 with their x resistors and z loads, inputs held at mid-rail
 xbias iref vbt vbp vbpc vbnc vdd vss dibiq_bias
@@ -9,8 +9,12 @@ xdvcc2 vcm vcm x2 xs2 z2 vcm vbt vbp vbpc vbnc vdd vss dvcc
 xdvcc3 vcm vcm x3 xs3 z3 vcm vbt vbp vbpc vbnc vdd vss dvcc
 xdvcc4 vcm vcm x4 xs4 z4 vcm vbt vbp vbpc vbnc vdd vss dvcc
 xx1 x1 vcm vss dibiq_x1load
-xx2 x2 vcm vss dibiq_xload
-xx3 x3 vcm vss dibiq_xload
+xx2 x2 vcm vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_xtrim
+xx3 x3 vcm vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_xtrim
 xx4 x4 vcm vss dibiq_xload
 
 * dvcc1 again at the largest x current of the benches, 0.35 v across r1 either way
@@ -22,10 +26,10 @@ xx5 x5 vcm vss dibiq_x1load
 xx6 x6 vcm vss dibiq_x1load
 
 * x-node wiring of the drawn core outside the dvcc, from the extraction of
-* signoff run signoff/dibiq_core.toml of 2026-12-25, x less the dvcc's own x and xs
+* signoff sim signoff/dibiq_filter.toml ac of 2026-12-25, x less the dvcc's own x and xs
 xw1 x1 vss cparasitic c=21f
-xw2 x2 vss cparasitic c=51f
-xw3 x3 vss cparasitic c=42f
+xw2 x2 vss cparasitic c=65f
+xw3 x3 vss cparasitic c=44f
 xw4 x4 vss cparasitic c=30f
 xw5 x5 vss cparasitic c=21f
 xw6 x6 vss cparasitic c=21f

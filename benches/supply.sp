@@ -1,7 +1,9 @@
 dibiq idle supply current from vdd
 
-xcore vin lp bp hp vcm iref vdd vss dibiq_core
-.include cells/dibiq_core.sp
+xcore vin lp bp hp vcm iref vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+.include cells/dibiq_filter.sp
 
 * supply, mid-rail and reference ramp in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})

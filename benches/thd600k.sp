@@ -1,7 +1,9 @@
 dibiq thd at 600 khz (0.6 f0), 0.8 vpp about mid-rail
 
-xcore vin lp bp hp vcm iref vdd vss dibiq_core
-.include cells/dibiq_core.sp
+xcore vin lp bp hp vcm iref vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+.include cells/dibiq_filter.sp
 
 * supplies and reference
 vdd vdd 0 dc {vdd}

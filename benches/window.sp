@@ -1,7 +1,9 @@
 dibiq thd at the edges of the operating window, iref, vcm and the input frequency from the row
 
-xcore vin lp bp hp vcm iref vdd vss dibiq_core
-.include cells/dibiq_core.sp
+xcore vin lp bp hp vcm iref vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+.include cells/dibiq_filter.sp
 
 * two periods or 6.7 us to settle, five measured periods, 200 points a period or 20 ns
 .param tsettle={max(6.67u, 2/freq)}

@@ -1,6 +1,6 @@
 dibiq x-loop margin of dvcc1 at its largest x current, iref from the row
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * dvcc1 with 0.35 v across r1 either way, its x and z loads as in the stab bench
 xbias iref vbt vbp vbpc vbnc vdd vss dibiq_bias

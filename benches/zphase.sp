@@ -1,6 +1,6 @@
 dibiq phase of i(z) over v(y1) - v(y2) of each dvcc at 1 mhz, with the x resistor of its place
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 xbias iref vbt vbp vbpc vbnc vdd vss dibiq_bias
 xdvcc1 y1 vcm x1 x1 z1 vcm vbt vbp vbpc vbnc vdd vss dvcc
@@ -8,15 +8,19 @@ xdvcc2 y2 vcm x2 x2 z2 vcm vbt vbp vbpc vbnc vdd vss dvcc
 xdvcc3 y3 vcm x3 x3 z3 vcm vbt vbp vbpc vbnc vdd vss dvcc
 xdvcc4 vcm y4 x4 x4 z4 vcm vbt vbp vbpc vbnc vdd vss dvcc
 xx1 x1 vcm vss dibiq_x1load
-xx2 x2 vcm vss dibiq_xload
-xx3 x3 vcm vss dibiq_xload
+xx2 x2 vcm vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_xtrim
+xx3 x3 vcm vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_xtrim
 xx4 x4 vcm vss dibiq_xload
 
 * x-node wiring of the drawn core outside the dvcc, from the extraction of
-* signoff run signoff/dibiq_core.toml of 2026-12-25, x less the dvcc's own x and xs
+* signoff sim signoff/dibiq_filter.toml ac of 2026-12-25, x less the dvcc's own x and xs
 xw1 x1 vss cparasitic c=21f
-xw2 x2 vss cparasitic c=51f
-xw3 x3 vss cparasitic c=42f
+xw2 x2 vss cparasitic c=65f
+xw3 x3 vss cparasitic c=44f
 xw4 x4 vss cparasitic c=30f
 
 * z into a mid-rail ammeter

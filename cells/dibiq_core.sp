@@ -1,55 +1,45 @@
-* dibiq filter core, variant c khn biquad of four dvccs
-.subckt dibiq_core vin lp bp hp vcm iref vdd vss
+* dibiq core: the filter and one level shifter a tap line, tap0 to tap31 from the trim register on dvdd
+* tap15 is the reset code's line and is active low; every other line closes its tap when high
+.subckt dibiq_core vin lp bp hp vcm iref vdd vss dvdd
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
+xfilter vin lp bp hp vcm iref vdd vss
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31
++ dibiq_filter
 
-xbias iref vbt vbp vbpc vbnc vdd vss dibiq_bias
+* dvdd detector and cascode bias, shared by the row
+xdetect nok vb vcm dvdd vdd vss dibiq_shift_detect
 
-* input summer, first and second integrator, damping
-xdvcc1 vin lp x1 x1 hp vcm vbt vbp vbpc vbnc vdd vss dvcc
-xdvcc2 hp vcm x2 x2 bp vcm vbt vbp vbpc vbnc vdd vss dvcc
-xdvcc3 bp vcm x3 x3 lp vcm vbt vbp vbpc vbnc vdd vss dvcc
-xdvcc4 vcm bp x4 x4 hp vcm vbt vbp vbpc vbnc vdd vss dvcc
-
-* x resistors with their phase caps, r5, c1 and c2
-xx1 x1 vcm vss dibiq_x1load
-xx2 x2 vcm vss dibiq_xload
-xx3 x3 vcm vss dibiq_xload
-xx4 x4 vcm vss dibiq_xload
-xhp hp vcm vss dibiq_hpload
-xc1 bp vss dibiq_c1
-xc2 lp vss dibiq_c2
+* tap-line level shifters, the reset code's closed with dvdd absent
+xshift0 tap0 g0 nok vb vcm dvdd vdd vss dibiq_shift
+xshift1 tap1 g1 nok vb vcm dvdd vdd vss dibiq_shift
+xshift2 tap2 g2 nok vb vcm dvdd vdd vss dibiq_shift
+xshift3 tap3 g3 nok vb vcm dvdd vdd vss dibiq_shift
+xshift4 tap4 g4 nok vb vcm dvdd vdd vss dibiq_shift
+xshift5 tap5 g5 nok vb vcm dvdd vdd vss dibiq_shift
+xshift6 tap6 g6 nok vb vcm dvdd vdd vss dibiq_shift
+xshift7 tap7 g7 nok vb vcm dvdd vdd vss dibiq_shift
+xshift8 tap8 g8 nok vb vcm dvdd vdd vss dibiq_shift
+xshift9 tap9 g9 nok vb vcm dvdd vdd vss dibiq_shift
+xshift10 tap10 g10 nok vb vcm dvdd vdd vss dibiq_shift
+xshift11 tap11 g11 nok vb vcm dvdd vdd vss dibiq_shift
+xshift12 tap12 g12 nok vb vcm dvdd vdd vss dibiq_shift
+xshift13 tap13 g13 nok vb vcm dvdd vdd vss dibiq_shift
+xshift14 tap14 g14 nok vb vcm dvdd vdd vss dibiq_shift
+xshift15 tap15 g15 nok vb vcm dvdd vdd vss dibiq_shift_reset
+xshift16 tap16 g16 nok vb vcm dvdd vdd vss dibiq_shift
+xshift17 tap17 g17 nok vb vcm dvdd vdd vss dibiq_shift
+xshift18 tap18 g18 nok vb vcm dvdd vdd vss dibiq_shift
+xshift19 tap19 g19 nok vb vcm dvdd vdd vss dibiq_shift
+xshift20 tap20 g20 nok vb vcm dvdd vdd vss dibiq_shift
+xshift21 tap21 g21 nok vb vcm dvdd vdd vss dibiq_shift
+xshift22 tap22 g22 nok vb vcm dvdd vdd vss dibiq_shift
+xshift23 tap23 g23 nok vb vcm dvdd vdd vss dibiq_shift
+xshift24 tap24 g24 nok vb vcm dvdd vdd vss dibiq_shift
+xshift25 tap25 g25 nok vb vcm dvdd vdd vss dibiq_shift
+xshift26 tap26 g26 nok vb vcm dvdd vdd vss dibiq_shift
+xshift27 tap27 g27 nok vb vcm dvdd vdd vss dibiq_shift
+xshift28 tap28 g28 nok vb vcm dvdd vdd vss dibiq_shift
+xshift29 tap29 g29 nok vb vcm dvdd vdd vss dibiq_shift
+xshift30 tap30 g30 nok vb vcm dvdd vdd vss dibiq_shift
+xshift31 tap31 g31 nok vb vcm dvdd vdd vss dibiq_shift
 .ends dibiq_core
-
-* x node of dvcc1: r1 and its phase cap
-* z copies the cap current, a lead of w r c against the x-loop lag at f0, so r1 with its larger r needs less cap
-.subckt dibiq_x1load x vcm vss
-xr x vcm vss rppd w=1u l=43.53u b=0 $ 11.25 kohm from tools/khn_size.py at 20 pf
-xcx x vss cap_cmim w=3u l=3u
-.ends dibiq_x1load
-
-* x node of dvcc2 to dvcc4: r2, r3 or r4 and its phase cap
-.subckt dibiq_xload x vcm vss
-xr x vcm vss rppd w=1u l=30.7u b=0 $ 7.96 kohm from tools/khn_size.py at 20 pf
-xcx x vss cap_cmim w=15.6u l=15.6u
-.ends dibiq_xload
-
-* r5 on hp
-.subckt dibiq_hpload hp vcm vss
-xr5 hp vcm vss rppd w=1u l=43.53u b=0 $ 11.25 kohm, equal to r1
-.ends dibiq_hpload
-
-* c1 on bp, four units of c2's size and one for what lp has beyond them
-.subckt dibiq_c1 bp vss
-xa bp vss cap_cmim w=56u l=56u
-xb bp vss cap_cmim w=56u l=56u
-xc bp vss cap_cmim w=56u l=56u
-xd bp vss cap_cmim w=56u l=56u
-xe bp vss cap_cmim w=21.3u l=28.8u $ 0.92 pf from the extracted node totals: lp's 1 pf load less what bp has beyond lp in wiring, pin load and its third y
-.ends dibiq_c1
-
-* c2 on lp, four units
-.subckt dibiq_c2 lp vss
-xa lp vss cap_cmim w=56u l=56u
-xb lp vss cap_cmim w=56u l=56u
-xc lp vss cap_cmim w=56u l=56u
-xd lp vss cap_cmim w=56u l=56u
-.ends dibiq_c2

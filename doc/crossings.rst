@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest benches (ac, stab, zphase, supply, startup) were run once on the extracted layout, outside CI, at the crossings of process, supply, temperature and passives that the locked corners leave out. VCM was set to half the supply in every case. ``make crossings`` repeats the runs and writes its logs to build/crossings/. The cases with a process, resistor or capacitor corner outside the locked set are defined in crossings/dibiq_crossings.toml.
 
-The figures below are from the extracted layout in the ``make crossings`` run of 2026-12-25, in which the filter testbenches simulate the extracted core and the stab and zphase testbenches the extracted DVCC with the core's X loads.
+The figures below are from the extracted layout in the ``make crossings`` run of 2026-12-25, in which the filter testbenches simulate the extracted core and the stab and zphase testbenches the extracted DVCC with the core's X loads. That run came before R2 and R3 became tapped strings with their switches and shifters, and it has not been repeated since.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ DIBIQ datasheet
 Description
 -----------
 
-DIBIQ is a continuous-time second-order low-pass filter with f0 = 1 MHz and Q = 0.707. It sits in the voltage and current sense paths of a PMIC and removes buck-converter switching ripple ahead of the housekeeping ADC. Its input drives only a gate, so the sense network sees a high impedance. The filter has no f0 trim.
+DIBIQ is a continuous-time second-order low-pass filter with f0 = 1 MHz and Q = 0.707. It sits in the voltage and current sense paths of a PMIC and removes buck-converter switching ripple ahead of the housekeeping ADC. Its input drives only a gate, so the sense network sees a high impedance. f0 is trimmed once at final test through a 5-bit code that taps R2 and R3 together, and the code is held by a trim register on the logic supply dvdd.
 
 The filter is the Kerwin-Huelsman-Newcomb state-variable biquad built from four differential voltage current conveyors (DVCCs). It is variant C of Table I in "Kerwin-Huelsman-Newcomb Filters Using DVCCs" (Section II), the variant in which LP, BP and HP all have positive polarity. Every capacitor returns to VSS and every resistor to the mid-rail node VCM. A bias block derives the gate lines of the four DVCCs from a 10 uA reference current. DIBIQ is designed on IHP SG13G2 with sg13_hv MOS, rppd resistors and cap_cmim capacitors, for one 3.0 to 3.6 V supply from -40 to 105 C. The drawn core measures 405.5 x 236.2 um.
 
@@ -152,6 +152,14 @@ Pins
      - supply
      - ground, the return of C1, C2 and the X-node caps
      - 0 V
+   * - dvdd
+     - supply
+     - logic supply of the trim register; the shifters take it as their input level
+     - 1.08 to 1.32 V, may arrive after VDD
+   * - tap0 to tap31
+     - input
+     - tap lines from the trim register; tap15 (the reset code) closes its tap when low, every other line when high
+     - 0 or dvdd, one line active
 
 Operating conditions
 --------------------
@@ -189,6 +197,12 @@ Operating conditions
      - 105
      - C
      -
+   * - dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     - may be absent; the reset code's tap is closed then
    * - LP load
      -
      - 1
@@ -217,7 +231,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25, and the model rows are from the model bench of the same run. In that run the filter testbenches simulate the extracted core, and the stab and zphase testbenches simulate the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. In the source column, extracted means this run. Min and max are the least and greatest values over the four locked corners below, and typ is the value at tt.
+Every figure in this section is from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25, and the model rows are from the model bench of the same run. In that run the filter testbenches simulate the extracted filter with the tap-switch gates at the reset code (the whole core where a row says so), with the fingers of each device merged, and the stab and zphase testbenches simulate the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. In the source column, extracted means this run. Min and max are the least and greatest values over the four locked corners below, and typ is the value at tt.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +284,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - source
    * - lp_f0
      - frequency of the dominant LP pole pair, untrimmed
-     - 0.827
-     - 0.995
-     - 1.220
+     - 0.830
+     - 0.998
+     - 1.222
      - 0.65 to 1.35
      - MHz
      - met
@@ -280,7 +294,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - q
      - quality factor of the dominant LP pole pair
      - 0.706
-     - 0.707
+     - 0.708
      - 0.709
      - 0.60 to 0.85
      -
@@ -297,25 +311,25 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - atten_10m
      - attenuation from VIN to LP at 10 MHz
-     - 33.7
-     - 36.7
-     - 39.3
+     - 33.8
+     - 36.9
+     - 39.5
      - at least 30
      - dB
      - met
      - extracted
    * - noise
      - LP output noise from 1 kHz to 1 MHz, rms, from .noise
-     - 88.6
-     - 99.3
-     - 117.7
+     - 88.9
+     - 99.5
+     - 118.0
      - at most 200
      - uV
      - met
      - extracted
    * - thd
      - THD at 100 kHz with 0.8 Vpp about VCM, from a transient
-     - -89.0
+     - -88.9
      - -87.6
      - -72.8
      - at most -50
@@ -343,16 +357,16 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - function
      - as function_tt, at every corner
      - 33.8
-     - 36.8
-     - 39.3
+     - 36.9
+     - 39.6
      - at least 30
      - dB
      - met
      - extracted
    * - pm_x1
      - phase margin of the X loop of DVCC1
-     - 63.4
-     - 64.6
+     - 63.5
+     - 64.7
      - 65.4
      - at least 50
      - deg
@@ -360,8 +374,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - pm_x2
      - phase margin of the X loop of DVCC2
-     - 56.1
-     - 57.2
+     - 57.0
+     - 57.6
      - 58.2
      - at least 50
      - deg
@@ -369,16 +383,16 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - pm_x3
      - phase margin of the X loop of DVCC3
-     - 56.4
-     - 57.5
-     - 58.5
+     - 57.6
+     - 58.3
+     - 58.8
      - at least 50
      - deg
      - met
      - extracted
    * - pm_x4
      - phase margin of the X loop of DVCC4
-     - 57.4
+     - 57.5
      - 58.4
      - 59.3
      - at least 50
@@ -386,19 +400,19 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - met
      - extracted
    * - startup
-     - time from VDD at 90 % until LP stays within 10 mV of its final value, capacitors discharged
-     - 1.24
-     - 1.30
-     - 1.37
+     - time from VDD at 90 % until LP stays within 10 mV of its final value, whole core, capacitors discharged, dvdd 20 us after VDD
+     - 1.25
+     - 4.41
+     - 10.75
      - at most 50
      - us
      - met
      - extracted
    * - model_f0
      - difference of the model's f0 from the transistors' f0, in percent of the latter
-     - 0.02
      - 0.09
-     - 0.36
+     - 0.09
+     - 0.34
      - at most 3
      - %
      - met
@@ -406,7 +420,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - offset_sigma
      - LP offset from VIN, untrimmed, sigma of 30 mismatch samples at tt
      -
-     - 8.1
+     - 8.0
      -
      - at most 5
      - mV
@@ -414,9 +428,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - noise_120
      - as noise
-     - 88.6
-     - 99.3
-     - 117.7
+     - 88.9
+     - 99.5
+     - 118.0
      - at most 120
      - uV
      - met (stretch)
@@ -441,8 +455,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - pm_xpeak_source
      - X-loop phase margin of DVCC1 sourcing its largest bench current (0.35 V across R1)
-     - 69.3
-     - 73.2
+     - 69.4
+     - 73.3
      - 73.6
      - at least 50
      - deg
@@ -451,8 +465,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - pm_xpeak_sink
      - X-loop phase margin of DVCC1 sinking its largest bench current (0.35 V across R1)
      - 72.9
-     - 75.3
-     - 76.1
+     - 75.4
+     - 76.2
      - at least 50
      - deg
      - met
@@ -468,26 +482,26 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - zphase_2
      - as zphase_1, DVCC2 with R2
-     - -0.417
-     - 0.051
-     - 0.456
+     - -0.409
+     - 0.014
+     - 0.376
      - -0.5 to 0.5
      - deg
      - met
      - extracted
    * - zphase_3
      - as zphase_1, DVCC3 with R3
-     - -0.438
-     - 0.025
-     - 0.426
+     - -0.458
+     - -0.045
+     - 0.305
      - -0.5 to 0.5
      - deg
      - met
      - extracted
    * - zphase_4
      - as zphase_1, DVCC4 with R4
-     - -0.471
-     - -0.015
+     - -0.472
+     - -0.016
      - 0.377
      - -0.5 to 0.5
      - deg
@@ -495,9 +509,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - q_mismatch
      - Q of every one of 30 mismatch samples at tt
-     - 0.702
+     - 0.698
      -
-     - 0.716
+     - 0.717
      - 0.60 to 0.85
      -
      - met
@@ -506,7 +520,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - f0 of every one of 30 mismatch samples at tt
      - 0.986
      -
-     - 1.004
+     - 1.006
      - 0.65 to 1.35
      - MHz
      - met
@@ -514,8 +528,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - recovery_overload_low
      - 100 kHz gain 20 us after VIN is released from 0.2 V, held there for 20 us through 1 kOhm
      - -0.005
-     - -0.002
-     - -0.002
+     - -0.001
+     - -0.001
      - -0.5 to 0.5
      - dB
      - met
@@ -523,8 +537,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - recovery_overload_high
      - as recovery_overload_low, released from VDD - 0.2 V
      - -0.005
-     - -0.002
-     - -0.002
+     - -0.001
+     - -0.001
      - -0.5 to 0.5
      - dB
      - met
@@ -539,19 +553,19 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - met
      - extracted
    * - device_voltage
-     - largest steady-state magnitude of Vgs, Vds or Vgd of any MOS, VDD 3.6 V and VCM 1.8 V at every corner, 100 kHz 0.8 Vpp signal
-     - 1.88
-     - 2.04
-     - 2.21
+     - largest steady-state magnitude of Vgs, Vds or Vgd of any MOS of the whole core, VDD 3.6 V and VCM 1.8 V at every corner, 100 kHz 0.8 Vpp signal
+     - 2.73
+     - 2.91
+     - 3.06
      - at most 3.3
      - V
      - met
      - extracted
    * - model_f0_own
      - f0 of the model with DVCC parameters fitted at the corner
-     - 0.827
-     - 0.994
-     - 1.216
+     - 0.831
+     - 0.998
+     - 1.218
      - 0.65 to 1.35
      - MHz
      - met
@@ -567,8 +581,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - model
    * - model_q
      - difference of the model's Q from the transistors' Q, in percent of the latter
-     - 0.19
-     - 0.20
+     - 0.07
+     - 0.21
      - 0.46
      - at most 3
      - %
@@ -576,8 +590,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - model and extracted
    * - model_thd
      - difference of the model's THD from the transistors' THD at 100 kHz and 0.8 Vpp, in dB
-     - 0.13
-     - 0.80
+     - 0.12
+     - 0.81
      - 1.22
      - at most 3
      - dB
@@ -588,7 +602,7 @@ The five model rows are from the same run, in which the model bench fits the mod
 
 zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.06 deg at slow_cold and fast_hot, and at two crossings of the locked corners they leave it (Crossings).
 
-The stretch row noise_120 is met at every corner, with 117.7 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.1 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25) is 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
+The stretch row noise_120 is met at every corner, with 118.0 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.0 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25, before R2 and R3 became tapped strings) was 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
 
 Operating window
 ----------------
@@ -607,13 +621,13 @@ The rows below hold the THD and the X-loop margins at the ends of the IREF and V
    * - thd_iref_low
      - THD, 100 kHz, 0.8 Vpp, IREF 9 uA
      - slow_hot
-     - -77.2
+     - -77.1
      - at most -50
      - dBc
    * - thd_iref_high
      - THD, 100 kHz, 0.8 Vpp, IREF 11 uA
      - slow_hot
-     - -67.4
+     - -67.3
      - at most -50
      - dBc
    * - thd_vcm_low
@@ -631,7 +645,7 @@ The rows below hold the THD and the X-loop margins at the ends of the IREF and V
    * - thd600k_iref_low
      - THD, 600 kHz, 0.8 Vpp, IREF 9 uA
      - slow_cold
-     - -51.4
+     - -51.5
      - at most -50
      - dBc
    * - thd600k_iref_high
@@ -661,7 +675,7 @@ The rows below hold the THD and the X-loop margins at the ends of the IREF and V
    * - pm_xpeak_source_iref_high
      - as above, IREF 11 uA
      - slow_hot
-     - 67.5
+     - 67.6
      - at least 50
      - deg
    * - pm_xpeak_sink_iref_low
@@ -694,11 +708,11 @@ The curves below are from the extracted layout, drawn by ``make plots`` on 2026-
 
 .. figure:: startup.png
 
-   Power-up at tt. VDD, VCM and IREF ramp in 10 us from discharged capacitors, with VIN 100 mV above VCM.
+   Power-up of the whole core at tt. VDD, VCM and IREF ramp in 10 us from discharged capacitors, with VIN 100 mV above VCM and dvdd absent until 20 us. The reset tap of R2 and R3 closes at about 12 us, and LP follows VIN from then on.
 
 .. figure:: layout.png
 
-   The drawn core, 405.5 x 236.2 um (95,787 um2 in ``signoff run signoff/dibiq_core.toml`` of 2026-12-25). The four DVCCs are abutted in one row under a channel of metal3 tracks, and C1 and C2 are interleaved as eight 56 um units in two rows.
+   The drawn core, 405.5 x 236.2 um (95,787 um2 in ``signoff run signoff/dibiq_core.toml`` of 2026-12-25). The four DVCCs are abutted in one row under a channel of metal3 tracks, and C1 and C2 are interleaved as eight 56 um units in two rows. R2 and R3 lie under the capacitor array as two tapped strings, with the row of level shifters between them.
 
 Changes from the published design
 ---------------------------------
@@ -736,6 +750,105 @@ The published design is variant C as simulated in Section III of "Kerwin-Huelsma
    * - Only LP is a product output. HP and BP reach pins for characterization alone.
      - A load on HP places a pole at 1/(2 pi R5 C_HP) inside the loop and raises Q, to about 0.86 at fast_hot with 1 pF by the design review's hand calculation.
 
+F0 trim
+-------
+
+R2 and R3 are rppd strings 10 um wide, each with a switch from every one of its 32 taps to VCM, and one code closes the same tap in both. Code k sets R2 and R3 so that f0 falls about 1.52 % a code at tt, and code 15, the reset code, lies 0.30 % below the nominal 7.96 kOhm. Each tap line passes a level shifter from dvdd to VDD. The reset code's line is active low, so its tap is closed whenever dvdd is absent or the line is low, and every other tap is open then. A new tap closes in about 9 to 16 ns and an open one opens in about 110 to 180 ns (level shifter block bench, schematic), so a tap that takes over from another closes first.
+
+The code is chosen once at 27 C, as at final test, as the code whose f0 lies nearest 1 MHz. The table gives the designed resistance of R2 and R3 and the f0 and Q of the extracted filter at tt and 27 C, from the trim bench of ``signoff run signoff/dibiq.toml`` of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - R2, R3 (kOhm, designed)
+     - f0 (MHz)
+     - Q
+   * - 0
+     - 6.42
+     - 1.252
+     - 0.719
+   * - 5
+     - 6.89
+     - 1.161
+     - 0.714
+   * - 10
+     - 7.39
+     - 1.076
+     - 0.711
+   * - 14
+     - 7.82
+     - 1.014
+     - 0.709
+   * - 15 (reset)
+     - 7.93
+     - 0.999
+     - 0.708
+   * - 16
+     - 8.05
+     - 0.984
+     - 0.707
+   * - 20
+     - 8.52
+     - 0.926
+     - 0.705
+   * - 25
+     - 9.15
+     - 0.859
+     - 0.703
+   * - 29
+     - 9.69
+     - 0.809
+     - 0.701
+   * - 31
+     - 9.97
+     - 0.785
+     - 0.701
+
+Trimmed f0 at each corner, with the code chosen at 27 C for the corner's process, R and C and then measured at the corner's own temperature (same run, extracted filter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - unit
+   * - untrimmed f0 at 27 C (code 15)
+     - 0.999
+     - 0.822
+     - 1.000
+     - 1.235
+     - MHz
+   * - chosen code
+     - 15
+     - 2
+     - 15
+     - 29
+     -
+   * - trimmed f0 at the corner's temperature
+     - 0.999
+     - 1.007
+     - 0.985
+     - 0.986
+     - MHz
+   * - trimmed Q
+     - 0.708
+     - 0.715
+     - 0.706
+     - 0.701
+     -
+   * - largest f0 step between codes, 27 C
+     - 1.57
+     - 1.54
+     - 1.55
+     - 1.59
+     - %
+
+The ladder leaves two codes of margin at slow_cold and at fast_hot, and none more, so a process, R and C spread beyond the locked corners can leave the trim at the end of the ladder. The trim search has not been run at the crossings. With IREF at zero and dvdd present, the VDD current of the whole core is 0.045 uA at fast_hot (0.24 uA from VCM, 0.036 uA from dvdd), from the power_down bench of the same run. The trim register is not part of the core yet.
+
 Limits of use
 -------------
 
@@ -747,14 +860,14 @@ The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 
 
 IREF may lie from 9 to 11 uA and VCM within 50 mV of VDD/2. Every row of this datasheet is met at 10 uA and VDD/2, and the THD rows at 100 kHz and 600 kHz and the phase margins of DVCC1 at its largest X current are met at each end of both ranges (Operating window). With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
 
-The supply range is 3.0 to 3.6 V with VCM at half the supply. Every testbench drives VDD and VCM from ideal sources, so the rejection of supply and mid-rail disturbances and the source impedance that VCM may have are not characterized. At 3.6 V with the 100 kHz 0.8 Vpp signal, no MOS sees more than 2.21 V in steady state, against the 3.3 V rating of sg13_hv.
+The supply range is 3.0 to 3.6 V with VCM at half the supply. Every testbench drives VDD and VCM from ideal sources, so the rejection of supply and mid-rail disturbances and the source impedance that VCM may have are not characterized. At 3.6 V with the 100 kHz 0.8 Vpp signal, no MOS of the whole core sees more than 3.06 V in steady state (the level shifters' cascodes at slow_cold), against the 3.3 V rating of sg13_hv.
 
 The following are not characterized:
 
 - Density rules and antenna rules. ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 ran density rules only on cells marked for them, and none is, and it did not run antenna rules. That run found zero errors in the PDK's DRC deck and an LVS match for dvcc, dibiq_bias and dibiq_core.
 - Wire resistance. The extractions of that run and of ``signoff run signoff/dibiq.toml`` carry wiring capacitance only, because neither configuration asks for resistance.
 - The n-well junction capacitance of the pair sources, which Magic's extraction for the PDK does not give. One schematic run of the first design, whose pairs were half as wide, with 40 fF on each pair-source well moved the X-loop margins by at most 1.2 deg, so the wells are left out of the testbenches. That run was not repeated for the present pairs.
-- Mismatch at any corner other than tt. Each mismatch row uses 30 samples at tt. The extracted netlist draws mismatch for each unit of a device while the schematic draws it once per device. The threshold, current-factor and sheet-resistance parts of the expected sigma come out alike in both, and the length and width parts differ (Design notes, Expected offset from DC sensitivities).
+- Mismatch at any corner other than tt. Each mismatch row uses 30 samples at tt. The simulated netlists merge the fingers of each device, so mismatch is drawn once per device, as in the schematic.
 
 Behavioural model
 -----------------
@@ -824,7 +937,7 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
      - Z range knees from VSS and from VDD, and their rounding
      - 0.518 V, 54 mV, 0.685 V, 28 mV
 
-The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted core), and takes f0 and Q of both from the dominant pole pair. It also runs both filters with 100 kHz and 0.8 Vpp about VCM and compares their THD. The results of the model bench in ``signoff run signoff/dibiq.toml`` of 2026-12-25 at each corner are below.
+The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted filter at the reset code), and takes f0 and Q of both from the dominant pole pair. It also runs both filters with 100 kHz and 0.8 Vpp about VCM and compares their THD. The results of the model bench in ``signoff run signoff/dibiq.toml`` of 2026-12-25 at each corner are below.
 
 .. list-table::
    :header-rows: 1
@@ -837,32 +950,32 @@ The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the 
      - transistor Q
      - Q difference (%)
    * - tt
-     - 0.9941
-     - 0.9949
+     - 0.9976
+     - 0.9985
      - 0.09
-     - 0.7086
-     - 0.7072
-     - 0.20
+     - 0.7094
+     - 0.7079
+     - 0.21
    * - slow_cold
-     - 0.8267
-     - 0.8268
-     - 0.02
-     - 0.7082
-     - 0.7068
-     - 0.19
-   * - slow_hot
-     - 0.9881
-     - 0.9894
+     - 0.8312
+     - 0.8300
      - 0.13
      - 0.7083
+     - 0.7078
+     - 0.07
+   * - slow_hot
+     - 0.9841
+     - 0.9851
+     - 0.10
+     - 0.7084
      - 0.7063
-     - 0.29
+     - 0.30
    * - fast_hot
-     - 1.2157
-     - 1.2200
-     - 0.36
-     - 0.7119
-     - 0.7086
+     - 1.2178
+     - 1.2220
+     - 0.34
+     - 0.7122
+     - 0.7089
      - 0.46
 
 .. list-table::
@@ -875,18 +988,18 @@ The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the 
    * - tt
      - -88.4, -92.6, -90.5
      - -87.6, -90.6, -90.7
-     - 0.80
+     - 0.81
    * - slow_cold
-     - -78.3, -83.6, -80.7
+     - -78.3, -83.5, -80.7
      - -78.4, -82.3, -81.2
-     - 0.13
+     - 0.12
    * - slow_hot
-     - -73.1, -76.0, -76.7
-     - -72.8, -75.3, -76.8
+     - -73.1, -76.0, -76.6
+     - -72.8, -75.2, -76.7
      - 0.32
    * - fast_hot
      - -87.7, -88.9, -94.2
-     - -89.0, -90.4, -94.6
+     - -88.9, -90.3, -94.6
      - 1.22
 
 A slip in the DVCC that moves its block runs moves the model too. With every Z stage device and source resistor drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.411 MHz at fast_hot (the planted fault in ``signoff run signoff/dibiq.toml`` of 2026-12-25), and the model's own f0 row fails. The copy fit of that slip misses its block runs by 3.3 to 5.7 times its tolerance, within its limit of 8, and the model carries the slip's Z copy as beta = 1.10 and a bend of about 24 nA at 40 uA of X sink current at tt.

@@ -386,6 +386,8 @@ Five other changes were tried and not kept. The offset read from the operating p
 
 With these changes and the twelve rows of the operating window below, ``time signoff run signoff/dibiq.toml`` reported 3,267 s of CPU (user 3,236 s, sys 31 s) and 503 s of wall time on 8 cores (2026-12-25, with other ngspice runs on four of the cores for part of the time). Every row was met. An earlier run of the same tree, with the offset read from the operating point, took 3,524 s of CPU and 534 s on 8 cores, and under ``taskset -c 0,1`` 1,799 s of wall time and 3,164 s of CPU (user 3,133 s, sys 30 s). The two-core run was not repeated with the transient offset, which adds about 90 s of CPU.
 
+With the trim in the core (Cost of the tap switches and shifters in simulation, below), ``time signoff run signoff/dibiq.toml`` on Magic's netlists took 5,490 s of CPU (user) and 1,245 s of wall time under ``taskset -c 0-4`` (2026-12-25, with the first ladder and before the startup and device_voltage benches ran the whole core). With the fingers merged and every bench of this section, it took 2,862 s of CPU (user) and 38 s of system time, and 798 s of wall time under ``taskset -c 0-5``, with all 55 rows and the three faults met. ``signoff run signoff/dibiq_core.toml`` took 145 s of CPU (user) beside it.
+
 Operating point of the core
 ---------------------------
 
@@ -486,7 +488,7 @@ Each end binds at one corner. For the 100 kHz THD this is slow_hot for both ends
 Trim ladder and tap switch
 --------------------------
 
-The trim of R2 and R3 is not in the core yet. Its ladder comes from tools/trim_ladder.py. At 7.96 kOhm, 32 codes from 0.80 to 1.28 of nominal and a 10 um wide string, the f0 step is 1.505 % and code 15 lies 0.43 % above nominal, so code 15 is the reset code. Codes 1 to 31 each add a piece of 97 to 153 Ohm, 3.5 to 5.6 um long, whose two heads are 4.6 to 7.2 % of it. At 1 um width the pieces would be about 0.1 um long, below the rppd minimum, and the tool refuses that width.
+The first ladder of R2 and R3 came from tools/trim_ladder.py. At 7.96 kOhm, 32 codes from 0.80 to 1.28 of nominal and a 10 um wide string, the f0 step is 1.505 % and code 15 lies 0.43 % above nominal, so code 15 is the reset code. Codes 1 to 31 each add a piece of 97 to 153 Ohm, 3.5 to 5.6 um long, whose two heads are 4.6 to 7.2 % of it. At 1 um width the pieces would be about 0.1 um long, below the rppd minimum, and the tool refuses that width.
 
 The tap switch was measured with benches/blocks/tap_switch.sp (``signoff sim blocks/dibiq_blocks.toml tap_switch`` and the same deck run directly with ngspice at the four corners, 2026-12-25), on schematic devices. Every device has L = 0.45 um, its gate at VDD and both ends at VCM.
 
@@ -557,54 +559,184 @@ cells/dibiq_trim_string.sp is written by tools/trim_ladder.py (its first line gi
      - 11.403
      - 9.320
 
-At tt code 15 lies 0.42 % above the 7.958 kOhm of R2. The string is not in the core yet.
+At tt code 15 lies 0.42 % above the 7.958 kOhm of R2. The ladder was redrawn once the string was in the filter (Trim ladder against the filter's f0, below).
 
-layout/dibiq_trim_string.py draws the string alone, 246.7 by 31.2 um. xp0 is one strip along the top, the short pieces run back below it in order, all at 10 um width and one orientation, and the 32 switches sit in a row under their junctions with the vcm bus on Metal2 above them. ``signoff run signoff/dibiq_trim_string.toml`` (2026-12-25) found no DRC violation and an LVS match of 64 devices and 35 ports. Its first run failed rule V1.c1 at a Via1 of the vss tie that sat on the corner of the tie's Metal1. The vias were moved inside. On the extracted string the resistance at codes 0, 15 and 31 was 6.366, 7.992 and 10.186 kOhm at tt, 6.937, 8.705 and 11.092 at slow_cold, and 5.829, 7.317 and 9.324 at fast_hot, within 0.04 % of the schematic. The extraction carries wiring capacitance only (754 fF), so the Metal1 bridges between pieces are not in these figures. The string is now listed with its layout in signoff/dibiq.toml, so the trim_string block bench simulates the extracted string.
+layout/dibiq_trim_string.py draws the string alone, 246.7 by 31.2 um. xp0 is one strip along the top, the short pieces run back below it in order, all at 10 um width and one orientation, and the 32 switches sit in a row under their junctions with the vcm bus on Metal2 above them. ``signoff run signoff/dibiq_trim_string.toml`` (2026-12-25) found no DRC violation and an LVS match of 64 devices and 35 ports. Its first run failed rule V1.c1 at a Via1 of the vss tie that sat on the corner of the tie's Metal1. The vias were moved inside. On the extracted string the resistance at codes 0, 15 and 31 was 6.366, 7.992 and 10.186 kOhm at tt, 6.937, 8.705 and 11.092 at slow_cold, and 5.829, 7.317 and 9.324 at fast_hot, within 0.04 % of the schematic. The extraction carries wiring capacitance only (754 fF), so the Metal1 bridges between pieces are not in these figures. The trim_string block bench now runs in signoff/dibiq_core.toml on the extracted string.
 
 Tap-line level shifter
 ----------------------
 
-cells/dibiq_shift.sp holds the two shifters from dvdd to VDD, dibiq_shift for every tap line but the reset code's and dibiq_shift_reset for that one, and dibiq_shift_detect, one for the core, whose output ok is high once dvdd is up. Each shifter is a latch of cascoded stacks in which no cascode gate rests on dvdd, with an output stack whose pull-down is weak, so a tap closes before the one it replaces opens. The block benches of blocks/dibiq_blocks.toml (shift_delay, shift_static, shift_power_up) load each output with 0.15 pF and drive the input from two sg13g2_inv_1 on dvdd (``signoff sim blocks/dibiq_blocks.toml BENCH --samples 0``, 2026-12-25, schematic).
+cells/dibiq_shift.sp holds dibiq_shift for every tap line but the reset code's, dibiq_shift_reset for that one, and dibiq_shift_detect, one for each row of 32 shifters. vcm is used as a mid rail, so that no device sees more than vdd - vb from gate or drain to source in any state. A low-side latch on vcm (xplc and xplo, bodies on vcm) is written by sg13_hv pull-downs from in, from its complement inb (an sg13_lv inverter on dvdd) and from nok. Its nodes lc and lo swing from 0 to vcm and drive the nmos inputs of a high-side latch, whose pmos cascodes take vb and whose nmos cascodes take vcm on their gates. The low level of the high-side nodes ha and hb therefore rests near vcm. The output stack drives the two switch gates from 0 to vdd through a pmos and an nmos cascode on vcm. Its pmos is 5 um wide and its pull-down a 0.3/4 um nmos, so a tap closes before the one it replaces opens. The two shifters differ only in which latch node each pull-down writes, so in low with dvdd ramping has inb and nok writing the same node.
+
+The detector pulls nok down with an nmos on dvdd against xpl, a pmos from vcm whose gate is also on dvdd. xpl is strong while dvdd is absent and nearly off once dvdd is up (at most 10 nA at fast_hot). vb is a diode-connected pmos from vcm over an nmos sink. The diode's body is on vdd, as the cascodes' bodies are. The sink takes an eighth of a reference current set by 30 um of pmos with its gate on vss, so vb lies 0.9 to 1.3 V below vcm (0.35 V at slow_cold, 0.87 V at fast_hot, 0.54 V at slow_cold with vdd at 3.6 V). The largest voltage on any device is then vdd - vb, across the pmos cascodes.
+
+Three problems of the first drawings of this design are kept here.
+
+- Floating low nodes. With their pmos off, ha, hb and the output pmos drain po were held by leakage alone. Under the 1e12 Ohm node shunt of the benches they fell to 0 V at -40 C, which put up to 3.6 V across the latch pmos and the output pmos. Fix: three nmos clamps (xqa, xqb, xqo) with gate and drain on vcm hold each node at about vcm - Vt. They are off once their node is high, and each shifter draws at most 0.32 nA.
+- nok late on the supply ramp. With xpl's gate on vss and 60 um long to keep its current small with dvdd up, nok lagged vcm by up to 0.9 V during the 10 us ramp, and at tt both outputs closed at vdd = 2.6 V. Fix: xpl's gate went to dvdd, which let it shrink to 2 um, 30 times stronger while dvdd is absent.
+- vb at -40 C. Made from a pmos diode over an nmos diode, vb carried 30 pA at slow_cold, too little to follow vcm on the ramp or to recover from an edge. Fix: the reference current above. The detector now draws 100 to 260 nA in all with dvdd up.
+
+The block benches of blocks/dibiq_blocks.toml load each output with the gates of two 40/0.45 um ng=8 switches and 50 fF, add 80 fF on nok and 120 fF on vb for the rest of a row, and drive in from two sg13g2_inv_1 on dvdd. The table holds ``signoff sim blocks/dibiq_blocks.toml BENCH --corner CORNER`` runs of 2026-12-25 on the schematic. The last column is slow_cold with ``--at vdd=3.6 --at vcm=1.8``.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - figure (bench)
+     - limit
      - tt
      - slow_cold
      - slow_hot
      - fast_hot
-   * - dibiq_shift closing (rise) (ns)
-     - 22.2
-     - 37.6
-     - 30.0
-     - 14.7
-   * - dibiq_shift_reset closing (rise) (ns)
-     - 23.5
-     - 36.0
-     - 33.3
-     - 16.9
-   * - dibiq_shift opening (fall) (ns)
-     - 73.6
-     - 84.2
-     - 132.7
-     - 72.1
-   * - detector current with dvdd up (nA)
-     - 317
-     - 263
-     - 183
-     - 356
-   * - largest shifter current from VDD or dvdd (nA)
-     - 0.2
-     - 0.2
-     - 0.2
-     - 3.0
-   * - largest MOS voltage (V)
-     - 3.35
-     - 3.04
+     - slow_cold, 3.6 V
+   * - largest MOS voltage, whole run (shift_static) (V)
+     - at most 3.3
+     - 2.70
+     - 2.65
+     - 2.51
+     - 2.73
      - 3.06
-     - 3.65
+   * - closing delay, slower shifter (shift_delay) (ns)
+     - at most 50
+     - 8.9
+     - 13.0
+     - 14.2
+     - 7.2
+     -
+   * - opening delay, faster shifter (shift_delay) (ns)
+     - at most 500
+     - 109.0
+     - 113.7
+     - 183.5
+     - 109.5
+     -
+   * - opening over closing (shift_delay)
+     - at least 2
+     - 12.2
+     - 8.7
+     - 13.0
+     - 15.2
+     -
+   * - largest excursion of an open output from vdd = 2.5 V (shift_power_up) (mV)
+     - at most 300
+     - 1.2
+     - 0.9
+     - 1.5
+     - 1.5
+     -
+   * - largest drop of the reset output from vdd = 2.5 V (shift_power_up) (mV)
+     - at most 300
+     - 0.28
+     - 0.28
+     - 0.31
+     - 0.30
+     -
+   * - vdd from which the reset output stays closed (shift_power_up) (V)
+     -
+     - 1.46
+     - 1.85
+     - 1.29
+     - 1.00
+     -
+   * - largest shifter current from vdd or vcm (shift_static) (nA)
+     - at most 20
+     - 0.13
+     - 0.11
+     - 0.13
+     - 0.32
+     - 0.13
+   * - detector current from vdd and vcm (shift_static) (nA)
+     - at most 500
+     - 182
+     - 129
+     - 102
+     - 237
+     - 256
 
-With dvdd absent the outputs read 0 V (dibiq_shift) and VDD (dibiq_shift_reset) at every corner, and when dvdd is lost while a line is high, that line reads 0 V and the reset line VDD 13 us later. Runs of the same decks outside signoff with the mixed MOS corners sf and fs at slow_cold and fast_hot gave the same states. There the closest closing and opening edges were 50.2 ns against 63.6 ns (slow_cold, fs).
+In every state the closed output read vdd and the open output at most 0.02 mV. When dvdd was lost while in was high, dibiq_shift opened and dibiq_shift_reset closed before dvdd had fallen to 0 V, at most 0.84 us after the start of its 1 us fall. The largest voltage of each run is the pmos cascodes' gate to source, vdd - vb, a steady-state value. Over the edges no other device saw more than 2.78 V (slow_cold, 3.6 V). Runs of the same decks outside signoff with the MOS corners sf and fs at slow_cold, slow_cold with 3.6 V and fast_hot gave the same states, closing delays of 6.4 to 11.4 ns, opening at least 8.3 times slower, and at most 3.02 V on any device.
 
-The first cut held the dvdd-absent state with an off PMOS whose leakage was to outweigh that of the off input stack. It worked in runs without a shunt, but under signoff's 1e12 Ohm node shunt dibiq_shift read VDD with dvdd absent at tt, a closed tap. The leakage balance has no margin. Fix: the detector switches that PMOS on while dvdd is absent. Two sizes of that first cut were also set by failures and are kept: at fast_hot with fast NMOS and slow PMOS the 1 um leak device lost to the off input stack (it was widened to 8 um, and is now the 1 um switched device), and at slow_cold with fast NMOS and slow PMOS the output closed in 48.6 ns but opened in 34.6 ns, so the output pull-down was lengthened from 3 um to 6 um. The detector and that PMOS see the full supply from gate or drain to source, 3.65 V at fast_hot, over the 3.3 V rating. That is still open, and the shifters are not in the core.
+layout/dibiq_shift.py draws the three cells from the kit's PCells, with the sizes read from cells/dibiq_shift.sp. dibiq_shift and dibiq_shift_reset are 7.4 by 32.3 um, on Metal1 and Metal2 only. Each shifter's devices stand in three columns: the two sides of the high-side latch, each an input, an nmos cascode, a pmos cascode and a latch pmos stacked on shared stripes, and the output stack with its pull-down standing upright under its cascode. The detector is 16.3 by 32.0 um. Its 30 um reference pmos lies in three rows in a vcm well that reaches down to the vss rail, so that well stands back 0.25 um from both cell edges below the shifters' own vcm well. Rows of shifters with a detector at either end passed the kit's three DRC decks. ``signoff run signoff/dibiq_shift.toml`` (2026-12-25) found no DRC violation and an LVS match for all three cells. Its first LVS run found vb shorted to ha and hb, because the gate pad poly of each latch pmos touched the end of its cascode's gate. The latch row was raised by 0.25 um. On the extracted cells the shift_delay bench read closing delays of 10.8, 16.3 and 8.5 ns, opening over closing of 10.6, 7.4 and 13.4, and a closed level at vdd at tt, slow_cold and fast_hot. The shifters now sit in the core (Tapped R2 and R3 in the filter), and signoff/dibiq_core.toml checks all eight cells together in place of the separate configurations of the string and the shifters.
+
+Each rail is a Metal1 strip across the whole cell at the same height in all three cells, so that cells abutted in a row join. vss and vcm have two rails each, joined inside every cell. out is a Metal2 strip from the bottom edge to the top edge, and in is a 0.6 um square of Metal2 that takes a Via2 from above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - layer
+     - x (um)
+     - y (um)
+   * - dvdd
+     - Metal1
+     - whole width
+     - 0.30 to 0.90
+   * - vss
+     - Metal1
+     - whole width
+     - 3.10 to 3.90 and 9.85 to 10.65
+   * - nok
+     - Metal1
+     - whole width
+     - 5.50 to 5.90
+   * - vcm
+     - Metal1
+     - whole width
+     - 7.65 to 8.25 and 16.35 to 16.95
+   * - vb
+     - Metal1
+     - whole width
+     - 18.45 to 18.95
+   * - vdd
+     - Metal1
+     - whole width
+     - 30.65 to 31.45
+   * - out (shifters)
+     - Metal2
+     - 6.53 to 6.91
+     - 0 to 32.3
+   * - in (shifters)
+     - Metal2
+     - 0.42 to 1.02
+     - 1.69 to 2.29
+
+Tapped R2 and R3 in the filter
+------------------------------
+
+The core is now two cells. dibiq_filter holds the four DVCCs, the bias block, the loads and both tapped strings, with the tap-switch gates g0 to g31 as its ports. dibiq_core holds the filter, the 32 shifters and their detector, with the trim register's lines tap0 to tap31 and dvdd as its ports. The strings lie under the C1 and C2 array, R3 mirrored below R2 so that the switch rows face each other across a 48 um gap. The shifter row of the core sits in that gap, each shifter's output on its gate line. Each string's X and XS wires climb on Metal4 at the left edge and join on the head of the string. The two substrate ties are joined across the gap on Metal2 and reach the VSS sheet through the lower string's tie, so that the core's tap lines can pass over the upper one. R2 and R3 left the resistor row, and dummies of R4's length took their places, so R1, R4 and R5 keep their neighbours.
+
+The first run of zphase at tt with the strings in place read zphase_2 = 0.47 deg and zphase_3 = 0.41 deg, against 0.05 and 0.03 deg with the former 1 um strips. The string's own capacitance along its first piece adds a lead, equal to about 150 fF more of X cap. Q at tt fell from 0.7072 to 0.7033. The X-node wiring of the extracted filter grew by 13.7 fF on X2 and 1.9 fF on X3 (the stab and zphase decks now carry 65 and 44 fF). Fix: the X caps of R2 and R3 went from 15.6 um to 12 um square. ``signoff sim signoff/dibiq.toml zphase --corner tt`` then read 0.047 and -0.012 deg, and the ac bench read f0 = 0.991 MHz and Q = 0.7076 at tt on the extracted filter (2026-12-25).
+
+Trim ladder against the filter's f0
+-----------------------------------
+
+With the first ladder (geometric in R, 1.505 % a code) the trim search on the extracted filter read f0 steps of 1.59 to 1.68 % at tt, above the 1.6 % of the plan. Over the 32 codes, f0 followed K / (R - 449 Ohm) to 0.018 % rms, where R is the designed resistance of the code. f0 is therefore about 6 to 12 % more sensitive to R than 1 / R, most at the low codes. tools/trim_ladder.py took an --offset option, which makes R - offset geometric, so that the f0 steps are equal. A ladder from 0.81 to 1.27 of nominal with a 449 Ohm offset gave steps of 1.54 to 1.60 % at tt, but missed at two corners in ``signoff run signoff/dibiq.toml``: slow_cold chose code 1, and fast_hot read a 1.627 % step. Its steps at slow_cold were about 2 % smaller, and those at fast_hot about 2 % larger, than at tt.
+
+Fix: the ends were placed from the f0 that the trim search read at each corner at 27 C. At the reset code slow_cold needs f0 raised 1.227 times and fast_hot lowered 1.224 times. Two codes of margin at each end then leave a step of 1.517 %, so the ladder runs from 0.8069 to 1.2531 of nominal with the 449 Ohm offset (cells/dibiq_trim_string.sp, first line). Code 15 lies 0.30 % below nominal.
+
+Every step of the trim search has a second term. The pole fit of tools/acread.py reads f0 about 0.05 % high or low where the fit window gains or loses a point of the 15-a-decade sweep, so one step in about ten reads 0.05 % more than its neighbours. That step falls on different codes at different corners, so it comes from the fit and not from the string.
+
+Cost of the tap switches and shifters in simulation
+---------------------------------------------------
+
+A 5 us transient of the schematic at tt took 3.0 s of CPU before the trim, 6.8 s with both strings and their 64 switches, and 33 s with the first shifters as well (2026-12-25, ngspice alone on one core). The extracted netlists cost more still, because Magic writes one device for each finger. The filter's extraction holds 1,054 MOS for 154 devices of the schematic, and each 40 um switch alone is eight. The ac bench of the extracted filter took 13.2 s at tt.
+
+Two fixes:
+
+- tools/merge_fingers.py merges the fingers of each device of Magic's netlist into the schematic's form: the widths summed, ng the count, and each side's diffusion area and perimeter the sums of its fingers' on that net. `make extract` writes these netlists to build/merged/, and signoff/dibiq.toml names them as the extracted views (signoff matches them with the schematic). The ac bench at tt then took 3.3 s and read f0 = 0.989665 MHz and Q = 0.707551, against 0.989655 MHz and 0.707548 from Magic's netlist.
+- The benches of the filter's own rows simulate dibiq_filter with the tap-switch gates held at the shifter outputs of the reset code (g15 at VDD, every other at VSS). The whole core, shifters and detector included, is simulated where the trim circuits act or could act: core_ac (f0 and Q at every corner), startup (with dvdd 20 us after VDD), power_down and device_voltage.
+
+Trim search
+-----------
+
+tools/trim_search.py sweeps the extracted filter at every code in one ngspice run. The first version took 9 min 42 s of CPU at tt, because every operating point of the 64 sweeps went through gmin stepping (about 1,300 iterations each). The search now takes the operating point once, at the reset code and 27 C, and gives its node voltages to the sweeps as nodesets, so each later operating point needs about 10 iterations. It then took 3 min 16 s with the same figures, and 1 min 52 s with the sweep cut to 15 points a decade over 50 kHz to 6 MHz, the fit window of the lowest and highest f0 of the ladder.
+
+Start-up of the whole core at slow_cold
+---------------------------------------
+
+The startup and device_voltage benches stopped at slow_cold with "timestep too small" once they ran the whole core, at 5.9 us into the supply ramp of the startup bench (VDD about 1.8 V), on a node of the bias block's folded resistor. The same deck on Magic's unmerged netlist stopped at the same point, so the merge is not the cause, and the filter alone had passed. The same deck ran through with the largest step at 25 ns or 20 ns instead of 50 ns, or with the trapezoidal method. Fix: both benches take a largest step of 25 ns. The startup deck took 68.5 s at slow_cold alone on one core.
+
+Reset tap late on the supply ramp
+---------------------------------
+
+With the whole core in the startup bench, the settling time after VDD reaches 90 % grew from 1.3 us to 4.4 us at tt and 10.8 us at slow_cold. A copy of the tt deck that saved the gate of tap 15 and the detector's lines (2026-12-25, merged netlist) showed why. g15 stayed at about 0.9 V, with the tap open, until 11.5 us, and closed to VDD at 12 us, 2 us after the end of the 10 us ramp. vb rose above VCM from the start of the ramp (0.50 V against 0.33 V at 2 us, 2.22 V against 1.65 V at 10 us) and came down slowly afterwards (1.47 V at 15 us). While vb is above VCM the pmos cascodes of the high-side latches are off, so the reset shifter cannot pull its output up. The reference current that sets vb starts only once VCM exceeds a pmos threshold, and its sink (an eighth of that current) is weaker than the coupling of the 64 cascode gates on vb to the rising nodes of the row. The shift_power_up block bench loads vb with a fixed 120 fF to ground and did not show this.
+
+One attempt was made: the sink took the whole reference current (1.2/4 um in place of 0.3/8 um). vb still stayed above VCM from 2 to 8 us, and the deck then stopped at tt with "timestep too small" at 8 us, so the change was taken back. The rows still hold: startup (at most 50 us) and startup_dvdd (LP within 1.4 mV of VIN from 50 to 60 us at every corner). A bias for vb that is defined from the first volt of the ramp is left for the shifters' next revision.

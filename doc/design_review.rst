@@ -122,7 +122,7 @@ After the whole filter ran on transistors at the four locked corners on the sche
 Third review
 ------------
 
-After the brief was built (core drawn, every binding row met on the extracted layout, model and datasheet), the plan for the stretch rows and the f0 trim was given with the specification and the landed design to one reviewer who had no part in it. Findings 1 and 2 were confirmed by the reviewer's schematic runs, finding 3 by a deck of one switch, and finding 4 by reading. Findings 3 and 4 concern the f0 trim, which is not built yet.
+After the brief was built (core drawn, every binding row met on the extracted layout, model and datasheet), the plan for the stretch rows and the f0 trim was given with the specification and the landed design to one reviewer who had no part in it. Findings 1 and 2 were confirmed by the reviewer's schematic runs, finding 3 by a deck of one switch, and finding 4 by reading. Findings 3 and 4 concern the f0 trim. Its strings, switches and level shifters are built; the trim register is not.
 
 .. list-table::
    :header-rows: 1
@@ -147,12 +147,12 @@ After the brief was built (core drawn, every binding row met on the extracted la
      - Tap switches at 1 % of R at slow_hot need 77 to 97 um of gate each, more area than the resistor row has.
      - serious
      - The switch on-resistance may be 2 % of R, and switches and level shifters may sit under the C1 and C2 arrays.
-     - Not covered yet: the f0 trim is not built. It stands in signoff/pending.
+     - Each switch is a 40u/0.45u sg13_hv NMOS with its body on VSS, 171.6 Ohm (1.9 % of R) at slow_hot (Design notes, Trim ladder and tap switch, block bench run). Strings, switches and shifters lie inside the filter's outline, and row core_area reads 95,787 um2 in ``signoff run signoff/dibiq_core.toml``, run. The trim search rows (trimmed_f0, trimmed_q, the code margin and the steps) hold at the four corners in ``signoff run signoff/dibiq.toml``, run.
    * - 4
      - With VDD up and the trim logic's supply absent or before its reset, a latch-type level shifter may leave every tap of R2 and R3 open, and BP and LP run to a rail.
      - serious
      - The reset code's tap line is active low, so its tap is closed whenever the logic supply is absent or the register is in reset, and every other line is open.
-     - Not covered yet: the f0 trim and its register are not built. They stand in signoff/pending.
+     - Covered for the shifters: the startup bench runs the whole extracted core with dvdd arriving 20 us after VDD and every tap line low, and row startup_dvdd holds LP within 50 mV of VIN from 50 to 60 us at the four corners, run. The block bench shift_power_up checks the outputs from VDD at 2.5 V and after dvdd is lost (Design notes, Tap-line level shifter, run on the schematic). Not covered yet: the register's part (every flip-flop state decoded to a closed tap, rst_n), which is not built and stands in signoff/pending.
 
 Findings on the drawn core and the model
 ----------------------------------------
@@ -197,7 +197,7 @@ Runs on the first drawn core at tt (extracted layout, 2026-12-25) and of the fir
 Review of the landed work
 -------------------------
 
-The landed work (core drawn, every binding row met on the extracted layout) was reviewed by reading the netlists, benches, layout scripts and a GDS build. The runs named below are ``signoff run signoff/dibiq.toml`` and ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 after the fixes. Findings 7 to 9 came from a later review that also ran copies of the CI's decks with IREF and VCM moved and timed the signoff run.
+The landed work (core drawn, every binding row met on the extracted layout) was reviewed by reading the netlists, benches, layout scripts and a GDS build. The runs named below are ``signoff run signoff/dibiq.toml`` and ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 after the fixes. Findings 7 to 9 came from a later review that also ran copies of the CI's decks with IREF and VCM moved and timed the signoff run. Findings 10 and 11 came from runs made while the trim was built into the core.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +253,14 @@ The landed work (core drawn, every binding row met on the extracted layout) was 
      - moderate
      - The datasheet gives IREF 9 to 11 uA and VCM within 50 mV of VDD/2. The THD rows at 100 kHz and 600 kHz and the margins of DVCC1 at its largest X current are project rows at each end, judged where each end binds. The window was not centred.
      - The commands of ``make window`` at the four corners, run, and the twelve window rows of the signoff run, met. The least margin is -51.4 dBc at 600 kHz, IREF 9 uA, slow_cold.
+   * - 10
+     - The 64 tap switches and 32 shifters raised the cost of every bench of the core. A 5 us transient of the schematic at tt took 3.0 s of CPU before the trim and 33 s with strings, switches and the first shifters. Magic writes one device for each finger, so the extracted filter held 1,054 MOS for 154 devices and each 40 um switch was eight.
+     - moderate
+     - The benches of the filter's own rows run dibiq_filter with the tap-switch gates held at the shifters' output levels of the reset code, and the whole core runs where the trim circuits act (core_ac, startup, power_down, device_voltage). tools/merge_fingers.py merges Magic's fingers into the schematic's form, and signoff/dibiq.toml simulates those netlists.
+     - Design notes, Cost of the tap switches and shifters in simulation: the ac bench at tt took 3.3 s merged against 13.2 s, with f0 and Q equal to 1e-5. tests/test_merge_fingers.py, run. The CPU of the signoff runs is in the Design notes, Testbench CPU time.
+   * - 11
+     - On the supply ramp the shifters' cascode bias vb rises above VCM, because its reference starts only once VCM exceeds a pmos threshold and its sink is weaker than the coupling of the row's 64 cascode gates. The reset tap then stays open until about 2 us after the end of the 10 us ramp at tt, and LP settles 4.4 us (tt) to 10.8 us (slow_cold) after VDD reaches 90 %, against 1.3 us before the shifters.
+     - moderate
+     - Not fixed. A stronger sink did not hold vb below VCM and made the tt deck stop with "timestep too small"; it was taken back.
+     - Design notes, Reset tap late on the supply ramp, run at tt. Rows startup and startup_dvdd, met at every corner.
+

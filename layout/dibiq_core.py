@@ -4,89 +4,33 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import dibiq_bias  # noqa: E402
-import dvcc  # noqa: E402
-
-SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "dibiq_core.sp")
+import dibiq_filter  # noqa: E402
+import dibiq_shift  # noqa: E402
 
 LAYERS = {
     "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
-    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "metal2_text": (10, 25), "metal3_text": (30, 25),
+    "metal1_text": (8, 25), "metal2_text": (10, 25), "metal3_text": (30, 25),
 }
 
-# dvcc slots from left to right, so that dvcc1 with the smallest x cap has the shortest x wire
-SLOTS = ["xdvcc2", "xdvcc3", "xdvcc4", "xdvcc1"]
-DVCC_WIDTH = 100.0
-PINS = {"xdvcc1": {"y1": "vin", "y2": "lp", "x": "x1", "xs": "xs1", "z": "hp", "ref": "vcm"},
-        "xdvcc2": {"y1": "hp", "y2": "vcm", "x": "x2", "xs": "xs2", "z": "bp", "ref": "vcm"},
-        "xdvcc3": {"y1": "bp", "y2": "vcm", "x": "x3", "xs": "xs3", "z": "lp", "ref": "vcm"},
-        "xdvcc4": {"y1": "vcm", "y2": "bp", "x": "x4", "xs": "xs4", "z": "hp", "ref": "vcm"}}
+TAPS = 32
+RESET_CODE = 15
 
-# load subcircuit of each x node, as placed in cells/dibiq_core.sp; sizes are read from there
-LOADS = {"x1": "dibiq_x1load", "x2": "dibiq_xload", "x3": "dibiq_xload", "x4": "dibiq_xload"}
+# tap lines on metal3 from each shifter input to the left edge, tap 31 lowest, so that no rise crosses a line
+TAP_BASE = 33.0
+TAP_PITCH = 0.9
+TAP_WIDTH = 0.4
 
-# channel of metal3 tracks above the dvcc row; the x and xs wires of a dvcc run side by side
-TRACK_GAP = 1.5
-TRACK_PITCH = 1.4
-TRACK_WIDTH = 0.62
-TRACKS = ["vcm", "vin", "hp", "bp", "lp", "x2", "xs2", "x3", "xs3", "x4", "xs4", "x1", "xs1"]
-
-# capacitor array: c1 (bp) and c2 (lp) units interleaved in two rows, common centroid
-UNIT = 56.0
-ARRAY_PITCH = 60.0
-ARRAY_LEFT = 1.0
-ARRAY = [["bp", "lp", "lp", "bp"], ["lp", "bp", "bp", "lp"]]
-EXTRA_LEFT = 239.8
-
-# x caps in one column, each with its wire to the channel
-X_CAPS = [("x2", 0.0, 264.8), ("x3", 20.0, 266.4), ("x4", 40.0, 268.0), ("x1", 60.0, 269.6)]
-X_CAP_LEFT = 272.0
-
-# r1 to r5 in one row with a dummy at each end, signal ends down, vcm ends up to one bus
-RES_LEFT = 295.0
-RES_PITCH = 3.0
-RESISTORS = ["dummy", "x2", "x4", "x1", "hp", "x3", "dummy"]
-
-# bias block at the top right; its lines come down past the right end of the dvcc row
-BIAS_DROPS = ["vss", "vbnc", "vbpc", "vdd", "vbp", "vbt"]
-DROP_PITCH = 0.9
-DROP_WIDTH = 0.5
-
-# vss sheet of the array down to the dvcc row, on the boundaries between dvcc slots
-SHEET_DROPS = [100.0, 200.0]
-
-
-def subcircuits(path):
-    """element parameters of every subcircuit in a spice file"""
-    found, name = {}, None
-    with open(path) as deck:
-        for line in deck:
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                found[name] = {}
-            elif words[0].lower() == ".ends":
-                name = None
-            elif name:
-                found[name][words[0]] = dict(word.split("=") for word in words if "=" in word)
-    return found
-
-
-def microns(value):
-    return float(value.rstrip("u"))
+# rail ends: vss up to the sheet, vcm up from r3's vcm bus, dvdd out to the edge on the left; vdd across to
+# the bias block's vdd line on the right
+LEFT_END = 4.2
+VSS_X = 6.0
+VCM_X = 8.0
+VDD_OVERHANG = 1.0
 
 
 def draw(layout):
     top = layout.create_cell("dibiq_core")
     layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-    loads = subcircuits(SCHEMATIC)
-
-    def x_load(net):
-        load = loads[LOADS[net]]
-        return microns(load["xr"]["l"]), microns(load["xcx"]["w"])
 
     def rect(name, x1, y1, x2, y2):
         top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -97,166 +41,75 @@ def draw(layout):
     def place(cell, x, y):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
-    def pcell(name, x, y, **params):
-        place(layout.create_cell(name, "SG13_dev", params), x, y)
-
     def stack(x, y, bottom, upper, columns=2, rows=2):
-        pcell("via_stack", x, y, b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows)
+        cell = layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": upper,
+                                                            "vn_columns": columns, "vn_rows": rows})
+        place(cell, x, y)
 
-    def ports(cell):
-        found = {}
+    def texts(cell):
+        found = []
         for name in ("metal2", "metal3"):
             for shape in cell.shapes(layer[name + "_text"]).each():
-                found[shape.text_string] = shape.text.trans.disp.to_dtype(layout.dbu)
+                found.append((name, shape.text_string, shape.text.trans.disp.to_dtype(layout.dbu)))
         return found
 
-    dvcc_cell = dvcc.draw(layout)
-    dvcc_pins = ports(dvcc_cell)
-    dvcc_height = dvcc_cell.dbbox().top
-    track_bottom = dvcc_height + TRACK_GAP
+    # the filter, its ports labelled again in this cell, the tap gates now internal
+    filter_cell = dibiq_filter.draw(layout)
+    place(filter_cell, 0, 0)
+    gates = {}
+    for name, text, point in texts(filter_cell):
+        if text.startswith("g") and text[1:].isdigit():
+            gates[int(text[1:])] = point
+        else:
+            label(name, text, point.x, point.y)
 
-    def track(net):
-        return track_bottom + TRACK_PITCH * TRACKS.index(net)
+    # shifter row in the gap between the strings, each output on its tap gate
+    shifters = {name: dibiq_shift.draw_shifter(layout, name) for name in ("dibiq_shift", "dibiq_shift_reset")}
+    detect = dibiq_shift.draw_detect(layout)
+    out_x = sum(dibiq_shift.OUT) / 2
+    row_y = gates[0].y - dibiq_shift.HEIGHT / 2
+    for k in range(TAPS):
+        cell = shifters["dibiq_shift_reset" if k == RESET_CODE else "dibiq_shift"]
+        place(cell, gates[k].x - out_x, row_y)
+    row_left = gates[TAPS - 1].x - out_x
+    row_right = gates[0].x - out_x + dibiq_shift.WIDTH
+    place(detect, row_right, row_y)
 
-    array_bottom = track(TRACKS[-1]) + 4.8
-    taps = {net: [] for net in TRACKS}
+    def rail(net):
+        low, high = dibiq_shift.RAILS[net]
+        return row_y + low, row_y + high
 
-    def drop(x, y_from, net, width=0.6):
-        # metal4 from above onto a channel track
-        y = track(net)
-        rect("metal4", x - width / 2, y - 0.4, x + width / 2, y_from)
-        stack(x, y, "Metal3", "Metal4")
-        taps[net].append(x)
+    # rail ends
+    for net in ("vss", "vcm", "vss2", "vcm2"):
+        rect("metal1", LEFT_END, rail(net)[0], row_left, rail(net)[1])
+    rect("metal1", 0.0, rail("dvdd")[0], row_left, rail("dvdd")[1])
+    label("metal1", "dvdd", 0.5, sum(rail("dvdd")) / 2)
+    stack(VSS_X, sum(rail("vss")) / 2, "Metal1", "Metal5")
+    stack(VSS_X, sum(rail("vss2")) / 2, "Metal1", "Metal5")
+    string_vcm = row_y + dibiq_shift.HEIGHT / 2 - dibiq_filter.STRING_GAP / 2 - (
+        dibiq_filter.dibiq_trim_string.SWITCH_Y + sum(dibiq_filter.dibiq_trim_string.VCM_BUS) / 2)
+    stack(VCM_X, string_vcm, "Metal2", "Metal4")
+    stack(VCM_X, sum(rail("vcm")) / 2, "Metal1", "Metal4")
+    rect("metal4", VCM_X - 0.3, string_vcm - 0.3, VCM_X + 0.3, sum(rail("vcm")) / 2 + 0.3)
+    detect_right = row_right + detect.dbbox().right
+    vdd_x = detect_right + VDD_OVERHANG - 0.4
+    rect("metal1", detect_right, rail("vdd")[0], detect_right + VDD_OVERHANG, rail("vdd")[1])
+    vdd_y = sum(rail("vdd")) / 2
+    stack(vdd_x, vdd_y, "Metal1", "Metal3")
+    drop_x = (len(dibiq_filter.SLOTS) * dibiq_filter.DVCC_WIDTH + 0.75
+              + dibiq_filter.BIAS_DROPS.index("vdd") * dibiq_filter.DROP_PITCH)
+    rect("metal3", vdd_x - 0.35, vdd_y - 0.35, drop_x + 0.25, vdd_y + 0.35)
+    stack(drop_x, vdd_y, "Metal3", "Metal4", 1, 2)
 
-    def plate_exit(x, y, net):
-        # top plate down to a track through a metal5 island outside the plate
-        rect("metal5", x - 0.6, y - 0.82, x + 0.6, y + 0.82)
-        rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        stack(x, y, "Metal4", "Metal5")
-        drop(x, y, net)
-
-    # dvcc row, pins up to their tracks on metal2
-    for slot, name in enumerate(SLOTS):
-        left = slot * DVCC_WIDTH
-        place(dvcc_cell, left, 0)
-        for pin, net in PINS[name].items():
-            x = left + dvcc_pins[pin].x
-            y = track(net)
-            rect("metal2", x - 0.5, dvcc_height - 0.5, x + 0.5, y + 0.45)
-            stack(x, y, "Metal2", "Metal3")
-            taps[net].append(x)
-
-    # capacitor array with one vss sheet under the plates
-    for row, nets in enumerate(ARRAY):
-        for column, net in enumerate(nets):
-            x = ARRAY_LEFT + column * ARRAY_PITCH
-            y = array_bottom + row * ARRAY_PITCH
-            pcell("cmim", x, y, w=f"{UNIT:g}u", l=f"{UNIT:g}u")
-            if row == 0:
-                exit_x, exit_y = x + 24.0, y - 3.2
-                rect("topmetal1", exit_x - 0.82, exit_y - 0.82, exit_x + 0.82, y + 1.0)
-            else:
-                exit_x, exit_y = x + 36.0, y + UNIT + 2.3
-                rect("topmetal1", exit_x - 0.82, y + UNIT - 1.0, exit_x + 0.82, exit_y + 0.82)
-            plate_exit(exit_x, exit_y, net)
-    sheet_right = ARRAY_LEFT + 3 * ARRAY_PITCH + UNIT + 0.6
-    sheet_top = array_bottom + ARRAY_PITCH + UNIT + 0.6
-    rect("metal5", ARRAY_LEFT - 0.6, array_bottom - 0.6, sheet_right, sheet_top)
-
-    # c1's extra unit beside the array, its size from the schematic
-    extra = loads["dibiq_c1"]["xe"]
-    x, width, height = EXTRA_LEFT, microns(extra["w"]), microns(extra["l"])
-    y = array_bottom
-    pcell("cmim", x, y, w=f"{width:g}u", l=f"{height:g}u")
-    rect("metal5", sheet_right - 1.0, y + 2.0, x, y + height - 2.0)
-    exit_x, exit_y = x + width / 2, y - 3.2
-    rect("topmetal1", exit_x - 0.82, exit_y - 0.82, exit_x + 0.82, y + 1.0)
-    plate_exit(exit_x, exit_y, "bp")
-
-    # sheet to the vss strap of the dvcc row
-    gap_y = array_bottom + UNIT + (ARRAY_PITCH - UNIT) / 2
-    for x in SHEET_DROPS:
-        stack(x, gap_y, "Metal4", "Metal5")
-        rect("metal4", x - 0.5, 1.0, x + 0.5, gap_y + 0.3)
-        stack(x, 2.0, "Metal3", "Metal4")
-
-    # x caps, plates joined to the sheet on metal5
-    for net, offset, exit_x in X_CAPS:
-        _, size = x_load(net)
-        y = array_bottom + offset
-        pcell("cmim", X_CAP_LEFT, y, w=f"{size:g}u", l=f"{size:g}u")
-        exit_y = y + size / 2
-        rect("topmetal1", exit_x - 0.82, exit_y - 0.82, X_CAP_LEFT + 1.0, exit_y + 0.82)
-        plate_exit(exit_x, exit_y, net)
-    column_top = array_bottom + X_CAPS[-1][1] + x_load(X_CAPS[-1][0])[1] + 0.6
-    rect("metal5", X_CAP_LEFT - 0.6, array_bottom - 0.6, X_CAP_LEFT + 2.0, column_top + 3.0)
-    rect("metal5", sheet_right - 1.0, column_top + 1.0, X_CAP_LEFT + 2.0, column_top + 3.0)
-
-    # resistor row; x and xs come up separately and join at the signal end, vcm ends go up to the bus
-    length = {net: x_load(net)[0] for net in LOADS}
-    length["hp"] = microns(loads["dibiq_hpload"]["xr5"]["l"])
-    length["dummy"] = x_load("x2")[0]
-    res_bottom = array_bottom
-    bus_y = res_bottom + max(length.values()) + 2.6
-    for k, net in enumerate(RESISTORS):
-        x = RES_LEFT + k * RES_PITCH
-        center = x + 0.5
-        pcell("rppd", x, res_bottom, w="1u", l=f"{length[net]:g}u", b="0")
-        low, high = res_bottom - 1.1, res_bottom + length[net] + 1.1
-        rect("metal1", x + 0.02, low - 0.45, x + 0.98, res_bottom - 0.03)
-        rect("metal1", x + 0.02, res_bottom + length[net] + 0.03, x + 0.98, high + 0.45)
-        stack(center, high, "Metal1", "Metal3")
-        rect("metal3", center - 0.35, high, center + 0.35, bus_y)
-        if net == "dummy":
-            stack(center, low, "Metal1", "Metal3")
-            rect("metal3", center - 0.35, low, center + 0.35, high)
-            continue
-        stack(center, low, "Metal1", "Metal4")
-        if net == "hp":
-            drop(center, low, "hp", 0.5)
-            continue
-        rect("metal4", center - 1.05, low - 0.35, center + 1.05, low + 0.35)
-        for side, wire in ((-0.8, net), (0.8, "xs" + net[1:])):
-            drop(center + side, low, wire, 0.5)
-
-    # vcm port on the bus over the resistor row, and one wire down to the dvcc inputs
-    bus_left, bus_right = RES_LEFT - 1.5, RES_LEFT + (len(RESISTORS) - 1) * RES_PITCH + 2.5
-    rect("metal3", bus_left, bus_y - 1.0, bus_right, bus_y + 1.0)
-    label("metal3", "vcm", (bus_left + bus_right) / 2, bus_y)
-    stack(bus_left + 0.5, bus_y, "Metal3", "Metal4")
-    drop(bus_left + 0.5, bus_y, "vcm", 0.5)
-
-    # bias block at the top right, its lines down past the right end of the row
-    bias_cell = dibiq_bias.draw(layout)
-    bias_pins = ports(bias_cell)
-    bias_height = bias_cell.dbbox().top
-    bias_width = bias_cell.dbbox().right
-    bias_x = len(SLOTS) * DVCC_WIDTH - bias_width
-    bias_y = array_bottom + ARRAY_PITCH + UNIT + 3.12 - bias_height
-    place(bias_cell, bias_x, bias_y)
-    row_end = len(SLOTS) * DVCC_WIDTH
-    for k, net in enumerate(BIAS_DROPS):
-        x = row_end + 0.75 + k * DROP_PITCH
-        y_top = bias_y + bias_pins[net].y
-        y_bottom = dvcc_pins[net].y
-        rect("metal4", x - DROP_WIDTH / 2, y_bottom - 0.3, x + DROP_WIDTH / 2, y_top + 0.3)
-        for y in (y_top, y_bottom):
-            rect("metal3", row_end - 0.5, y - 0.4, x + DROP_WIDTH / 2, y + 0.4)
-            stack(x, y, "Metal3", "Metal4", 1, 2)
-
-    # channel tracks between their outermost taps, and the ports
-    for net, xs in taps.items():
-        y = track(net)
-        rect("metal3", max(min(xs) - 0.6, 0.0), y - TRACK_WIDTH / 2, max(xs) + 0.6, y + TRACK_WIDTH / 2)
-    for net in ("vin", "lp", "bp", "hp"):
-        label("metal3", net, min(taps[net]), track(net))
-    for net in ("vdd", "vss"):
-        y = dvcc_pins[net].y
-        rect("metal3", 0.2, y - 0.5, 2.2, y + 0.5)
-        label("metal3", net, 1.2, y)
-    iref = bias_pins["iref"]
-    rect("metal2", bias_x + iref.x - 0.6, bias_y + iref.y - 1.0, bias_x + iref.x + 0.6, bias_y + iref.y + 0.5)
-    label("metal2", "iref", bias_x + iref.x, bias_y + iref.y)
+    # tap inputs up to their lines and out to the left edge
+    for k in range(TAPS):
+        x = gates[k].x - out_x + dibiq_shift.IN_PAD[0]
+        y = row_y + dibiq_shift.IN_PAD[1]
+        line_y = row_y + TAP_BASE + (TAPS - 1 - k) * TAP_PITCH
+        stack(x, y, "Metal2", "Metal3", 1, 1)
+        rect("metal3", x - TAP_WIDTH / 2, y - 0.2, x + TAP_WIDTH / 2, line_y + TAP_WIDTH / 2)
+        rect("metal3", 0.0, line_y - TAP_WIDTH / 2, x + TAP_WIDTH / 2, line_y + TAP_WIDTH / 2)
+        label("metal3", f"tap{k}", 0.5, line_y)
     return top
 
 
@@ -265,8 +118,10 @@ if __name__ == "__main__":
     layout = pya.Layout()
     layout.dbu = 0.001
     draw(layout)
-    for name in ("dvcc", "dibiq_bias", "dibiq_core"):
+    for name in ("dvcc", "dibiq_bias", "dibiq_trim_string", "dibiq_filter", "dibiq_shift", "dibiq_shift_reset",
+                 "dibiq_shift_detect", "dibiq_core"):
         options = pya.SaveLayoutOptions()
         options.write_context_info = False
         options.select_cell(layout.cell(name).cell_index())
         layout.write(f"{gds}/{name}.gds", options)  # noqa: F821
+    print("dibiq_core", layout.cell("dibiq_core").dbbox())

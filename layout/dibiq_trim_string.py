@@ -4,7 +4,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dibiq_core import microns, subcircuits  # noqa: E402
+from netlist import microns, subcircuits  # noqa: E402
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "dibiq_trim_string.sp")
 

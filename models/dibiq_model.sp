@@ -8,10 +8,14 @@ ndvcc2 hp vcm x2 x2 bp vcm vdd vss dvcc_place2
 ndvcc3 bp vcm x3 x3 lp vcm vdd vss dvcc_place3
 ndvcc4 vcm bp x4 x4 hp vcm vdd vss dvcc_place4
 
-* x resistors with their phase caps, r5, c1 and c2
+* x resistors with their phase caps, r2 and r3 at the reset code, r5, c1 and c2
 xx1 x1 vcm vss dibiq_x1load
-xx2 x2 vcm vss dibiq_xload
-xx3 x3 vcm vss dibiq_xload
+xx2 x2 vcm vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_xtrim
+xx3 x3 vcm vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_xtrim
 xx4 x4 vcm vss dibiq_xload
 xhp hp vcm vss dibiq_hpload
 xc1 bp vss dibiq_c1

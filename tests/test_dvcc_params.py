@@ -393,7 +393,7 @@ C0 z vss 10f
 C1 y1 n1 2e-15
 C2 y2 vss 3f
 .ends
-.subckt dibiq_core vin lp bp hp vcm iref vdd vss
+.subckt dibiq_filter vin lp bp hp vcm iref vdd vss
 C0 hp vss 100f
 C1 hp lp 20f
 C2 bp vss 50f
@@ -734,8 +734,8 @@ def test_thd_comparison_in_both_orders(tmp_path, monkeypatch, capsys, model_thd,
     assert figures["transistor_thd_dbc"] == pytest.approx(transistor_thd)
     assert figures["model_hd2_dbc"] == pytest.approx(model_thd - 1)
     assert figures["transistor_hd3_dbc"] == pytest.approx(transistor_thd - 7)
-    # the model filter runs without the transistor netlist, both at 100 kHz and 0.8 Vpp
-    assert sorted(calls, key=str) == sorted([(model_bench.MODEL_THD_DECK, None, 0.8, 100e3),
+    # the model filter takes its tapped strings from the netlist, both at 100 kHz and 0.8 Vpp
+    assert sorted(calls, key=str) == sorted([(model_bench.MODEL_THD_DECK, "netlist", 0.8, 100e3),
                                              (model_bench.TRANSISTOR_THD_DECK, "netlist", 0.8, 100e3)], key=str)
 
 

@@ -14,7 +14,7 @@ import wrdata
 from wrdata import WaveError
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE = ROOT / "cells" / "dibiq_core.sp"
+CORE = ROOT / "cells" / "dibiq_filter.sp"
 BENCHES = ROOT / "benches" / "model"
 DECKS = ("dvcc_pairs", "dvcc_gain", "dvcc_stage", "dvcc_range", "dvcc_copy", "dvcc_ac")
 PLACES = (1, 2, 3, 4)
@@ -92,7 +92,7 @@ def subcircuits(text):
 def loads():
     """The core's loads (x, hp, c1 and c2), every subcircuit of the core's netlist but the core."""
     blocks = subcircuits(CORE.read_text())
-    blocks.pop("dibiq_core", None)
+    blocks.pop("dibiq_filter", None)
     if "dibiq_xload" not in blocks or "dibiq_x1load" not in blocks:
         raise WaveError(f"{CORE}: no x load subcircuits")
     return "\n".join("\n".join(lines) for lines in blocks.values())
@@ -701,10 +701,10 @@ def capacitance_by_net(lines):
 
 def wiring(netlist):
     blocks = subcircuits(Path(netlist).read_text())
-    if "dvcc" not in blocks or "dibiq_core" not in blocks:
-        raise WaveError(f"{netlist}: needs the dvcc and dibiq_core subcircuits")
+    if "dvcc" not in blocks or "dibiq_filter" not in blocks:
+        raise WaveError(f"{netlist}: needs the dvcc and dibiq_filter subcircuits")
     own = capacitance_by_net(blocks["dvcc"])
-    core = capacitance_by_net(blocks["dibiq_core"])
+    core = capacitance_by_net(blocks["dibiq_filter"])
     found = {}
     for net, ports in CORE_NETS.items():
         value = core.get(net, 0.0) - sum(count * own.get(port, 0.0) for port, count in ports.items())

@@ -95,14 +95,15 @@ def run(directory, header, netlist, vdd, vcm, corner):
     (directory / "dvcc_params.json").write_text(json.dumps(record, indent=1, default=float))
     osdi = compile_model(directory)
 
-    deck = dvcc_params.compose(MODEL_DECK, header, None, osdi=osdi, extra=model_extra(directory))
+    # the model filter takes the extracted trim strings from the netlist, and nothing else of it
+    deck = dvcc_params.compose(MODEL_DECK, header, netlist, osdi=osdi, extra=model_extra(directory))
     dvcc_params.run_deck(deck, "model_ac", directory)
     deck = dvcc_params.compose(TRANSISTOR_DECK, header, netlist)
     dvcc_params.run_deck(deck, "ac", directory)
     model_f0, model_q = response(directory / "model_ac.txt")
     f0, q = response(directory / "ac.txt")
 
-    model = run_thd(MODEL_THD_DECK, "model_thd.txt", "model_thd_run", directory, header, None, THD_VPP, THD_F_HZ,
+    model = run_thd(MODEL_THD_DECK, "model_thd.txt", "model_thd_run", directory, header, netlist, THD_VPP, THD_F_HZ,
                     osdi=osdi, extra=model_extra(directory))
     transistors = run_thd(TRANSISTOR_THD_DECK, "transistor_thd.txt", "transistor_thd_run", directory, header,
                           netlist, THD_VPP, THD_F_HZ)

@@ -10,16 +10,18 @@ DESCRIPTION = """\
 Tap ladder of one trimmed resistor (R2 or R3): an rppd string from X to VCM with
 a tap switch to VCM at each tap, one switch closed at a time. Code k closes tap k
 and sets R to low * step^k of the nominal value, a geometric ladder from low to
-high. Each piece of the string between two taps is an rppd device of its own with
+high. With --offset the ladder is geometric in R - offset instead, for a filter
+whose f0 follows 1 / (R - offset), so that its f0 steps are equal. Each piece of the string between two taps is an rppd device of its own with
 a head at each end. The first piece runs from X to tap 0 and gives up the switch's
 on-resistance, so every code includes the switch once. Lengths are at res_typ and
 27 C, snapped to the 5 nm grid.
 """
 
 
-def ratios(low, high, codes):
-    step = (high / low) ** (1.0 / (codes - 1))
-    return [low * step ** code for code in range(codes)]
+def ratios(low, high, codes, offset=0.0):
+    """R over nominal at each code; offset is a fraction of nominal R."""
+    step = ((high - offset) / (low - offset)) ** (1.0 / (codes - 1))
+    return [offset + (low - offset) * step ** code for code in range(codes)]
 
 
 def reset_code(values):
@@ -36,8 +38,8 @@ def head_resistance(width):
     return 2.0 * khn_size.RZSPEC / width
 
 
-def ladder(resistance, low, high, codes, switch, width):
-    values = ratios(low, high, codes)
+def ladder(resistance, low, high, codes, switch, width, offset=0.0):
+    values = ratios(low, high, codes, offset / resistance)
     lengths = [khn_size.rppd_length(piece, width) for piece in pieces(resistance, values, switch)]
     drawn = [khn_size.rppd_resistance(length, width) for length in lengths]
     taps = []
@@ -77,6 +79,8 @@ def parse(argv):
     parser.add_argument("--r", type=positive, required=True, help="nominal resistance, Ohm")
     parser.add_argument("--low", type=positive, default=0.80, help="R of code 0 over nominal (default 0.80)")
     parser.add_argument("--high", type=positive, default=1.28, help="R of the last code over nominal (default 1.28)")
+    parser.add_argument("--offset", type=float, default=0.0,
+                        help="series offset of the filter's f0, Ohm: f0 follows 1 / (R - offset) (default 0)")
     parser.add_argument("--codes", type=int, default=32, help="number of codes (default 32)")
     parser.add_argument("--switch", type=float, default=0.0, help="on-resistance of a tap switch, Ohm (default 0)")
     parser.add_argument("--width", type=positive, required=True, help="drawn rppd width of the string, m")
@@ -97,6 +101,8 @@ def check(args):
         raise ValueError(f"rppd width {args.width * 1e6:g} um is below the minimum of 0.5 um")
     if args.switch_fingers < 1:
         raise ValueError(f"--switch-fingers must be at least 1, got {args.switch_fingers}")
+    if not math.isfinite(args.offset) or not abs(args.offset) < args.r * args.low:
+        raise ValueError(f"--offset of {args.offset:g} Ohm must be finite and smaller than code 0's {args.r * args.low:g} Ohm")
     if args.switch >= args.r * args.low:
         raise ValueError(f"switch of {args.switch:g} Ohm is not below code 0's {args.r * args.low:g} Ohm")
 
@@ -105,20 +111,21 @@ def main(argv=None):
     args = parse(argv)
     try:
         check(args)
-        values, lengths, drawn, taps = ladder(args.r, args.low, args.high, args.codes, args.switch, args.width)
+        values, lengths, drawn, taps = ladder(args.r, args.low, args.high, args.codes, args.switch, args.width,
+                                              args.offset)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     heads = head_resistance(args.width)
     print(f"nominal {args.r:g} Ohm, {args.codes} codes from {args.low:g} to {args.high:g} of it, switch {args.switch:g} Ohm, "
-          f"rppd w {args.width * 1e6:g} um, res_typ, 27 C")
+          f"offset {args.offset:g} Ohm, rppd w {args.width * 1e6:g} um, res_typ, 27 C")
     print(f"{'code':>4}{'R / nominal':>13}{'piece l (um)':>14}{'piece (Ohm)':>13}{'heads (%)':>11}{'f0 step (%)':>13}")
     steps = []
     for code, (length, piece, tap) in enumerate(zip(lengths, drawn, taps)):
         step = ""
         if code:
-            steps.append(100.0 * (1.0 - taps[code - 1] / tap))
+            steps.append(100.0 * (1.0 - (taps[code - 1] - args.offset) / (tap - args.offset)))
             step = f"{steps[-1]:.3f}"
         print(f"{code:>4}{tap / args.r:>13.5f}{length * 1e6:>14.3f}{piece:>13.2f}{100.0 * heads / piece:>11.2f}{step:>13}")
 

@@ -1,7 +1,9 @@
 dibiq lp offset from the input at the dc operating point
 
-xcore vin lp bp hp vcm iref vdd vss dibiq_core
-.include cells/dibiq_core.sp
+xcore vin lp bp hp vcm iref vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+.include cells/dibiq_filter.sp
 
 * the settled state of benches/offset.sp: supplies and reference at their final values
 vdd vdd 0 dc {vdd}

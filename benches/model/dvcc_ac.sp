@@ -1,6 +1,6 @@
 dvcc ac runs for the model: each place's x loop and z copy driven on y1 and on y2, y input and z output
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * y1 driven, each place's x load behind an ammeter, x wiring as in the stab bench
 xb1a iref1a vbt1a vbp1a vbpc1a vbnc1a vdd vss dibiq_bias

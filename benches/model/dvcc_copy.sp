@@ -1,6 +1,6 @@
 dvcc z copy for the model: i(z) against a test current out of x, with z swept and with x moved
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * both circuits take the test current from vi (1 a per volt) and the swept level from vzz in one sweep,
 * which solves each dvcc once a point

@@ -1,6 +1,6 @@
 dvcc gain against the common mode of y1 and y2 for the model: small differences at common modes from vcm - 0.6 v to vcm + 1.1 v
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * y1 and y2 about vcm + co, x into r1's load
 e1 y1 0 vol='v(vcm) + v(co) + v(vd) / 2'

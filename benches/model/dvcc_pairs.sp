@@ -1,6 +1,6 @@
 dvcc pair transfer for the model: difference swept at common modes from vcm - 0.6 v to vcm + 1.1 v
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * pair a at vcm + co, x into 31 kohm so the x loop holds
 ea1 ya1 0 vol='v(vcm) + v(co) + v(vd) / 2'

@@ -1,6 +1,6 @@
 dvcc x and z ranges for the model
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * ref swept with both y at vcm, x into 52 kohm
 xbr irefr vbtr vbpr vbpcr vbncr vdd vss dibiq_bias

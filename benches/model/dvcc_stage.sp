@@ -1,6 +1,6 @@
 dvcc class-a limits and x output resistance for the model
 
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * x into about 1 kohm, y1 swept
 el1 yl 0 vol='v(vcm) + v(dl)'

@@ -1,7 +1,7 @@
 dibiq model ac response from vin to lp
 
 xmodel vin lp bp hp vcm vdd vss dibiq_model
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * supplies and reference
 vdd vdd 0 dc {vdd}

@@ -1,7 +1,7 @@
 dibiq model thd, {amp} V peak at {freq} Hz about vcm through 1 kohm
 
 xmodel vin lp bp hp vcm vdd vss dibiq_model
-.include cells/dibiq_core.sp
+.include cells/dibiq_filter.sp
 
 * amp (v peak) and freq come as params; 10 us or two periods to settle, then five measured periods
 .param tsettle={max(10u, 2/freq)}

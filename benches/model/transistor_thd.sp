@@ -1,7 +1,9 @@
 dibiq transistor thd, {amp} V peak at {freq} Hz about vcm through 1 kohm
 
-xcore vin lp bp hp vcm iref vdd vss dibiq_core
-.include cells/dibiq_core.sp
+xcore vin lp bp hp vcm iref vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dibiq_filter
+.include cells/dibiq_filter.sp
 
 * amp (v peak) and freq come as params; 10 us or two periods to settle, then five measured periods
 .param tsettle={max(10u, 2/freq)}
