@@ -67,7 +67,7 @@ signoff: build layout extract model
 test: pytest rules signoff
 
 # each block's shortest benches where the locked corners cross, vcm at half the supply
-CROSSING_BENCHES := ac stab zphase supply startup
+CROSSING_BENCHES := ac stab zphase supply startup trim
 CROSSING_CASES := \
 	signoff/dibiq.toml:slow_cold:3.6:1.8 \
 	crossings/dibiq_crossings.toml:fast_cold:3.6:1.8 \

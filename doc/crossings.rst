@@ -82,3 +82,48 @@ The figures below are from the extracted layout in the ``make crossings`` run of
      - 1.39
 
 Every block worked in every case. Every row was met except zphase_2 to zphase_4 at two crossings. With slow MOS at 105 C and low R and C, where the X loop is slowest against the largest X current, they read -0.507, -0.528 and -0.563 deg, and with fast MOS at -40 C and high R and C zphase_2 reads +0.521 deg, against the +/-0.5 deg band that the locked corners meet. The misses stand in signoff/pending as a project item. Q stays between 0.705 and 0.710 in every case, so the filter figures are not at risk. The least phase margin of the crossings is 55.1 deg (fast MOS, -40 C, high R and C), against 56.1 deg at slow_cold.
+
+Trim search at the crossings
+----------------------------
+
+The trim bench (``trim`` in signoff/dibiq.toml) was run once at the five crossing cases by the commands of ``make crossings`` (2026-12-25, extracted filter with merged fingers, the present ladder of R2 and R3). Every trim row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - untrimmed f0 at 27 C (MHz)
+     - code
+     - trimmed f0 (MHz)
+     - trimmed Q
+     - largest step (%)
+   * - slow_cold, VDD 3.6 V, VCM 1.8 V
+     - 0.827
+     - 2
+     - 1.012
+     - 0.715
+     - 1.55
+   * - fast_cold (ff, -40 C), VDD 3.6 V
+     - 1.001
+     - 15
+     - 1.008
+     - 0.706
+     - 1.57
+   * - fast_hot, VDD 3.0 V, VCM 1.5 V
+     - 1.230
+     - 29
+     - 0.982
+     - 0.701
+     - 1.59
+   * - slow_low_rc (ss, 105 C, low R and C), VDD 3.0 V
+     - 1.225
+     - 28
+     - 0.993
+     - 0.702
+     - 1.58
+   * - fast_high_rc (ff, -40 C, high R and C), VDD 3.6 V
+     - 0.828
+     - 2
+     - 1.013
+     - 0.714
+     - 1.55

@@ -600,7 +600,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
 
 The five model rows are from the same run, in which the model bench fits the model to block runs of the extracted DVCC at each corner and compares it with the extracted core.
 
-zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.06 deg at slow_cold and fast_hot, and at two crossings of the locked corners they leave it (Crossings).
+zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.09 deg at fast_hot, and at two crossings of the locked corners they left it in the crossing runs made before R2 and R3 became tapped strings (Crossings).
 
 The stretch row noise_120 is met at every corner, with 118.0 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.0 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25, before R2 and R3 became tapped strings) was 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
 
@@ -847,7 +847,7 @@ Trimmed f0 at each corner, with the code chosen at 27 C for the corner's process
      - 1.59
      - %
 
-The ladder leaves two codes of margin at slow_cold and at fast_hot, and none more, so a process, R and C spread beyond the locked corners can leave the trim at the end of the ladder. The trim search has not been run at the crossings. With IREF at zero and dvdd present, the VDD current of the whole core is 0.045 uA at fast_hot (0.24 uA from VCM, 0.036 uA from dvdd), from the power_down bench of the same run. The trim register is not part of the core yet.
+At code 0 and code 31, at tt and at the corner nearest each end, Q lies from 0.700 to 0.718, noise from 89.1 to 111.1 uV rms and THD at 100 kHz, 0.8 Vpp at most -79.9 dBc (Design notes, Codes at the ends of the ladder). The ladder leaves two codes of margin at slow_cold and at fast_hot, and none more, so a process, R and C spread beyond the locked corners can leave the trim at the end of the ladder. At the five crossings of doc/crossings.rst the trim search chose codes 2 to 29 and met every trim row, with trimmed f0 from 0.982 to 1.013 MHz (Crossings). With IREF at zero and dvdd present, the VDD current of the whole core is 0.045 uA at fast_hot (0.24 uA from VCM, 0.036 uA from dvdd), from the power_down bench of the same run. The trim register is not part of the core yet.
 
 Limits of use
 -------------
@@ -856,7 +856,7 @@ The figures in this section are from the extracted layout in ``signoff run signo
 
 LP must be loaded by the 1 pF gate of the ADC driver with no DC path. C2 is drawn for that load, and a different load changes the LP node's total capacitance and so f0 and Q. HP and BP must see at most 50 fF each, which is the load of every testbench. A larger load on HP raises Q, and a load on BP adds to C1.
 
-The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run once on the extracted layout (Crossings). Every block works there, and zphase_2 to zphase_4 reach -0.56 and +0.52 deg, outside the +/-0.5 deg band of their rows, with Q between 0.705 and 0.710.
+The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run once on the extracted layout before R2 and R3 became tapped strings (Crossings). Every block worked there, and zphase_2 to zphase_4 reached -0.56 and +0.52 deg, outside the +/-0.5 deg band of their rows, with Q between 0.705 and 0.710.
 
 IREF may lie from 9 to 11 uA and VCM within 50 mV of VDD/2. Every row of this datasheet is met at 10 uA and VDD/2, and the THD rows at 100 kHz and 600 kHz and the phase margins of DVCC1 at its largest X current are met at each end of both ranges (Operating window). With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
 

@@ -740,3 +740,39 @@ Reset tap late on the supply ramp
 With the whole core in the startup bench, the settling time after VDD reaches 90 % grew from 1.3 us to 4.4 us at tt and 10.8 us at slow_cold. A copy of the tt deck that saved the gate of tap 15 and the detector's lines (2026-12-25, merged netlist) showed why. g15 stayed at about 0.9 V, with the tap open, until 11.5 us, and closed to VDD at 12 us, 2 us after the end of the 10 us ramp. vb rose above VCM from the start of the ramp (0.50 V against 0.33 V at 2 us, 2.22 V against 1.65 V at 10 us) and came down slowly afterwards (1.47 V at 15 us). While vb is above VCM the pmos cascodes of the high-side latches are off, so the reset shifter cannot pull its output up. The reference current that sets vb starts only once VCM exceeds a pmos threshold, and its sink (an eighth of that current) is weaker than the coupling of the 64 cascode gates on vb to the rising nodes of the row. The shift_power_up block bench loads vb with a fixed 120 fF to ground and did not show this.
 
 One attempt was made: the sink took the whole reference current (1.2/4 um in place of 0.3/8 um). vb still stayed above VCM from 2 to 8 us, and the deck then stopped at tt with "timestep too small" at 8 us, so the change was taken back. The rows still hold: startup (at most 50 us) and startup_dvdd (LP within 1.4 mV of VIN from 50 to 60 us at every corner). A bias for vb that is defined from the first volt of the ramp is left for the shifters' next revision.
+
+Codes at the ends of the ladder
+-------------------------------
+
+Copies of the ac, noise and thd decks with the tap-switch gates at code 0 or code 31 were run on the extracted filter at tt and at the corner nearest each end (code 0 at slow_cold, code 31 at fast_hot), with ``signoff sim`` of a scratch configuration that includes signoff/dibiq.toml (2026-12-25, merged netlists, not in CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - code, corner
+     - f0 (MHz)
+     - Q
+     - noise (uV rms)
+     - THD, 100 kHz, 0.8 Vpp (dBc)
+   * - 0, tt
+     - 1.252
+     - 0.718
+     - 98.7
+     - -89.1
+   * - 0, slow_cold
+     - 1.037
+     - 0.716
+     - 89.1
+     - -79.9
+   * - 31, tt
+     - 0.785
+     - 0.701
+     - 100.3
+     - -85.9
+   * - 31, fast_hot
+     - 0.957
+     - 0.700
+     - 111.1
+     - -86.9
+
+Q moves by about 2.5 % from one end of the ladder to the other, noise stays within the 120 uV of the stretch row, and THD stays at least 29 dB inside its limit.
