@@ -775,4 +775,4 @@ Copies of the ac, noise and thd decks with the tap-switch gates at code 0 or cod
      - 111.1
      - -86.9
 
-Q moves by about 2.5 % from one end of the ladder to the other, noise stays within the 120 uV of the stretch row, and THD stays at least 29 dB inside its limit.
+Q moves by about 2.5 % from one end of the ladder to the other, noise stays within the 120 uV of the stretch row, and THD stays at least 29 dB inside its limit. The zphase bench was not run at the end codes; the lead that a code adds shows in Q above.
