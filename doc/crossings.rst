@@ -127,3 +127,5 @@ The trim bench (``trim`` in signoff/dibiq.toml) was run once at the five crossin
      - 1.013
      - 0.714
      - 1.55
+
+zphase at the two crossings where it left its band was run again with the tapped strings (``signoff sim crossings/dibiq_crossings.toml zphase`` with the supply and VCM of each case, 2026-12-25, merged netlists). At slow_low_rc, VDD 3.0 V, zphase_1 to zphase_4 read -0.320, -0.451, -0.4999 and -0.564 deg, so zphase_4 still misses. At fast_high_rc, VDD 3.6 V, they read 0.351, 0.413, 0.342 and 0.443 deg, all inside the band.

@@ -1007,7 +1007,7 @@ A slip in the DVCC that moves its block runs moves the model too. With every Z s
 Distortion
 ----------
 
-The THD curves come from the model, run on 2026-12-25 by the commands of ``make sweeps`` (the four corners at once, each in its own copy of the tree) at the four locked corners, at 100 kHz from 0.1 to 1.2 Vpp and at 0.8 Vpp from 10 kHz to 1 MHz. THD is taken over harmonics 2 to 10 of LP in the last five periods. The same run simulates the transistors (the extracted core) at three points.
+The THD curves come from the model, run on 2026-12-25 by the commands of ``make sweeps`` (the four corners at once, each in its own copy of the tree) at the four locked corners, at 100 kHz from 0.1 to 1.2 Vpp and at 0.8 Vpp from 10 kHz to 1 MHz. THD is taken over harmonics 2 to 10 of LP in the last five periods. The same run simulates the transistors (the extracted core) at three points. Those runs came before R2 and R3 became tapped strings and were not repeated.
 
 .. figure:: thd_amplitude.png
 

@@ -776,3 +776,15 @@ Copies of the ac, noise and thd decks with the tap-switch gates at code 0 or cod
      - -86.9
 
 Q moves by about 2.5 % from one end of the ladder to the other, noise stays within the 120 uV of the stretch row, and THD stays at least 29 dB inside its limit. The zphase bench was not run at the end codes; the lead that a code adds shows in Q above.
+
+Drawing the core with its shifters
+----------------------------------
+
+The first DRC of dibiq_core failed M2.b and M2.e at every shifter. The filter's tap-gate lines were 0.40 um wide and the shifters' outputs, which lie on them, 0.38 um, so each gate line stood 0.01 um out of the output on both sides and came within 0.20 um of the shifter's own Metal2 beside it. Fix: the gate lines are drawn at the outputs' width (GATE_WIDTH in layout/dibiq_filter.py). The first LVS then found tap22 shorted to VSS: its line on Metal3 crossed the Metal3 pad of the via stack that took the upper string's substrate tie up to the VSS sheet. Fix: the two ties are joined across the gap on Metal2 and reach the sheet through the lower tie's stack alone, below the tap lines.
+
+Trim search failures
+--------------------
+
+- The model bench stopped at every corner once R2 and R3 were strings: its model filter takes the load subcircuits of cells/dibiq_filter.sp, and dibiq_xtrim calls dibiq_trim_string, which only the netlist of listed cells holds. Fix: the model decks include that netlist too.
+- At fast_hot the trim bench stopped with "fit window 155282 to 4.65846e+06 Hz is not inside the sweep": code 0 puts f0 at 1.55 MHz, and the sweep ended at 4.5 MHz. Fix: 50 kHz to 6 MHz.
+- The planted fault tap14_open made the fit of code 14 fail, so the bench stopped with no figure, and signoff reported that no row went from pass to fail. Fix: a code whose response is read but has no pole pair is counted as lost (trim_codes_lost, at most 0), the steps run across it, and the fault is caught by that row.

@@ -36,6 +36,34 @@ def test_ratios_are_geometric_from_low_to_high():
     assert steps == pytest.approx([1.6 ** (1 / 31)] * 31)
 
 
+def test_ratios_with_an_offset_are_geometric_above_it():
+    values = trim_ladder.ratios(0.81, 1.27, 32, 0.05)
+    assert values[0] == pytest.approx(0.81)
+    assert values[-1] == pytest.approx(1.27)
+    steps = [(upper - 0.05) / (lower - 0.05) for lower, upper in zip(values, values[1:])]
+    assert steps == pytest.approx([(1.22 / 0.76) ** (1 / 31)] * 31)
+    # the steps of R itself then grow along the ladder, smallest where f0 is most sensitive
+    assert values[1] / values[0] < values[-1] / values[-2]
+
+
+def test_offset_gives_equal_f0_steps_in_the_table():
+    result = run_tool("--r", R2, "--width", "10e-6", "--switch", "91", "--low", "0.8069", "--high", "1.2531",
+                      "--offset", "449")
+    assert result.returncode == 0, result.stderr
+    figures = toolrun.figures(result.stdout)
+    expected = 100 * (1 - ((0.8069 * R2 - 449) / (1.2531 * R2 - 449)) ** (1 / 31))
+    assert figures["f0_step_max_pct"] == pytest.approx(expected, abs=0.01)
+    assert figures["reset_code"] == 15
+    table = rows(result.stdout)
+    assert table[0][0] == pytest.approx(0.8069, abs=1e-4)
+    assert table[31][0] == pytest.approx(1.2531, abs=1e-4)
+
+
+def test_offset_beyond_code_0_fails():
+    result = run_tool("--r", R2, "--width", "10e-6", "--offset", str(0.85 * R2))
+    toolrun.assert_fails(result, "--offset")
+
+
 def test_reset_code_is_nearest_nominal_on_either_side():
     assert trim_ladder.reset_code([0.90, 0.99, 1.02, 1.10]) == 1
     assert trim_ladder.reset_code([0.90, 0.98, 1.01, 1.10]) == 2

@@ -92,15 +92,7 @@ def test_steps_need_two_codes():
         trim_search.steps([1e6, None, None])
 
 
-# gate levels, header and nodesets
-
-def test_gate_levels_close_one_tap():
-    levels = trim_search.gate_levels(3, 3.3)
-    assert levels[3] == 3.3
-    assert sum(levels) == 3.3
-    with pytest.raises(WaveError):
-        trim_search.gate_levels(32, 3.3)
-
+# header and nodesets
 
 def test_header_temperature(tmp_path):
     header = tmp_path / "header.spice"

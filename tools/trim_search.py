@@ -19,28 +19,22 @@ TRIM_TEMP = 27.0
 SWEEP = "ac dec 15 50k 6meg"
 
 DESCRIPTION = f"""\
-The trim search, run by signoff at each corner as a command bench. One ngspice
-run of benches/trim_ac.sp on the extracted filter sweeps LP at every code, first
-at {TRIM_TEMP:g} C and then at the corner's own temperature (the .temp of the
-header). A first run takes the operating point at the reset code and
-{TRIM_TEMP:g} C, and its node voltages are the nodesets of the second, so that
-no operating point of the sweep needs gmin stepping. The code is chosen at {TRIM_TEMP:g} C, as at final test: the code whose
-f0 lies nearest {TARGET_HZ / 1e6:g} MHz on a log scale, the lower code on a tie.
-Prints trim_codes_lost, trim_code, trim_code_margin (steps to the nearer end of the ladder),
-untrimmed_f0_mhz and trim_f0_mhz (the reset code and the chosen code at
-{TRIM_TEMP:g} C), trimmed_f0_mhz and trimmed_q (the chosen code at the corner's
-temperature), and trim_step_max_pct and trim_step_min_pct, the largest and
-smallest fall of f0 from one code to the next at {TRIM_TEMP:g} C, in percent of
-the lower code's f0. A code whose response has no pole pair (an open string, say)
-is a lost code: trim_codes_lost counts them, and the steps run across the gap.
+The trim search, run by signoff at each corner as a command bench on
+benches/trim_ac.sp and the extracted filter. A first ngspice run takes the
+operating point at the reset code and {TRIM_TEMP:g} C; its node voltages become the
+nodesets of the later runs, so that no operating point needs gmin stepping. A
+second run sweeps LP at every code at {TRIM_TEMP:g} C, as at final test, and the code
+whose f0 lies nearest {TARGET_HZ / 1e6:g} MHz on a log scale is chosen, the lower code on a
+tie. A third run sweeps LP at that code at the corner's own temperature (the
+.temp of the header). Prints trim_codes_lost, trim_code, trim_code_margin
+(steps to the nearer end of the ladder), untrimmed_f0_mhz and trim_f0_mhz (the
+reset code and the chosen code at {TRIM_TEMP:g} C), trimmed_f0_mhz and trimmed_q (the
+chosen code at the corner's temperature), and trim_step_max_pct and
+trim_step_min_pct, the largest and smallest fall of f0 from one code to the next
+at {TRIM_TEMP:g} C, in percent of the next code's f0. A code whose response has no pole
+pair (an open string, say) is a lost code: trim_codes_lost counts them, and the
+steps run across the gap.
 """
-
-
-def gate_levels(code, vdd):
-    """Tap-gate voltages at a code: the closed tap at vdd, every other at vss."""
-    if not 0 <= code < CODES:
-        raise WaveError(f"code {code} is outside 0 to {CODES - 1}")
-    return [vdd if tap == code else 0.0 for tap in range(CODES)]
 
 
 def header_temperature(path):
@@ -98,18 +92,22 @@ def compose(header, netlist, lines_of_control, extra=()):
     return "\n".join(head + body[:marks[0] + 1] + lines_of_control + body[marks[1]:]) + "\n"
 
 
-def response_poles(path):
+def response(path):
     frequency, (lp, vin) = acread.load(path, ["v(lp)", "v(vin)"])
-    return acread.pole_pair(frequency, acread.ratio(lp, vin, "v(vin)"))
+    return frequency, acread.ratio(lp, vin, "v(vin)")
+
+
+def response_poles(path):
+    return acread.pole_pair(*response(path))
 
 
 def ladder_f0(paths):
     """f0 of each code, None for a code whose response is read but has no pole pair."""
     found = []
     for code, path in enumerate(paths):
-        frequency, (lp, vin) = acread.load(path, ["v(lp)", "v(vin)"])
+        frequency, lp = response(path)
         try:
-            found.append(acread.pole_pair(frequency, acread.ratio(lp, vin, "v(vin)"))[0])
+            found.append(acread.pole_pair(frequency, lp)[0])
         except WaveError as error:
             print(f"code {code} lost: {error}", file=sys.stderr)
             found.append(None)
@@ -142,6 +140,8 @@ def run(directory, header, netlist, vdd, reset):
     deck = compose(header, netlist, control(vdd, "trim", TRIM_TEMP, range(CODES)), start)
     dvcc_params.run_deck(deck, "trim_ac", directory)
     f0s = ladder_f0([directory / f"ac_trim_code{code}.txt" for code in range(CODES)])
+    if f0s[reset] is None:
+        raise WaveError(f"the reset code {reset} is lost")
     code = choose(f0s)
     dvcc_params.run_deck(compose(header, netlist, control(vdd, "own", own, [code]), start), "own_ac", directory)
     trimmed_f0, trimmed_q = response_poles(directory / f"ac_own_code{code}.txt")
@@ -149,8 +149,6 @@ def run(directory, header, netlist, vdd, reset):
     wrdata.figure("trim_codes_lost", sum(f0 is None for f0 in f0s))
     wrdata.figure("trim_code", code)
     wrdata.figure("trim_code_margin", min(code, CODES - 1 - code))
-    if f0s[reset] is None:
-        raise WaveError(f"the reset code {reset} is lost")
     wrdata.figure("untrimmed_f0_mhz", f0s[reset] / 1e6)
     wrdata.figure("trim_f0_mhz", f0s[code] / 1e6)
     wrdata.figure("trimmed_f0_mhz", trimmed_f0 / 1e6)
