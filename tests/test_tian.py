@@ -220,6 +220,124 @@ def test_first_crossing_is_used(tmp_path):
     assert found["pm_deg"] == pytest.approx(180 + phase, abs=0.1)
 
 
+# a loop inside outer loops, read at its last fall through unity
+def two_pole_loop(frequency, angles):
+    wu = 2 * np.pi * UGF
+    p1, p2 = (wu / math.tan(math.radians(angle)) for angle in angles)
+    dc = 1 / (math.cos(math.radians(angles[0])) * math.cos(math.radians(angles[1])))
+    s = 2j * np.pi * np.asarray(frequency)
+    return dc / ((1 + s / p1) * (1 + s / p2))
+
+
+def notch(frequency, centre=100e3):
+    """Takes the loop gain about 46 dB down at centre and leaves it alone far above."""
+    s, w = 2j * np.pi * np.asarray(frequency), 2 * np.pi * centre
+    return (s**2 + s * w * 0.01 + w**2) / (s**2 + s * w / 0.5 + w**2)
+
+
+def high_pass(frequency, corner=1e6):
+    s = 2j * np.pi * np.asarray(frequency)
+    return s / (s + 2 * np.pi * corner)
+
+
+def shaped(angles, shape, sign=1):
+    admittance = two_pole(*angles)
+    admittance[:, 0, 1] *= sign * shape(FREQUENCY)
+    return admittance
+
+
+def last_fall(loop):
+    """Frequency and phase in (-360, 0] deg of the last fall of loop(f) through unity."""
+    magnitude = np.abs(loop(FREQUENCY))
+    index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][-1]
+    low, high = FREQUENCY[index], FREQUENCY[index + 1]
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) >= 1 else (low, middle)
+    return low, -((-math.degrees(np.angle(loop(low)))) % 360)
+
+
+def run_highest(tmp_path, admittance):
+    run1, run2 = write_runs(tmp_path, admittance)
+    return run_tool(run1, run2, "--node", "b", "--other", "a", "--current", "vprobe", "--crossing", "highest")
+
+
+@pytest.mark.parametrize("angles", [(85, 35), (85, 50)])
+def test_highest_crossing_past_a_notch(tmp_path, angles):
+    loop = lambda f: two_pole_loop(f, angles) * notch(f)
+    magnitude = np.abs(loop(FREQUENCY))
+    assert np.sum((magnitude[:-1] >= 1) & (magnitude[1:] < 1)) == 2, "the case must fall through unity twice"
+    ugf, phase = last_fall(loop)
+    assert ugf == pytest.approx(UGF, rel=0.02)
+
+    result = run_highest(tmp_path, shaped(angles, notch))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=3e-3)
+    assert found["pm_deg"] == pytest.approx(180 + phase, abs=0.1)
+    assert found["pm_deg"] == pytest.approx(180 - angles[0] - angles[1], abs=2)
+
+    first = run_tool(tmp_path / "run1.txt", tmp_path / "run2.txt", "--node", "b", "--other", "a",
+                     "--current", "vprobe")
+    assert first.returncode == 0, first.stderr
+    assert figures(first.stdout)["ugf_mhz"] < 0.2
+
+
+def test_highest_crossing_from_below_unity(tmp_path):
+    loop = lambda f: two_pole_loop(f, (85, 35)) * high_pass(f)
+    assert abs(loop(FREQUENCY[0])) < 0.1
+    ugf, phase = last_fall(loop)
+    result = run_highest(tmp_path, shaped((85, 35), high_pass))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=3e-3)
+    assert found["pm_deg"] == pytest.approx(180 + phase, abs=0.1)
+
+    first = run_tool(tmp_path / "run1.txt", tmp_path / "run2.txt", "--node", "b", "--other", "a",
+                     "--current", "vprobe")
+    assert first.returncode == 1
+    assert "below unity" in first.stderr
+
+
+def test_highest_crossing_of_positive_feedback_is_negative(tmp_path):
+    loop = lambda f: two_pole_loop(f, (85, 35)) * notch(f)
+    _, phase = last_fall(loop)
+    result = run_highest(tmp_path, shaped((85, 35), notch, sign=-1))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["pm_deg"] == pytest.approx(phase, abs=0.1)
+    assert figures(result.stdout)["pm_deg"] < -100
+
+
+def test_highest_crossing_past_the_sweep_fails(tmp_path):
+    run1, run2 = probe_runs(shaped((85, 35), notch), "b")
+    short = FREQUENCY < 5e6
+    cut = [{name: vector[short] for name, vector in run.items()} for run in (run1, run2)]
+    result = run_tool(
+        write_ac(tmp_path / "run1.txt", cut[0], FREQUENCY[short]),
+        write_ac(tmp_path / "run2.txt", cut[1], FREQUENCY[short]),
+        "--node", "b", "--other", "a", "--current", "vprobe", "--crossing", "highest",
+    )
+    assert result.returncode == 1
+    assert "still" in result.stderr
+    assert result.stdout == ""
+
+
+def test_highest_crossing_of_a_loop_below_unity_fails(tmp_path):
+    admittance = forward_loop(lambda s: 0.5e-4 + 0 * s, lambda s: 0.5e-4 + s * 1e-12, lambda s: 0.5e-4 + 0 * s)
+    result = run_highest(tmp_path, admittance)
+    assert result.returncode == 1
+    assert "stays below unity" in result.stderr
+    assert result.stdout == ""
+
+
+def test_highest_crossing_has_no_gain_margin(tmp_path):
+    run1, run2 = write_runs(tmp_path, two_pole(85, 35))
+    result = run_tool(run1, run2, "--node", "b", "--other", "a", "--current", "vprobe", "--crossing", "highest",
+                      "--gm-name", "gm_db")
+    assert result.returncode == 2
+    assert result.stdout == ""
+
+
 # failures
 def test_swapped_runs_fail(tmp_path):
     run1, run2 = write_runs(tmp_path, two_pole(85, 35))

@@ -25,6 +25,11 @@ from two ac runs written with wrdata (set wr_singlescale, set wr_vecnames):
 in both runs. The phase margin is 180 deg plus the phase of the loop gain
 at the first unity-gain crossing, and the gain margin is read where the
 phase first reaches -180 deg.
+
+With --crossing highest the margin is read at the last fall through unity
+instead, the phase taken between -360 and 0 deg. This is for a loop inside
+larger loops, whose return ratio below that crossing belongs to the outer
+loops and may start below unity or cross it more than once.
 """
 
 
@@ -95,11 +100,13 @@ def probe_gain(run1, run2, paths):
     return frequency, tian_loop_gain(sign * node1, current1, node2, sign * current2)
 
 
-def margins(frequency, gain):
+def margins(frequency, gain, crossing="first"):
     """(pm_deg, ugf_hz, gm_db or None) of a loop gain over a sweep."""
     magnitude = np.abs(gain)
     if not np.all(magnitude > 0):
         raise WaveError("loop gain is zero at some frequency")
+    if crossing == "highest":
+        return highest_margin(frequency, gain)
     decibel = 20 * np.log10(magnitude)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     logf = np.log10(frequency)
@@ -129,6 +136,25 @@ def margins(frequency, gain):
     return pm, ugf, gm
 
 
+def highest_margin(frequency, gain):
+    """(pm_deg, ugf_hz, None) at the last fall of the loop gain through unity."""
+    magnitude = np.abs(gain)
+    if magnitude[-1] >= 1:
+        raise WaveError(f"loop gain is still {20 * np.log10(magnitude[-1]):.3g} dB at {frequency[-1]:.4g} Hz")
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falls) == 0:
+        raise WaveError(f"loop gain stays below unity from {frequency[0]:.4g} Hz")
+    index = falls[-1] + 1
+    decibel = 20 * np.log10(magnitude[index - 1:index + 1])
+    weight = decibel[0] / (decibel[0] - decibel[1])
+    logf = np.log10(frequency[index - 1:index + 1])
+    ugf = 10 ** (logf[0] + weight * (logf[1] - logf[0]))
+    start = np.degrees(np.angle(gain[index - 1]))
+    step = (np.degrees(np.angle(gain[index])) - start + 180) % 360 - 180
+    phase = -((-(start + weight * step)) % 360)
+    return 180 + phase, ugf, None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter
@@ -141,12 +167,16 @@ def main(argv=None):
     parser.add_argument("--name", default="pm_deg")
     parser.add_argument("--ugf-name", default="ugf_mhz")
     parser.add_argument("--gm-name", help="also print the gain margin in dB under this name")
+    parser.add_argument("--crossing", choices=("first", "highest"), default="first",
+                        help="unity-gain crossing that the margin is read at (default first)")
     args = parser.parse_args(argv)
+    if args.gm_name and args.crossing == "highest":
+        parser.error("the gain margin is read only at the first crossing")
 
     try:
         runs = [load_run(path, args.node, args.other, args.current) for path in (args.run1, args.run2)]
         frequency, gain = probe_gain(*runs, (args.run1, args.run2))
-        pm, ugf, gm = margins(frequency, gain)
+        pm, ugf, gm = margins(frequency, gain, args.crossing)
         if args.gm_name and gm is None:
             raise WaveError(
                 f"loop phase never reaches -180 deg below {frequency[-1]:.4g} Hz, so no gain margin"
