@@ -116,6 +116,21 @@ def test_inverting_response_reads_like_the_noninverting_one(tmp_path):
     assert found["lp_gain_10k_db"] == pytest.approx(analytic_db(lambda s: pair(0.8e6, 0.62, s), 10e3), abs=0.01)
 
 
+def test_fit_at_a_given_order():
+    import sys
+    sys.path.insert(0, str(ROOT / "tools"))
+    import acread
+    from wrdata import WaveError
+
+    delayed = pair(1e6, 0.7) * np.exp(-S * 20e-9)
+    lowest = acread.pole_pair(FREQUENCY, delayed)[0]
+    fifth = acread.pole_pair(FREQUENCY, delayed, (5,))[0]
+    assert fifth == pytest.approx(1e6, rel=3e-4)
+    assert abs(lowest / 1e6 - 1) > 5e-4
+    with pytest.raises(WaveError, match="order 3"):
+        acread.pole_pair(FREQUENCY, delayed, (3,))
+
+
 def test_right_half_plane_pair_fails(tmp_path):
     w0 = 2 * math.pi * 1e6
     response = w0 ** 2 / (S ** 2 - S * w0 / 0.707 + w0 ** 2)

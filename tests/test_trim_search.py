@@ -140,11 +140,53 @@ def test_ladder_loses_a_code_without_a_pole_pair(tmp_path):
     good, flat = tmp_path / "good.txt", tmp_path / "flat.txt"
     toolrun.write_ac(good, {"v(vin)": vin, "v(lp)": toolrun.pair(1.0e6, 0.7, s)}, frequency)
     toolrun.write_ac(flat, {"v(vin)": vin, "v(lp)": 0.5 * vin}, frequency)
-    f0s = trim_search.ladder_f0([good, flat])
+    f0s, order = trim_search.ladder_f0([good, flat])
     assert f0s[0] == pytest.approx(1.0e6, rel=1e-4)
     assert f0s[1] is None
+    assert order == 3
     with pytest.raises(WaveError):
         trim_search.ladder_f0([good, tmp_path / "none.txt"])
+
+
+# a ladder behind a 20 ns delay, which the fit needs order 4 for at some codes and 5 at others
+def delayed_ladder(tmp_path, ladder):
+    frequency = np.logspace(np.log10(50e3), np.log10(6e6), 32)
+    s = 2j * np.pi * frequency
+    paths = []
+    for code, f0 in enumerate(ladder):
+        path = tmp_path / f"ac_code{code}.txt"
+        lp = toolrun.pair(f0, 0.7, s) * np.exp(-s * 20e-9)
+        toolrun.write_ac(path, {"v(vin)": np.ones_like(s), "v(lp)": lp}, frequency)
+        paths.append(path)
+    return paths
+
+
+def test_ladder_read_at_one_order(tmp_path):
+    paths = delayed_ladder(tmp_path, LADDER)
+    each = [trim_search.response_poles(path)[0] for path in paths]
+    assert max(trim_search.steps(each)) - min(trim_search.steps(each)) > 0.2
+
+    f0s, order = trim_search.ladder_f0(paths)
+    assert order == 5
+    assert f0s == pytest.approx(LADDER, rel=3e-4)
+    assert trim_search.steps(f0s) == pytest.approx([1.6] * 31, abs=0.03)
+
+
+def test_ladder_order_in_either_direction(tmp_path):
+    for ladder in (LADDER, LADDER[::-1]):
+        f0s, order = trim_search.ladder_f0(delayed_ladder(tmp_path, ladder))
+        assert order == 5
+        assert f0s == pytest.approx(ladder, rel=3e-4)
+
+
+def test_ladder_order_passes_over_a_lost_code(tmp_path):
+    paths = delayed_ladder(tmp_path, LADDER)
+    frequency = np.logspace(np.log10(50e3), np.log10(6e6), 32)
+    toolrun.write_ac(paths[9], {"v(vin)": np.ones(32), "v(lp)": 0.5 * np.ones(32)}, frequency)
+    f0s, order = trim_search.ladder_f0(paths)
+    assert f0s[9] is None
+    assert order == 5
+    assert f0s[10] == pytest.approx(LADDER[10], rel=3e-4)
 
 
 def test_poles_of_a_missing_file(tmp_path):

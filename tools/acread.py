@@ -104,21 +104,21 @@ def fit_inverse(frequency, response, f0, order):
     return np.roots(coefficients[::-1]) * 2 * math.pi * f0, residual
 
 
-def fit_poles(frequency, response, f0):
+def fit_poles(frequency, response, f0, orders=ORDERS):
     # raise the order until the residual is small. a cubic takes up the first parasitic
     # pole, but further poles or zeros near 3 f0 bend it and move f0 by a few residuals.
-    for order in ORDERS:
+    for order in orders:
         roots, residual = fit_inverse(frequency, response, f0, order)
         if residual <= MAX_RESIDUAL:
             return roots
-    raise WaveError(f"polynomial fit of order {ORDERS[-1]} misses 1 / H by {100 * residual:.2g} % rms "
+    raise WaveError(f"polynomial fit of order {orders[-1]} misses 1 / H by {100 * residual:.2g} % rms "
                     f"near {f0:g} Hz, above {100 * MAX_RESIDUAL:g} %")
 
 
-def pole_pair(frequency, response):
+def pole_pair(frequency, response, orders=ORDERS):
     f0 = first_estimate(frequency, response)
     for _ in range(MAX_FITS):
-        roots = fit_poles(frequency, response, f0)
+        roots = fit_poles(frequency, response, f0, orders)
 
         # take the lowest pair, not the one nearest the jw axis, because a parasitic
         # pair above f0 can sit nearer the axis

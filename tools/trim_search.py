@@ -25,7 +25,9 @@ operating point at the reset code and {TRIM_TEMP:g} C; its node voltages become 
 nodesets of the later runs, so that no operating point needs gmin stepping. A
 second run sweeps LP at every code at {TRIM_TEMP:g} C, as at final test, and the code
 whose f0 lies nearest {TARGET_HZ / 1e6:g} MHz on a log scale is chosen, the lower code on a
-tie. A third run sweeps LP at that code at the corner's own temperature (the
+tie. Every code of that sweep is fitted at one order of the pole fit of
+tools/acread.py, the lowest that meets its residual limit at every code, and
+trim_fit_order prints it. A third run sweeps LP at that code at the corner's own temperature (the
 .temp of the header). Prints trim_codes_lost, trim_code, trim_code_margin
 (steps to the nearer end of the ladder), untrimmed_f0_mhz and trim_f0_mhz (the
 reset code and the chosen code at {TRIM_TEMP:g} C), trimmed_f0_mhz and trimmed_q (the
@@ -102,16 +104,30 @@ def response_poles(path):
 
 
 def ladder_f0(paths):
-    """f0 of each code, None for a code whose response is read but has no pole pair."""
-    found = []
+    """(f0 of each code, fit order), None for a code whose response is read but has no pole pair.
+
+    Every code is read at one fit order, the lowest that meets the residual limit at every code that is
+    not lost, because the pole pair of one response moves by a few tenths of a percent from one order
+    to the next and a change of order between two codes would read as part of their step.
+    """
+    fits = []
     for code, path in enumerate(paths):
         frequency, lp = response(path)
-        try:
-            found.append(acread.pole_pair(frequency, lp)[0])
-        except WaveError as error:
-            print(f"code {code} lost: {error}", file=sys.stderr)
-            found.append(None)
-    return found
+        row = []
+        for order in acread.ORDERS:
+            try:
+                row.append(acread.pole_pair(frequency, lp, (order,))[0])
+            except WaveError as error:
+                row.append(None)
+                reason = error
+        if all(f0 is None for f0 in row):
+            print(f"code {code} lost: {reason}", file=sys.stderr)
+        fits.append(row)
+    kept = [row for row in fits if any(f0 is not None for f0 in row)]
+    for index, order in enumerate(acread.ORDERS):
+        if all(row[index] is not None for row in kept):
+            return [row[index] for row in fits], order
+    raise WaveError(f"no fit order of {acread.ORDERS} meets the residual limit at every code that is not lost")
 
 
 def choose(f0s, target=TARGET_HZ):
@@ -139,7 +155,7 @@ def run(directory, header, netlist, vdd, reset):
     start = nodesets(directory / "op.txt")
     deck = compose(header, netlist, control(vdd, "trim", TRIM_TEMP, range(CODES)), start)
     dvcc_params.run_deck(deck, "trim_ac", directory)
-    f0s = ladder_f0([directory / f"ac_trim_code{code}.txt" for code in range(CODES)])
+    f0s, order = ladder_f0([directory / f"ac_trim_code{code}.txt" for code in range(CODES)])
     if f0s[reset] is None:
         raise WaveError(f"the reset code {reset} is lost")
     code = choose(f0s)
@@ -147,6 +163,7 @@ def run(directory, header, netlist, vdd, reset):
     trimmed_f0, trimmed_q = response_poles(directory / f"ac_own_code{code}.txt")
     falls = steps(f0s)
     wrdata.figure("trim_codes_lost", sum(f0 is None for f0 in f0s))
+    wrdata.figure("trim_fit_order", order)
     wrdata.figure("trim_code", code)
     wrdata.figure("trim_code_margin", min(code, CODES - 1 - code))
     wrdata.figure("untrimmed_f0_mhz", f0s[reset] / 1e6)
