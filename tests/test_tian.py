@@ -428,11 +428,7 @@ def test_garbled_second_file_fails(tmp_path):
 
 # the same loop in ngspice
 def two_stage_margin():
-    gain = 1e-3 * 1e6 * 2e-3 * (10e3 / 3)
-    first, second = 1e6 * 100e-12, (10e3 / 3) * 2.75e-12
-    a, b, c = first**2 * second**2, first**2 + second**2, 1 - gain**2
-    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    return 180 - math.degrees(math.atan(w * first) + math.atan(w * second)), w / (2 * math.pi)
+    return toolrun.two_pole_margin(1e-3 * 1e6 * 2e-3 * (10e3 / 3), 1e6 * 100e-12, (10e3 / 3) * 2.75e-12)
 
 
 def test_ngspice_two_stage(tmp_path):

@@ -1,4 +1,3 @@
-import math
 import shutil
 import sys
 from pathlib import Path
@@ -96,11 +95,7 @@ def test_a_missing_or_broken_cell_fails():
 # the bench on a stand-in filter with four known loops
 
 def two_stage_margin(cx):
-    gain = 1e-3 * 1e6 * 2e-3 * 5e3
-    first, second = 1e6 * 100e-12, 5e3 * cx
-    a, b, c = first**2 * second**2, first**2 + second**2, 1 - gain**2
-    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    return 180 - math.degrees(math.atan(w * first) + math.atan(w * second)), w / (2 * math.pi)
+    return toolrun.two_pole_margin(1e-3 * 1e6 * 2e-3 * 5e3, 1e6 * 100e-12, 5e3 * cx)
 
 
 def test_margins_of_a_known_filter(tmp_path):

@@ -51,3 +51,10 @@ def write_ac(path, vectors, frequency):
         lines.append(" ".join(words))
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def two_pole_margin(gain, first, second):
+    """Phase margin in deg and unity-gain frequency in Hz of gain / ((1 + s first) (1 + s second))."""
+    a, b, c = first**2 * second**2, first**2 + second**2, 1 - gain**2
+    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(w * first) + math.atan(w * second)), w / (2 * math.pi)
