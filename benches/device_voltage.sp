@@ -27,7 +27,7 @@ cbp bp 0 50f
 set wr_singlescale
 set wr_vecnames
 save all
-tran 25n 60u 40u 25n uic
+tran 25n 60u 40u 20n uic
 listing e > devices.lst
 wrdata device_voltage.txt all
 .endc

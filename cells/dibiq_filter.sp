@@ -32,19 +32,21 @@ xr x vcm vss rppd w=1u l=43.53u b=0 $ 11.25 kohm from tools/khn_size.py at 20 pf
 xcx x vss cap_cmim w=3u l=3u
 .ends dibiq_x1load
 
-* x node of dvcc2 or dvcc3: tapped r2 or r3 and its phase cap
+* x node of dvcc2 or dvcc3: tapped r2 or r3 and its phase cap through a series resistor
 .subckt dibiq_xtrim x vcm vss
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31
 xr x vcm vss
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31
 + dibiq_trim_string
-xcx x vss cap_cmim w=12u l=12u
+xrs x cx vss rppd w=0.5u l=78.5u b=0 $ 40 kohm, so the cap leads at f0 and no longer loads x near the x-loop crossover
+xcx cx vss cap_cmim w=12u l=12u
 .ends dibiq_xtrim
 
-* x node of dvcc4: r4 and its phase cap
+* x node of dvcc4: r4 and its phase cap through a series resistor
 .subckt dibiq_xload x vcm vss
 xr x vcm vss rppd w=1u l=30.7u b=0 $ 7.96 kohm from tools/khn_size.py at 20 pf
-xcx x vss cap_cmim w=15.6u l=15.6u
+xrs x cx vss rppd w=0.5u l=78.5u b=0 $ as in dibiq_xtrim
+xcx cx vss cap_cmim w=15.6u l=15.6u
 .ends dibiq_xload
 
 * r5 on hp

@@ -92,9 +92,12 @@ The expressions for w0 and Q are equations (6) of "Kerwin-Huelsman-Newcomb Filte
    * - R1, R5
      - 11.25 kOhm
      - rppd, 1 um by 43.53 um
-   * - R2, R3, R4
+   * - R4
      - 7.96 kOhm
      - rppd, 1 um by 30.7 um
+   * - R2, R3
+     - 7.96 kOhm nominal, 6.37 to 9.91 kOhm over the 32 codes
+     - tapped rppd strings 10 um wide with an sg13_hv switch to VCM at each tap (F0 trim)
    * - C1 (BP)
      - 20 pF node total
      - four cap_cmim units of 56 um by 56 um and one of 21.3 um by 28.8 um (0.92 pF) for what the LP node carries beyond them: its 1 pF load, less what BP carries beyond LP in wiring, pin load and its third Y input
@@ -104,9 +107,12 @@ The expressions for w0 and Q are equations (6) of "Kerwin-Huelsman-Newcomb Filte
    * - X-node cap of DVCC1
      -
      - cap_cmim, 3 um by 3 um
-   * - X-node caps of DVCC2 to DVCC4
+   * - X-node caps of DVCC2 and DVCC3
      -
-     - cap_cmim, 15.6 um by 15.6 um
+     - cap_cmim, 12 um by 12 um, through a 40 kOhm rppd of 0.5 um by 78.5 um
+   * - X-node cap of DVCC4
+     -
+     - cap_cmim, 15.6 um by 15.6 um, through a 40 kOhm rppd of 0.5 um by 78.5 um
 
 Each DVCC contains two source-degenerated PMOS pairs on 54 uA tails with their bodies on their sources, one cascoded NMOS mirror, and matched cascoded common-source X and Z stages at 60 uA. The mirror devices, the X and Z NMOS and their PMOS loads each have an rppd source resistor. The X loop is compensated by a Miller capacitor with a 41 kOhm nulling resistor and by a shunt capacitor from its high-impedance node to VSS. The Z stage is a copy of the X stage, so i(Z) follows i(X).
 
@@ -231,7 +237,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25, and the model rows are from the model bench of the same run. In that run the filter testbenches simulate the extracted filter with the tap-switch gates at the reset code (the whole core where a row says so), with the fingers of each device merged, and the stab and zphase testbenches simulate the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. In the source column, extracted means this run. Min and max are the least and greatest values over the four locked corners below, and typ is the value at tt.
+Every figure in this section is from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-26, and the model rows are from the model bench of the same run. In that run the filter testbenches simulate the extracted filter with the tap-switch gates at the reset code (the whole core where a row says so), with the fingers of each device merged. The stab testbench opens each X loop of that filter in turn, and the zphase and window_stab testbenches simulate the extracted DVCC with the core's load subcircuits and the X-node wiring read from the extracted core. In the source column, extracted means this run. Min and max are the least and greatest values over the four locked corners below, and typ is the value at tt.
 
 .. list-table::
    :header-rows: 1
@@ -284,9 +290,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - source
    * - lp_f0
      - frequency of the dominant LP pole pair, untrimmed
-     - 0.830
-     - 0.998
-     - 1.222
+     - 0.833
+     - 1.001
+     - 1.225
      - 0.65 to 1.35
      - MHz
      - met
@@ -311,25 +317,25 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - atten_10m
      - attenuation from VIN to LP at 10 MHz
-     - 33.8
-     - 36.9
-     - 39.5
+     - 33.0
+     - 36.0
+     - 38.7
      - at least 30
      - dB
      - met
      - extracted
    * - noise
      - LP output noise from 1 kHz to 1 MHz, rms, from .noise
-     - 88.9
+     - 88.8
      - 99.5
-     - 118.0
+     - 117.9
      - at most 200
      - uV
      - met
      - extracted
    * - thd
      - THD at 100 kHz with 0.8 Vpp about VCM, from a transient
-     - -88.9
+     - -89.0
      - -87.6
      - -72.8
      - at most -50
@@ -348,7 +354,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - function_tt
      - 10 MHz ripple attenuation in a transient from power-up with a 100 kHz 0.8 Vpp signal passing, at tt only
      -
-     - 36.8
+     - 36.1
      -
      - at least 30
      - dB
@@ -356,54 +362,54 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - function
      - as function_tt, at every corner
-     - 33.8
-     - 36.9
-     - 39.6
+     - 33.1
+     - 36.1
+     - 38.8
      - at least 30
      - dB
      - met
      - extracted
    * - pm_x1
-     - phase margin of the X loop of DVCC1
-     - 63.5
-     - 64.7
-     - 65.4
+     - phase margin of the X loop of DVCC1, opened between X and the pair-B gate inside the filter with every other loop closed, at the last fall of the return ratio through unity
+     - 62.7
+     - 63.9
+     - 64.5
      - at least 50
      - deg
      - met
      - extracted
    * - pm_x2
-     - phase margin of the X loop of DVCC2
-     - 57.0
-     - 57.6
+     - as pm_x1, DVCC2
+     - 55.1
      - 58.2
+     - 60.6
      - at least 50
      - deg
      - met
      - extracted
    * - pm_x3
-     - phase margin of the X loop of DVCC3
-     - 57.6
-     - 58.3
-     - 58.8
+     - as pm_x1, DVCC3
+     - 63.9
+     - 65.8
+     - 67.4
      - at least 50
      - deg
      - met
      - extracted
    * - pm_x4
-     - phase margin of the X loop of DVCC4
-     - 57.5
-     - 58.4
-     - 59.3
+     - as pm_x1, DVCC4
+     - 61.7
+     - 65.7
+     - 68.7
      - at least 50
      - deg
      - met
      - extracted
    * - startup
      - time from VDD at 90 % until LP stays within 10 mV of its final value, whole core, capacitors discharged, dvdd 20 us after VDD
-     - 1.25
-     - 4.41
-     - 10.75
+     - 1.24
+     - 4.40
+     - 10.74
      - at most 50
      - us
      - met
@@ -411,8 +417,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - model_f0
      - difference of the model's f0 from the transistors' f0, in percent of the latter
      - 0.09
-     - 0.09
-     - 0.34
+     - 0.19
+     - 0.31
      - at most 3
      - %
      - met
@@ -420,7 +426,7 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - offset_sigma
      - LP offset from VIN, untrimmed, sigma of 30 mismatch samples at tt
      -
-     - 8.0
+     - 8.9
      -
      - at most 5
      - mV
@@ -428,9 +434,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - noise_120
      - as noise
-     - 88.9
+     - 88.8
      - 99.5
-     - 118.0
+     - 117.9
      - at most 120
      - uV
      - met (stretch)
@@ -455,9 +461,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - pm_xpeak_source
      - X-loop phase margin of DVCC1 sourcing its largest bench current (0.35 V across R1)
-     - 69.4
+     - 69.3
      - 73.3
-     - 73.6
+     - 73.7
      - at least 50
      - deg
      - met
@@ -465,8 +471,8 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
    * - pm_xpeak_sink
      - X-loop phase margin of DVCC1 sinking its largest bench current (0.35 V across R1)
      - 72.9
-     - 75.4
-     - 76.2
+     - 75.3
+     - 76.1
      - at least 50
      - deg
      - met
@@ -482,27 +488,27 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - zphase_2
      - as zphase_1, DVCC2 with R2
-     - -0.409
-     - 0.014
-     - 0.376
+     - -0.426
+     - -0.004
+     - 0.354
      - -0.5 to 0.5
      - deg
      - met
      - extracted
    * - zphase_3
      - as zphase_1, DVCC3 with R3
-     - -0.458
-     - -0.045
-     - 0.305
+     - -0.474
+     - -0.063
+     - 0.284
      - -0.5 to 0.5
      - deg
      - met
      - extracted
    * - zphase_4
      - as zphase_1, DVCC4 with R4
-     - -0.472
-     - -0.016
-     - 0.377
+     - -0.462
+     - -0.011
+     - 0.373
      - -0.5 to 0.5
      - deg
      - met
@@ -511,16 +517,16 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - Q of every one of 30 mismatch samples at tt
      - 0.698
      -
-     - 0.717
+     - 0.718
      - 0.60 to 0.85
      -
      - met
      - extracted
    * - lp_f0_mismatch
      - f0 of every one of 30 mismatch samples at tt
-     - 0.986
+     - 0.992
      -
-     - 1.006
+     - 1.008
      - 0.65 to 1.35
      - MHz
      - met
@@ -563,9 +569,9 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - extracted
    * - model_f0_own
      - f0 of the model with DVCC parameters fitted at the corner
-     - 0.831
-     - 0.998
-     - 1.218
+     - 0.835
+     - 1.003
+     - 1.227
      - 0.65 to 1.35
      - MHz
      - met
@@ -574,25 +580,25 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
      - Q of the model with DVCC parameters fitted at the corner
      - 0.708
      - 0.709
-     - 0.712
+     - 0.711
      - 0.60 to 0.85
      -
      - met
      - model
    * - model_q
      - difference of the model's Q from the transistors' Q, in percent of the latter
-     - 0.07
-     - 0.21
-     - 0.46
+     - 0.11
+     - 0.18
+     - 0.31
      - at most 3
      - %
      - met
      - model and extracted
    * - model_thd
      - difference of the model's THD from the transistors' THD at 100 kHz and 0.8 Vpp, in dB
-     - 0.12
-     - 0.81
-     - 1.22
+     - 0.11
+     - 0.83
+     - 1.20
      - at most 3
      - dB
      - met
@@ -600,14 +606,16 @@ The rows from lp_f0 to noise_120 are the specification's locked rows, and the ro
 
 The five model rows are from the same run, in which the model bench fits the model to block runs of the extracted DVCC at each corner and compares it with the extracted core.
 
-zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.09 deg at fast_hot, and at two crossings of the locked corners they left it in the crossing runs made before R2 and R3 became tapped strings (Crossings).
+zphase_2 to zphase_4 are met with X-node caps sized to the extracted wiring, after the compensation was split into Miller and shunt caps (Design notes, sections Phase of i(Z) over v(Y) and the X-loop margin, and Lead of the copied Miller current). Their margin to the +/-0.5 deg band is 0.03 to 0.07 deg at fast_hot. At the crossing of slow MOS at 105 C with low R and C, zphase_3 and zphase_4 leave the band (Crossings).
 
-The stretch row noise_120 is met at every corner, with 118.0 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.0 mV, and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25, before R2 and R3 became tapped strings) was 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
+pm_x2 to pm_x4 are met with a 40 kOhm rppd in series with each X-node cap of DVCC2 to DVCC4. The damping loop couples the X loops of DVCC2 and DVCC4 from about 10 to 25 MHz, and without the resistors pm_x2 and pm_x4 read 48.2 to 49.7 deg (Design notes, X-loop margin in the closed filter).
+
+The stretch row noise_120 is met at every corner, with 117.9 uV at slow_hot. The stretch row offset_sigma is unmet. The 30-sample sigma on the extracted layout is 8.9 mV (8.1 mV over four draws of 30 samples), and the expected sigma from DC sensitivities (``make offset-budget`` at tt, 2026-12-25, before R2 and R3 became tapped strings) was 7.3 mV on the extracted layout and 8.3 mV on the schematic, where 30 samples gave 9.0 mV. The pairs give the largest share, and three recorded attempts show that 5 mV needs about three times the area of every matched pair (Design notes, Offset by design). Offset trim is the way past the limit.
 
 Operating window
 ----------------
 
-The rows below hold the THD and the X-loop margins at the ends of the IREF and VCM ranges. Each is judged at the one corner where its end binds among the four (Design notes, Operating window, from the commands of ``make window``). The figures are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25.
+The rows below hold the THD and the X-loop margins at the ends of the IREF and VCM ranges. Each is judged at the one corner where its end binds among the four (Design notes, Operating window, from the commands of ``make window``). The figures are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -621,31 +629,31 @@ The rows below hold the THD and the X-loop margins at the ends of the IREF and V
    * - thd_iref_low
      - THD, 100 kHz, 0.8 Vpp, IREF 9 uA
      - slow_hot
-     - -77.1
+     - -77.2
      - at most -50
      - dBc
    * - thd_iref_high
      - THD, 100 kHz, 0.8 Vpp, IREF 11 uA
      - slow_hot
-     - -67.3
+     - -67.4
      - at most -50
      - dBc
    * - thd_vcm_low
      - THD, 100 kHz, 0.8 Vpp, VCM 1.45 V
      - slow_hot
-     - -68.7
+     - -68.8
      - at most -50
      - dBc
    * - thd_vcm_high
      - THD, 100 kHz, 0.8 Vpp, VCM 1.55 V
      - slow_cold
-     - -72.8
+     - -72.9
      - at most -50
      - dBc
    * - thd600k_iref_low
      - THD, 600 kHz, 0.8 Vpp, IREF 9 uA
      - slow_cold
-     - -51.5
+     - -51.7
      - at most -50
      - dBc
    * - thd600k_iref_high
@@ -663,7 +671,7 @@ The rows below hold the THD and the X-loop margins at the ends of the IREF and V
    * - thd600k_vcm_high
      - THD, 600 kHz, 0.8 Vpp, VCM 1.55 V
      - slow_cold
-     - -56.6
+     - -56.7
      - at most -50
      - dBc
    * - pm_xpeak_source_iref_low
@@ -696,7 +704,7 @@ The least margin is at 600 kHz with IREF at 9 uA at slow_cold, 1.4 dB inside the
 Typical curves
 --------------
 
-The curves below are from the extracted layout, drawn by ``make plots`` on 2026-12-25 from ``signoff sim signoff/dibiq.toml BENCH --corner CORNER`` runs of the ac, noise and startup testbenches.
+The curves below are from the extracted layout, drawn by ``make plots`` on 2026-12-26 from ``signoff sim signoff/dibiq.toml BENCH --corner CORNER`` runs of the ac, noise and startup testbenches.
 
 .. figure:: lp_response.png
 
@@ -712,7 +720,7 @@ The curves below are from the extracted layout, drawn by ``make plots`` on 2026-
 
 .. figure:: layout.png
 
-   The drawn core, 405.5 x 236.2 um (95,787 um2 in ``signoff run signoff/dibiq_core.toml`` of 2026-12-25). The four DVCCs are abutted in one row under a channel of metal3 tracks, and C1 and C2 are interleaved as eight 56 um units in two rows. R2 and R3 lie under the capacitor array as two tapped strings, with the row of level shifters between them.
+   The drawn core, 405.5 x 236.2 um (95,787 um2 in ``signoff run signoff/dibiq_core.toml`` of 2026-12-26). The four DVCCs are abutted in one row under a channel of metal3 tracks, and C1 and C2 are interleaved as eight 56 um units in two rows. R2 and R3 lie under the capacitor array as two tapped strings, with the row of level shifters between them.
 
 Changes from the published design
 ---------------------------------
@@ -743,8 +751,8 @@ The published design is variant C as simulated in Section III of "Kerwin-Huelsma
      - The inverting stage makes the X loop negative. The shared cascodes hold both drains at the same voltages and raise the Z output resistance, so i(Z) matches i(X). At 0.6 f0 and 0.8 Vpp DVCC1 must carry 31 uA in X, while a 40 uA stage could source only 38 uA, and the thd600k testbench read -49.6 dBc at tt before the change and -54.8 dBc after it.
    * - The X loop has a 216 fF Miller capacitor with a 41 kOhm nulling resistor and a 294 fF shunt capacitor to VSS.
      - Z copies the Miller current, which leads the current in R by about w Cc (R + 1/gm2), so it grows with R. With Miller compensation alone DVCC1, which has the largest R, read +1.3 deg at slow_cold with no X cap. The shunt part adds lag and no copied current. The resistor places a left-half-plane zero near the loop's unity gain.
-   * - A cap_cmim sits on each X node, 3 um a side on X1 and 15.6 um a side on X2 to X4, sized with the wiring of the drawn core included.
-     - Z copies every current that leaves X, including the capacitive current, so i(Z) leads v(Y1) - v(Y2) while the finite X loop lags. The caps set the copied lead to cancel the X-loop lag at f0, and R1, the larger resistor, needs the smaller cap.
+   * - A cap_cmim sits on each X node, 3 um a side on X1, 12 um on X2 and X3 and 15.6 um on X4, sized with the wiring of the drawn core included. The caps of X2 to X4 reach their nodes through a 40 kOhm rppd each.
+     - Z copies every current that leaves X, including the capacitive current, so i(Z) leads v(Y1) - v(Y2) while the finite X loop lags. The caps set the copied lead to cancel the X-loop lag at f0, and R1, the larger resistor, needs the smaller cap. The series resistors end each cap's action at 11 to 18 MHz, below the X-loop crossover, where the damping loop couples the X loops of DVCC2 and DVCC4. Without them pm_x2 and pm_x4 read 47 to 50 deg in the closed filter.
    * - C1 and C2 are drawn from one unit size, and C1 carries an extra unit of 0.92 pF.
      - LP carries the 1 pF gate of the ADC driver, so C2 is drawn smaller by that 1 pF and both integrating nodes carry the same total, as the design equations assume. The extra unit is that 1 pF less what BP carries beyond LP in the extracted core (14 fF more wiring, its 50 fF pin load and a third Y input). With a unit of 0.68 pF, for the 1 pF alone, Q read 0.702 to 0.704 at the four corners.
    * - Only LP is a product output. HP and BP reach pins for characterization alone.
@@ -753,9 +761,9 @@ The published design is variant C as simulated in Section III of "Kerwin-Huelsma
 F0 trim
 -------
 
-R2 and R3 are rppd strings 10 um wide, each with a switch from every one of its 32 taps to VCM, and one code closes the same tap in both. Code k sets R2 and R3 so that f0 falls about 1.52 % a code at tt, and code 15, the reset code, lies 0.30 % below the nominal 7.96 kOhm. Each tap line passes a level shifter from dvdd to VDD. The reset code's line is active low, so its tap is closed whenever dvdd is absent or the line is low, and every other tap is open then. A new tap closes in about 9 to 16 ns and an open one opens in about 110 to 180 ns (level shifter block bench, schematic), so a tap that takes over from another closes first.
+R2 and R3 are rppd strings 10 um wide, each with a switch from every one of its 32 taps to VCM, and one code closes the same tap in both. Code k sets R2 and R3 so that f0 falls about 1.53 % a code at tt, and code 15, the reset code, lies 1.04 % below the nominal 7.96 kOhm, which puts f0 at 1.001 MHz at tt. Each tap line passes a level shifter from dvdd to VDD. The reset code's line is active low, so its tap is closed whenever dvdd is absent or the line is low, and every other tap is open then. A new tap closes in about 9 to 16 ns and an open one opens in about 110 to 180 ns (level shifter block bench, schematic), so a tap that takes over from another closes first.
 
-The code is chosen once at 27 C, as at final test, as the code whose f0 lies nearest 1 MHz. The table gives the designed resistance of R2 and R3 and the f0 and Q of the extracted filter at tt and 27 C, from the trim bench of ``signoff run signoff/dibiq.toml`` of 2026-12-25.
+The code is chosen once at 27 C, as at final test, as the code whose f0 lies nearest 1 MHz. The table gives the designed resistance of R2 and R3 and the f0 and Q of the extracted filter at tt and 27 C, from the trim bench of ``signoff run signoff/dibiq.toml`` of 2026-12-26, each code fitted at the trim search's one order (5).
 
 .. list-table::
    :header-rows: 1
@@ -765,45 +773,45 @@ The code is chosen once at 27 C, as at final test, as the code whose f0 lies nea
      - f0 (MHz)
      - Q
    * - 0
-     - 6.42
-     - 1.252
-     - 0.719
+     - 6.37
+     - 1.256
+     - 0.718
    * - 5
-     - 6.89
-     - 1.161
+     - 6.83
+     - 1.164
      - 0.714
    * - 10
-     - 7.39
-     - 1.076
-     - 0.711
+     - 7.33
+     - 1.080
+     - 0.710
    * - 14
-     - 7.82
-     - 1.014
-     - 0.709
+     - 7.76
+     - 1.017
+     - 0.708
    * - 15 (reset)
-     - 7.93
-     - 0.999
+     - 7.88
+     - 1.001
      - 0.708
    * - 16
-     - 8.05
-     - 0.984
+     - 7.99
+     - 0.987
      - 0.707
    * - 20
-     - 8.52
-     - 0.926
+     - 8.46
+     - 0.929
      - 0.705
    * - 25
-     - 9.15
-     - 0.859
+     - 9.09
+     - 0.862
      - 0.703
    * - 29
-     - 9.69
-     - 0.809
+     - 9.63
+     - 0.811
      - 0.701
    * - 31
-     - 9.97
-     - 0.785
-     - 0.701
+     - 9.91
+     - 0.787
+     - 0.700
 
 Trimmed f0 at each corner, with the code chosen at 27 C for the corner's process, R and C and then measured at the corner's own temperature (same run, extracted filter):
 
@@ -817,10 +825,10 @@ Trimmed f0 at each corner, with the code chosen at 27 C for the corner's process
      - fast_hot
      - unit
    * - untrimmed f0 at 27 C (code 15)
-     - 0.999
-     - 0.822
-     - 1.000
-     - 1.235
+     - 1.001
+     - 0.825
+     - 1.002
+     - 1.238
      - MHz
    * - chosen code
      - 15
@@ -829,10 +837,10 @@ Trimmed f0 at each corner, with the code chosen at 27 C for the corner's process
      - 29
      -
    * - trimmed f0 at the corner's temperature
-     - 0.999
-     - 1.007
-     - 0.985
-     - 0.986
+     - 1.001
+     - 1.010
+     - 0.988
+     - 0.989
      - MHz
    * - trimmed Q
      - 0.708
@@ -841,22 +849,22 @@ Trimmed f0 at each corner, with the code chosen at 27 C for the corner's process
      - 0.701
      -
    * - largest f0 step between codes, 27 C
-     - 1.57
-     - 1.54
      - 1.55
+     - 1.52
+     - 1.54
      - 1.59
      - %
 
-At code 0 and code 31, at tt and at the corner nearest each end, Q lies from 0.700 to 0.718, noise from 89.1 to 111.1 uV rms and THD at 100 kHz, 0.8 Vpp at most -79.9 dBc (Design notes, Codes at the ends of the ladder). The ladder leaves two codes of margin at slow_cold and at fast_hot, and none more, so a process, R and C spread beyond the locked corners can leave the trim at the end of the ladder. At the five crossings of doc/crossings.rst the trim search chose codes 2 to 29 and met every trim row, with trimmed f0 from 0.982 to 1.013 MHz (Crossings). With IREF at zero and dvdd present, the VDD current of the whole core is 0.045 uA at fast_hot (0.24 uA from VCM, 0.036 uA from dvdd), from the power_down bench of the same run. The trim register is not part of the core yet.
+At code 0 and code 31 of the former ladder (0.8069 to 1.2531 of nominal), before the series resistors of the X caps, at tt and at the corner nearest each end, Q lay from 0.700 to 0.718, noise from 89.1 to 111.1 uV rms and THD at 100 kHz, 0.8 Vpp at most -79.9 dBc (Design notes, Codes at the ends of the ladder). The ladder leaves two codes of margin at slow_cold and at fast_hot, and none more. Codes 2 and 29 read 1.000 MHz there at 27 C, so each choice holds while f0 moves by less than about 0.75 %, and a process, R and C spread beyond the locked corners can leave the trim at the end of the ladder. At the five crossings of doc/crossings.rst the trim search chose codes 2 to 29 and met every trim row, with trimmed f0 from 0.980 to 1.015 MHz (Crossings). With IREF at zero and dvdd present, the VDD current of the whole core is 0.045 uA at fast_hot (0.24 uA from VCM, 0.036 uA from dvdd), from the power_down bench of the same run. The trim register is not part of the core yet.
 
 Limits of use
 -------------
 
-The figures in this section are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-25.
+The figures in this section are from the extracted layout in ``signoff run signoff/dibiq.toml`` of 2026-12-26.
 
 LP must be loaded by the 1 pF gate of the ADC driver with no DC path. C2 is drawn for that load, and a different load changes the LP node's total capacitance and so f0 and Q. HP and BP must see at most 50 fF each, which is the load of every testbench. A larger load on HP raises Q, and a load on BP adds to C1.
 
-The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run once on the extracted layout before R2 and R3 became tapped strings (Crossings). Every block worked there, and zphase_2 to zphase_4 reached -0.56 and +0.52 deg, outside the +/-0.5 deg band of their rows, with Q between 0.705 and 0.710.
+The input range is 0.8 Vpp about VCM, characterized from a 1 kOhm source at 100 kHz and 600 kHz. Up to 1.2 Vpp the THD is given by the model sweeps below, with one transistor point at slow_cold, where the tail of DVCC1's input pair runs out of headroom first. After VIN is held at 0.2 V or at VDD - 0.2 V through 1 kOhm for 20 us, the 100 kHz gain to LP is within 0.01 dB of 0 dB 20 us after the release, at every corner. The crossings of process, supply, temperature and passives that the locked corners leave out were run on the extracted layout, the full set of block benches once before R2 and R3 became tapped strings and the stab, zphase and trim benches again with the present core (Crossings). Every block worked there. Every X loop keeps at least 55.0 deg in the closed filter over 28 crossings of process, R and C, supply and temperature. zphase_3 and zphase_4 reach -0.52 and -0.55 deg with slow MOS at 105 C and low R and C, outside the +/-0.5 deg band of their rows, and Q stayed between 0.705 and 0.710 in the earlier runs.
 
 IREF may lie from 9 to 11 uA and VCM within 50 mV of VDD/2. Every row of this datasheet is met at 10 uA and VDD/2, and the THD rows at 100 kHz and 600 kHz and the phase margins of DVCC1 at its largest X current are met at each end of both ranges (Operating window). With IREF absent every current in the core is zero and the filter does not work. When IREF returns after 20 us off and VIN steps by 100 mV 5 us later, LP settles within 10 mV of VIN in at most 0.51 us.
 
@@ -864,7 +872,7 @@ The supply range is 3.0 to 3.6 V with VCM at half the supply. Every testbench dr
 
 The following are not characterized:
 
-- Density rules and antenna rules. ``signoff run signoff/dibiq_core.toml`` of 2026-12-25 ran density rules only on cells marked for them, and none is, and it did not run antenna rules. That run found zero errors in the PDK's DRC deck and an LVS match for dvcc, dibiq_bias and dibiq_core.
+- Density rules and antenna rules. ``signoff run signoff/dibiq_core.toml`` of 2026-12-26 ran density rules only on cells marked for them, and none is, and it did not run antenna rules. That run found zero errors in the PDK's DRC deck and an LVS match for all eight drawn cells.
 - Wire resistance. The extractions of that run and of ``signoff run signoff/dibiq.toml`` carry wiring capacitance only, because neither configuration asks for resistance.
 - The n-well junction capacitance of the pair sources, which Magic's extraction for the PDK does not give. One schematic run of the first design, whose pairs were half as wide, with 40 fF on each pair-source well moved the X-loop margins by at most 1.2 deg, so the wells are left out of the testbenches. That run was not repeated for the present pairs.
 - Mismatch at any corner other than tt. Each mismatch row uses 30 samples at tt. The simulated netlists merge the fingers of each device, so mismatch is drawn once per device, as in the schematic.
@@ -883,7 +891,7 @@ where i(X) is the current that X delivers into its load, and cxz is the X-node c
 
 The large-signal terms are these. Internally the X loop integrates the difference of the two pair currents. Each pair gives i = It u / (1 + psoft u^2 + abs(u)^psharp)^(1/psharp) with u = G vd / It, linear at first and flat past It, and It falls as the pair's common mode rises into the tail's headroom. The pair gain is G = g0 exp(gc1 c + gc2 c^2 + gc3 c^3) times a knee above and a knee below, where c is the common mode from VCM. The X error adds rx2 i(X)^2 + rx3 i(X)^3 to rx i(X). Z loses part of the copied current as a function of its own voltage and of i(X), and the X side loses the same function of v(X), so i(Z) gains loss(v(X), i(X)) - loss(v(Z), i(X)). The copy itself may bend beyond beta i(X), by zc2 i(X)^2 + zc3 i(X)^3 + zc4 i(X)^4 + zc5 i(X)^5, which a Z stage unlike its X twin shows. The class-A X stage sources at most isrc and sinks at most isnk, and the X voltage stays inside the range of its cascodes. Within vzhi of VDD and vzlo of VSS, Z keeps a square-law share of its source or sink current, rounded over wzhi and wzlo.
 
-tools/dvcc_params.py fits every parameter at the corner from block runs of the extracted DVCC (benches/model): DC sweeps of the pair current against difference and common mode (common modes down to 0.45 V below VCM, the input range), of the DVCC's gain against common mode, of the class-A limits, of the X and Z ranges, of the X error against i(X), and of i(Z) against a forced X current with v(Z) and with v(X) moved, and AC runs of each DVCC with the X load of its place and of the Y and Z port admittances. No parameter is fitted to the filter's response or distortion. The values at tt are below (the model bench of ``signoff run signoff/dibiq.toml``, 2026-12-25).
+tools/dvcc_params.py fits every parameter at the corner from block runs of the extracted DVCC (benches/model): DC sweeps of the pair current against difference and common mode (common modes down to 0.45 V below VCM, the input range), of the DVCC's gain against common mode, of the class-A limits, of the X and Z ranges, of the X error against i(X), and of i(Z) against a forced X current with v(Z) and with v(X) moved, and AC runs of each DVCC with the X load of its place and of the Y and Z port admittances. No parameter is fitted to the filter's response or distortion. The values at tt are below (the model bench of ``signoff run signoff/dibiq.toml``, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -896,7 +904,7 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
      - 1.0000 to 1.0003
    * - tx
      - time constant of the closed X loop with the load of its place
-     - 5.95 ns (DVCC1), 7.78 ns (DVCC2 to DVCC4)
+     - 5.95 ns (DVCC1), 7.80 ns (DVCC2 to DVCC4)
    * - rx, rx2, rx3
      - X output resistance and its curvature
      - 70.2 Ohm, 4.1e4 V/A^2, 4.9e9 V/A^3
@@ -908,7 +916,7 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
      - 0.039, -3.0e3, -2.6e7, 1.7e12 (less than 0.4 nA within 50 uA of X current)
    * - cxz
      - X-node capacitance copied to Z
-     - 522 fF (DVCC1), 605 to 626 fF (DVCC2 to DVCC4)
+     - 522 fF (DVCC1), 607 to 628 fF (DVCC2 to DVCC4)
    * - gz, cz
      - Z output conductance and capacitance
      - 17.7 nS, 42.5 fF
@@ -937,7 +945,7 @@ tools/dvcc_params.py fits every parameter at the corner from block runs of the e
      - Z range knees from VSS and from VDD, and their rounding
      - 0.518 V, 54 mV, 0.685 V, 28 mV
 
-The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted filter at the reset code), and takes f0 and Q of both from the dominant pole pair. It also runs both filters with 100 kHz and 0.8 Vpp about VCM and compares their THD. The results of the model bench in ``signoff run signoff/dibiq.toml`` of 2026-12-25 at each corner are below.
+The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the model's AC response and the transistors' (the extracted filter at the reset code), and takes f0 and Q of both from the dominant pole pair. It also runs both filters with 100 kHz and 0.8 Vpp about VCM and compares their THD. The results of the model bench in ``signoff run signoff/dibiq.toml`` of 2026-12-26 at each corner are below.
 
 .. list-table::
    :header-rows: 1
@@ -950,33 +958,33 @@ The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the 
      - transistor Q
      - Q difference (%)
    * - tt
-     - 0.9976
-     - 0.9985
-     - 0.09
-     - 0.7094
-     - 0.7079
-     - 0.21
-   * - slow_cold
-     - 0.8312
-     - 0.8300
-     - 0.13
-     - 0.7083
-     - 0.7078
-     - 0.07
-   * - slow_hot
-     - 0.9841
-     - 0.9851
-     - 0.10
-     - 0.7084
-     - 0.7063
-     - 0.30
-   * - fast_hot
-     - 1.2178
-     - 1.2220
-     - 0.34
-     - 0.7122
+     - 1.0033
+     - 1.0014
+     - 0.19
      - 0.7089
-     - 0.46
+     - 0.7076
+     - 0.18
+   * - slow_cold
+     - 0.8352
+     - 0.8326
+     - 0.31
+     - 0.7084
+     - 0.7076
+     - 0.11
+   * - slow_hot
+     - 0.9901
+     - 0.9878
+     - 0.23
+     - 0.7077
+     - 0.7060
+     - 0.24
+   * - fast_hot
+     - 1.2265
+     - 1.2254
+     - 0.09
+     - 0.7108
+     - 0.7086
+     - 0.31
 
 .. list-table::
    :header-rows: 1
@@ -986,28 +994,28 @@ The model bench (``model`` in signoff/dibiq.toml) fits the parameters, runs the 
      - transistor THD, HD2, HD3 (dBc)
      - THD difference (dB)
    * - tt
-     - -88.4, -92.6, -90.5
+     - -88.5, -92.7, -90.6
      - -87.6, -90.6, -90.7
-     - 0.81
+     - 0.83
    * - slow_cold
-     - -78.3, -83.5, -80.7
-     - -78.4, -82.3, -81.2
-     - 0.12
+     - -78.3, -83.6, -80.8
+     - -78.5, -82.3, -81.3
+     - 0.11
    * - slow_hot
-     - -73.1, -76.0, -76.6
-     - -72.8, -75.2, -76.7
-     - 0.32
+     - -73.1, -76.0, -76.7
+     - -72.8, -75.3, -76.8
+     - 0.33
    * - fast_hot
-     - -87.7, -88.9, -94.2
-     - -88.9, -90.3, -94.6
-     - 1.22
+     - -87.8, -88.9, -94.3
+     - -89.0, -90.4, -94.6
+     - 1.20
 
-A slip in the DVCC that moves its block runs moves the model too. With every Z stage device and source resistor drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.411 MHz at fast_hot (the planted fault in ``signoff run signoff/dibiq.toml`` of 2026-12-25), and the model's own f0 row fails. The copy fit of that slip misses its block runs by 3.3 to 5.7 times its tolerance, within its limit of 8, and the model carries the slip's Z copy as beta = 1.10 and a bend of about 24 nA at 40 uA of X sink current at tt.
+A slip in the DVCC that moves its block runs moves the model too. With every Z stage device and source resistor drawn 10 % wider than its X twin, in the schematic and the layout alike, the model reads f0 = 1.423 MHz at fast_hot (the planted fault in ``signoff run signoff/dibiq.toml`` of 2026-12-26), and the model's own f0 row fails. The copy fit of that slip misses its block runs by 3.3 to 5.7 times its tolerance, within its limit of 8, and the model carries the slip's Z copy as beta = 1.10 and a bend of about 24 nA at 40 uA of X sink current at tt.
 
 Distortion
 ----------
 
-The THD curves come from the model, run on 2026-12-25 by the commands of ``make sweeps`` (the four corners at once, each in its own copy of the tree) at the four locked corners, at 100 kHz from 0.1 to 1.2 Vpp and at 0.8 Vpp from 10 kHz to 1 MHz. THD is taken over harmonics 2 to 10 of LP in the last five periods. The same run simulates the transistors (the extracted core) at three points. Those runs came before R2 and R3 became tapped strings and were not repeated.
+The THD curves come from the model, run on 2026-12-25 by the commands of ``make sweeps`` (the four corners at once, each in its own copy of the tree) at the four locked corners, at 100 kHz from 0.1 to 1.2 Vpp and at 0.8 Vpp from 10 kHz to 1 MHz. THD is taken over harmonics 2 to 10 of LP in the last five periods. The same run simulates the transistors (the extracted core) at three points. Those runs came before R2 and R3 became tapped strings and before the series resistors of the X caps, and were not repeated.
 
 .. figure:: thd_amplitude.png
 

@@ -83,14 +83,14 @@ The figures are from ``signoff sim signoff/dibiq.toml offset --corner tt`` on th
 Loop probe in the closed filter
 -------------------------------
 
-A first stab bench opened each X loop with a Tian probe inside the whole filter. Below about 10 MHz the return ratio there includes the outer filter loop through the integrators, and it read -37 dB at 10 kHz for DVCC1, so no phase margin of the X loop could be read. The stab bench now places each DVCC with the X resistor, X cap and Z load of its place, holds its Y inputs at VCM and holds the integrating Z nodes at VCM for DC only, through an inductor that is open at every swept frequency.
+A first stab bench opened each X loop with a Tian probe inside the whole filter. Below about 10 MHz the return ratio there includes the outer filter loop through the integrators, and it read -37 dB at 10 kHz for DVCC1, so no phase margin of the X loop could be read. The stab bench then placed each DVCC with the X resistor, X cap and Z load of its place, held its Y inputs at VCM and held the integrating Z nodes at VCM for DC only, through an inductor that is open at every swept frequency. That opens the damping loop, and the bench now probes inside the filter again (X-loop margin in the closed filter, below).
 
 X-node capacitance of the drawn core
 ------------------------------------
 
 The first extraction of the drawn core put about 50 fF on each X node inside the DVCC (41 fF on x and 9 fF on xs) and 22 to 38 fF of core wiring on top of it, against the 10 fF wire load that the schematic had assumed. The X-node caps were still sized for 10 fF, so the lead of the copied X current grew, and zphase_1 read +0.620 deg at slow_cold and zphase_2 +0.748 deg (``signoff run signoff/dibiq.toml`` on the extracted layout, first run of 2026-12-24). Row zphase_1, met on the schematic, was then missed.
 
-Fix: the X-node caps are sized with the extracted wiring included. The cap of X1 went from 6.3 um to 3 um a side, and those of X2 to X4 from 15.3 um to 14.5 um, which centres each row's spread on zero. zphase_1 then read +0.391 to -0.398 deg, and zphase_2 to zphase_4 +0.622 to -0.625 deg, which stay pending. The stab and zphase benches carry the core wiring outside the DVCC as cparasitic loads, read from the extraction of ``signoff run signoff/dibiq_core.toml`` (22, 38, 38 and 26 fF on X1 to X4 for the first core). The redrawn core runs X and XS apart to each resistor, and its extraction of 2026-12-25 gave 21, 51, 42 and 30 fF, with 28 fF on x and 13 fF on xs inside the DVCC. The benches, the model's block runs and the X caps (15.6 um on X2 to X4) were re-taken from it.
+Fix: the X-node caps are sized with the extracted wiring included. The cap of X1 went from 6.3 um to 3 um a side, and those of X2 to X4 from 15.3 um to 14.5 um, which centres each row's spread on zero. zphase_1 then read +0.391 to -0.398 deg, and zphase_2 to zphase_4 +0.622 to -0.625 deg, which stay pending. The stab and zphase benches then carried the core wiring outside the DVCC as cparasitic loads, read from the extraction of ``signoff run signoff/dibiq_core.toml`` (22, 38, 38 and 26 fF on X1 to X4 for the first core). The redrawn core runs X and XS apart to each resistor, and its extraction of 2026-12-25 gave 21, 51, 42 and 30 fF, with 28 fF on x and 13 fF on xs inside the DVCC. The benches, the model's block runs and the X caps (15.6 um on X2 to X4) were re-taken from it.
 
 DRC of the first core layout
 ----------------------------
@@ -703,7 +703,7 @@ Tapped R2 and R3 in the filter
 
 The core is now two cells. dibiq_filter holds the four DVCCs, the bias block, the loads and both tapped strings, with the tap-switch gates g0 to g31 as its ports. dibiq_core holds the filter, the 32 shifters and their detector, with the trim register's lines tap0 to tap31 and dvdd as its ports. The strings lie under the C1 and C2 array, R3 mirrored below R2 so that the switch rows face each other across a 48 um gap. The shifter row of the core sits in that gap, each shifter's output on its gate line. Each string's X and XS wires climb on Metal4 at the left edge and join on the head of the string. The two substrate ties are joined across the gap on Metal2 and reach the VSS sheet through the lower string's tie, so that the core's tap lines can pass over the upper one. R2 and R3 left the resistor row, and dummies of R4's length took their places, so R1, R4 and R5 keep their neighbours.
 
-The first run of zphase at tt with the strings in place read zphase_2 = 0.47 deg and zphase_3 = 0.41 deg, against 0.05 and 0.03 deg with the former 1 um strips. The string's own capacitance along its first piece adds a lead, equal to about 150 fF more of X cap. Q at tt fell from 0.7072 to 0.7033. The X-node wiring of the extracted filter grew by 13.7 fF on X2 and 1.9 fF on X3 (the stab and zphase decks now carry 65 and 44 fF). Fix: the X caps of R2 and R3 went from 15.6 um to 12 um square. ``signoff sim signoff/dibiq.toml zphase --corner tt`` then read 0.047 and -0.012 deg, and the ac bench read f0 = 0.991 MHz and Q = 0.7076 at tt on the extracted filter (2026-12-25).
+The first run of zphase at tt with the strings in place read zphase_2 = 0.47 deg and zphase_3 = 0.41 deg, against 0.05 and 0.03 deg with the former 1 um strips. The string's own capacitance along its first piece adds a lead, equal to about 150 fF more of X cap. Q at tt fell from 0.7072 to 0.7033. The X-node wiring of the extracted filter grew by 13.7 fF on X2 and 1.9 fF on X3 (the stab and zphase decks then carried 65 and 44 fF). Fix: the X caps of R2 and R3 went from 15.6 um to 12 um square. ``signoff sim signoff/dibiq.toml zphase --corner tt`` then read 0.047 and -0.012 deg, and the ac bench read f0 = 0.991 MHz and Q = 0.7076 at tt on the extracted filter (2026-12-25).
 
 Trim ladder against the filter's f0
 -----------------------------------
@@ -788,3 +788,49 @@ Trim search failures
 - The model bench stopped at every corner once R2 and R3 were strings: its model filter takes the load subcircuits of cells/dibiq_filter.sp, and dibiq_xtrim calls dibiq_trim_string, which only the netlist of listed cells holds. Fix: the model decks include that netlist too.
 - At fast_hot the trim bench stopped with "fit window 155282 to 4.65846e+06 Hz is not inside the sweep": code 0 puts f0 at 1.55 MHz, and the sweep ended at 4.5 MHz. Fix: 50 kHz to 6 MHz.
 - The planted fault tap14_open made the fit of code 14 fail, so the bench stopped with no figure, and signoff reported that no row went from pass to fail. Fix: a code whose response is read but has no pole pair is counted as lost (trim_codes_lost, at most 0), the steps run across it, and the fault is caught by that row.
+
+X-loop margin in the closed filter
+----------------------------------
+
+The stab bench placed each DVCC alone with the loads of its place and its Y inputs at VCM, which opens the damping loop. It now opens each X loop inside the whole extracted filter, between X and the pair-B gate, with every other loop closed and the source and loads of the ac bench (tools/xloop.py), and reads the margin at the last fall of the return ratio through unity, 15 to 34 MHz. Below about 10 MHz the return ratio belongs to the outer loops: it reads 1e-4 at 10 kHz for DVCC2, and for DVCC4 it crosses unity twice below 2 MHz. On the extracted filter before the fix this bench read pm_x2 48.2 to 49.5 deg and pm_x4 49.0 to 49.7 deg at the four locked corners, and 47.7 and 47.4 deg at fast_cold (ff, 3.6 V, -40 C), against 57.0 to 59.3 deg from the former bench. pm_x1 (62.7 to 64.6 deg) and pm_x3 (57.3 to 58.5 deg) were met (``signoff sim signoff/dibiq.toml stab`` and ``signoff sim crossings/dibiq_crossings.toml stab``, 2026-12-26).
+
+Z2 drives BP, the Y2 input of DVCC4, and Z4 drives HP, the Y1 input of DVCC2. From about 10 to 25 MHz this damping loop returns part of each X loop's signal through the other conveyor with added lag. Its gain there is the filter's own, R5/R4 times f0/f (about 0.14 at 10 MHz), so it cannot be cut without moving f0 and Q. In a copy of the deck with 1 F from HP to VCM, pm_x2 and pm_x4 rose by 7.9 to 8.7 deg at tt, slow_hot and fast_cold. The X caps of DVCC2 to DVCC4 (216 and 365 fF) give the lead at f0 that zphase needs, but near the crossover they also load X, and Z copies their current into BP and HP.
+
+Fix: a 40 kOhm rppd (0.5 by 78.5 um) in series with each of those caps. The cap's branch then has a zero at 18 MHz on X2 and X3 and 11 MHz on X4. At 1 MHz its current falls by 0.15 to 0.4 % and turns by 3 to 5 deg, so the lead that it gives i(Z) there (0.6 to 1.1 deg) moves by less than 0.01 deg. Values were first tried as ideal resistors in a copy of the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - series resistor
+     - pm_x2 / pm_x4 at tt (deg)
+     - pm_x2 / pm_x4 at fast_cold (deg)
+   * - none
+     - 49.5 / 49.5
+     - 47.7 / 47.4
+   * - 10 kOhm
+     - 51.9 / 56.1
+     -
+   * - 20 kOhm
+     - 54.4 / 60.9
+     - 53.9 / 61.0
+   * - 40 kOhm
+     - 58.0 / 65.4
+     - 57.6 / 65.5
+   * - 80 kOhm
+     - 60.3 / 67.4
+     - 59.7 / 67.2
+
+Each resistor mostly helps its own loop. With 40 kOhm on X2 alone, pm_x2 read 56.6 deg and pm_x4 48.4 deg at fast_cold, and on X4 alone 49.2 and 64.9 deg. With 40 kOhm the damping loop still takes 6.4 to 6.7 deg from each loop, against about 8 deg before. Drawn at 20 kOhm (39.5 um), the resistors left pm_x2 at 52.0 deg at fast_hot, so 40 kOhm was kept. In ``signoff run signoff/dibiq.toml`` of 2026-12-26 pm_x2 reads 55.1 to 60.6 deg and pm_x4 61.7 to 68.7 deg, and over 28 crossings of supply, temperature, MOS, R and C every X loop keeps at least 55.0 deg (Crossings).
+
+The fix moved four other things:
+
+- f0 fell by 0.36 % at tt (0.99662 to 0.99300 MHz from a sixth-order fit, 0.24 % from the resistors and the rest from the redrawn X wiring). The X loops peak less below their crossover, so the conveyors' gain at f0 falls. The response rose by 1.4 % at 3 MHz and 8.7 % at 10 MHz, and atten_10m fell by 0.7 dB.
+- The trim search chose code 1 at slow_cold, so trim_code_margin read 1. The ladder had placed code 2 there only 0.25 % above the f0 at which code 1 lies nearer 1 MHz.
+- The pole fit of tools/acread.py took order 4 at some codes of the ladder and 5 at others, and one code at slow_hot alternated between them and did not settle. A change of order moves the pole pair of one response by about 0.2 %, so trim_step_max read 1.74 to 2.79 % and trim_codes_lost read 1 at slow_hot. The 0.05 % steps of Trim ladder against the filter's f0 had the same cause. Fix: the trim search reads every code at one order, the lowest that meets the fit's residual limit at every code (trim_fit_order, 5 at every corner now).
+- device_voltage stopped at slow_cold with "timestep too small" at 5.85 us on the supply ramp, at a junction of the folded 86 kOhm rppd from pc4 to vbpc in the bias block. Its largest step went from 25 ns to 20 ns, which Start-up of the whole core at slow_cold found would also work. The cause on the ramp is not fixed.
+
+The ladder was then placed again from the trim search at 27 C, so that code 2 at slow_cold and code 29 at fast_hot each read 1 MHz: 0.8002 to 1.2452 of nominal with the 449 Ohm offset (cells/dibiq_trim_string.sp, first line). They read 0.99988 and 1.00000 MHz, so each choice holds while f0 moves by less than about 0.75 %. Code 15 lies 1.04 % below nominal R and gives 1.001 MHz at tt. Every trim row is met at the four corners and at the five crossings of Crossings.
+
+zphase_1 to zphase_4 stay within 0.474 deg of zero at the four corners. At slow_low_rc (ss, 105 C, low R and C, 3.0 V) zphase_4 moved from -0.564 to -0.554 deg and zphase_3 from -0.4999 to -0.516 deg.
+
+offset_sigma read 8.91 mV against 7.99 mV before. The mismatch draws follow the order of the devices in the extracted netlist, so the three new resistors redraw every sample. Over four draws of 30 samples (the default of signoff and ``--seed`` 1 to 3) the old core read 7.99, 8.53, 8.68 and 8.65 mV and the new one 8.91, 8.34, 7.16 and 7.73 mV. Pooled over 120 samples that is 8.42 mV before and 8.14 mV after, so the fix does not worsen the offset (``signoff sim signoff/dibiq.toml offset --corner tt``, 2026-12-26).

@@ -264,3 +264,8 @@ The landed work (core drawn, every binding row met on the extracted layout) was 
      - Not fixed. A stronger sink did not hold vb below VCM and made the tt deck stop with "timestep too small"; it was taken back.
      - Design notes, Reset tap late on the supply ramp, run at tt. Rows startup and startup_dvdd, met at every corner.
 
+   * - 12
+     - In the closed filter the damping loop cut the X-loop margins of DVCC2 and DVCC4 below 50 deg.
+     - moderate
+     - 40 kOhm in series with the X caps of DVCC2 to DVCC4.
+     - Rows pm_x1 to pm_x4, in-filter stab bench, run.

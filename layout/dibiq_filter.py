@@ -45,6 +45,13 @@ EXTRA_LEFT = 239.8
 X_CAPS = [("x2", 0.0, 264.8), ("x3", 20.0, 266.4), ("x4", 40.0, 268.0), ("x1", 60.0, 269.6)]
 X_CAP_LEFT = 272.0
 
+# series resistors of the x2 to x4 caps, where their load subcircuits have one, right of the resistor row with
+# their signal ends down to the channel; each plate climbs on metal4 from its exit and runs across above the
+# row to its resistor, x2 highest, so that no run crosses a climb
+SERIES = ["x4", "x3", "x2"]
+SERIES_LEFT = 320.0
+RUN_PITCH = 1.4
+
 # r1, r4 and r5 in one row between dummies in the places of the former r2 and r3, signal ends down, vcm ends up to one bus
 RES_LEFT = 295.0
 RES_PITCH = 3.0
@@ -120,11 +127,14 @@ def draw(layout):
         stack(x, y, "Metal3", "Metal4")
         taps[net].append(x)
 
-    def plate_exit(x, y, net):
-        # top plate down to a track through a metal5 island outside the plate
+    def island(x, y):
+        # top plate to metal4 through a metal5 island outside the plate
         rect("metal5", x - 0.6, y - 0.82, x + 0.6, y + 0.82)
         rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
         stack(x, y, "Metal4", "Metal5")
+
+    def plate_exit(x, y, net):
+        island(x, y)
         drop(x, y, net)
 
     # dvcc row, pins up to their tracks on metal2
@@ -172,15 +182,36 @@ def draw(layout):
         rect("metal4", x - 0.5, 1.0, x + 0.5, gap_y + 0.3)
         stack(x, 2.0, "Metal3", "Metal4")
 
-    # x caps, plates joined to the sheet on metal5
+    # x caps, plates joined to the sheet on metal5, those of x2 to x4 through their series resistors
+    series = {net: loads[LOADS[net]]["xrs"] for net in SERIES if "xrs" in loads[LOADS[net]]}
+    column_top = array_bottom + X_CAPS[-1][1] + x_cap(X_CAPS[-1][0]) + 0.6
+    series_top = array_bottom + max((microns(device["l"]) for device in series.values()), default=0.0) + 1.1
+    run_base = max(series_top, column_top + 3.0) + 1.5
     for net, offset, exit_x in X_CAPS:
         size = x_cap(net)
         y = array_bottom + offset
         pcell("cmim", X_CAP_LEFT, y, w=f"{size:g}u", l=f"{size:g}u")
         exit_y = y + size / 2
         rect("topmetal1", exit_x - 0.82, exit_y - 0.82, X_CAP_LEFT + 1.0, exit_y + 0.82)
-        plate_exit(exit_x, exit_y, net)
-    column_top = array_bottom + X_CAPS[-1][1] + x_cap(X_CAPS[-1][0]) + 0.6
+        if net not in series:
+            plate_exit(exit_x, exit_y, net)
+            continue
+        island(exit_x, exit_y)
+        k = SERIES.index(net)
+        x = SERIES_LEFT + k * RES_PITCH
+        width, length = microns(series[net]["w"]), microns(series[net]["l"])
+        center = x + width / 2
+        pcell("rppd", x, array_bottom, w=f"{width:g}u", l=f"{length:g}u", b="0")
+        low, high = array_bottom - 1.1, array_bottom + length + 1.1
+        rect("metal1", center - 0.35, low - 0.45, center + 0.35, array_bottom - 0.03)
+        rect("metal1", center - 0.35, array_bottom + length + 0.03, center + 0.35, high + 0.45)
+        stack(center, low, "Metal1", "Metal4")
+        drop(center, low, net, 0.5)
+        stack(center, high, "Metal1", "Metal4")
+        run_y = run_base + k * RUN_PITCH
+        rect("metal4", exit_x - 0.3, exit_y - 0.4, exit_x + 0.3, run_y + 0.3)
+        rect("metal4", exit_x - 0.3, run_y - 0.3, center + 0.3, run_y + 0.3)
+        rect("metal4", center - 0.3, high - 0.4, center + 0.3, run_y + 0.3)
     rect("metal5", X_CAP_LEFT - 0.6, array_bottom - 0.6, X_CAP_LEFT + 2.0, column_top + 3.0)
     rect("metal5", sheet_right - 1.0, column_top + 1.0, X_CAP_LEFT + 2.0, column_top + 3.0)
 

@@ -2,7 +2,7 @@ dvcc ac runs for the model: each place's x loop and z copy driven on y1 and on y
 
 .include cells/dibiq_filter.sp
 
-* y1 driven, each place's x load behind an ammeter, x wiring as in the stab bench
+* y1 driven, each place's x load behind an ammeter, x wiring of the redrawn core's first extraction
 xb1a iref1a vbt1a vbp1a vbpc1a vbnc1a vdd vss dibiq_bias
 x1a ya vcm x1a x1a z1a vcm vbt1a vbp1a vbpc1a vbnc1a vdd vss dvcc
 vl1a x1a l1a dc 0
