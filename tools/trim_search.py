@@ -27,9 +27,9 @@ second run sweeps LP at every code at {TRIM_TEMP:g} C, as at final test, and the
 whose f0 lies nearest {TARGET_HZ / 1e6:g} MHz on a log scale is chosen, the lower code on a
 tie. Every code of that sweep is fitted at one order of the pole fit of
 tools/acread.py, the lowest that meets its residual limit at every code, and
-trim_fit_order prints it. A third run sweeps LP at that code at the corner's own temperature (the
-.temp of the header). Prints trim_codes_lost, trim_code, trim_code_margin
-(steps to the nearer end of the ladder), untrimmed_f0_mhz and trim_f0_mhz (the
+trim_fit_order prints it. A third run sweeps LP at that code at the corner's
+own temperature (the .temp of the header). Prints trim_codes_lost, trim_code,
+trim_code_margin (steps to the nearer end of the ladder), untrimmed_f0_mhz and trim_f0_mhz (the
 reset code and the chosen code at {TRIM_TEMP:g} C), trimmed_f0_mhz and trimmed_q (the
 chosen code at the corner's temperature), and trim_step_max_pct and
 trim_step_min_pct, the largest and smallest fall of f0 from one code to the next
