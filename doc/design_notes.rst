@@ -826,11 +826,11 @@ The fix moved four other things:
 
 - f0 fell by 0.36 % at tt (0.99662 to 0.99300 MHz from a sixth-order fit, 0.24 % from the resistors and the rest from the redrawn X wiring). The X loops peak less below their crossover, so the conveyors' gain at f0 falls. The response rose by 1.4 % at 3 MHz and 8.7 % at 10 MHz, and atten_10m fell by 0.7 dB.
 - The trim search chose code 1 at slow_cold, so trim_code_margin read 1. The ladder had placed code 2 there only 0.25 % above the f0 at which code 1 lies nearer 1 MHz.
-- The pole fit of tools/acread.py took order 4 at some codes of the ladder and 5 at others, and one code at slow_hot alternated between them and did not settle. A change of order moves the pole pair of one response by about 0.2 %, so trim_step_max read 1.74 to 2.79 % and trim_codes_lost read 1 at slow_hot. The 0.05 % steps of Trim ladder against the filter's f0 had the same cause. Fix: the trim search reads every code at one order, the lowest that meets the fit's residual limit at every code (trim_fit_order, 5 at every corner now).
+- The pole fit of tools/acread.py took order 4 at some codes of the ladder and 5 at others, and at slow_hot one code did not settle in six fits. With 20 kOhm such a code was seen to change order from one fit to the next. A change of order moves the pole pair of one response by about 0.2 %, so trim_step_max read 1.74 to 2.79 % and trim_codes_lost read 1 at slow_hot. The 0.05 % steps of Trim ladder against the filter's f0 had the same cause. Fix: the trim search reads every code at one order, the lowest that meets the fit's residual limit at every code (trim_fit_order, 5 at every corner now).
 - device_voltage stopped at slow_cold with "timestep too small" at 5.85 us on the supply ramp, at a junction of the folded 86 kOhm rppd from pc4 to vbpc in the bias block. Its largest step went from 25 ns to 20 ns, which Start-up of the whole core at slow_cold found would also work. The cause on the ramp is not fixed.
 
 The ladder was then placed again from the trim search at 27 C, so that code 2 at slow_cold and code 29 at fast_hot each read 1 MHz: 0.8002 to 1.2452 of nominal with the 449 Ohm offset (cells/dibiq_trim_string.sp, first line). They read 0.99988 and 1.00000 MHz, so each choice holds while f0 moves by less than about 0.75 %. Code 15 lies 1.04 % below nominal R and gives 1.001 MHz at tt. Every trim row is met at the four corners and at the five crossings of Crossings.
 
 zphase_1 to zphase_4 stay within 0.474 deg of zero at the four corners. At slow_low_rc (ss, 105 C, low R and C, 3.0 V) zphase_4 moved from -0.564 to -0.554 deg and zphase_3 from -0.4999 to -0.516 deg.
 
-offset_sigma read 8.91 mV against 7.99 mV before. The mismatch draws follow the order of the devices in the extracted netlist, so the three new resistors redraw every sample. Over four draws of 30 samples (the default of signoff and ``--seed`` 1 to 3) the old core read 7.99, 8.53, 8.68 and 8.65 mV and the new one 8.91, 8.34, 7.16 and 7.73 mV. Pooled over 120 samples that is 8.42 mV before and 8.14 mV after, so the fix does not worsen the offset (``signoff sim signoff/dibiq.toml offset --corner tt``, 2026-12-26).
+offset_sigma read 8.91 mV against 7.99 mV before. With the same seed the samples of the old and the new core correlate by only 0.15, so the new netlist gives every sample other draws. Over four draws of 30 samples (the default of signoff and ``--seed`` 1 to 3) the old core read 7.99, 8.53, 8.68 and 8.65 mV and the new one 8.91, 8.34, 7.16 and 7.73 mV. Pooled over 120 samples that is 8.42 mV before and 8.14 mV after, so the fix does not worsen the offset (``signoff sim signoff/dibiq.toml offset --corner tt``, 2026-12-26).

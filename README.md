@@ -166,7 +166,7 @@ Rows of the operating window from the same run, each at the corner where its end
 
 The model rows (model_f0, model_f0_own, model_q_own, model_q and model_thd) are from the Verilog-A model fitted to block runs of the extracted DVCC, against the extracted filter, in the same run. The model, its fit and its distortion sweeps are described in the datasheet, doc/datasheet.rst.
 
-The startup figure grew from about 1.3 us to 4.4 us at tt and 10.8 us at slow_cold once the bench ran the whole core: until the shifters' outputs are defined on the ramp (VDD about 1.5 to 1.9 V), no tap of R2 and R3 is closed. The merged netlists draw mismatch once for each device, as the schematic does, where Magic's netlists drew it for each finger. offset_sigma reads 8.9 mV here. The mismatch draws follow the order of the devices in the extracted netlist, so any change to the layout redraws every sample. Over four draws of 30 samples (120 in all) the sigma is 8.1 mV, against 8.4 mV for the core before the series resistors of the X caps (doc/design_notes.rst, X-loop margin in the closed filter). It stays an unmet stretch row after the three attempts of doc/design_notes.rst.
+The startup figure grew from about 1.3 us to 4.4 us at tt and 10.8 us at slow_cold once the bench ran the whole core: until the shifters' outputs are defined on the ramp (VDD about 1.5 to 1.9 V), no tap of R2 and R3 is closed. The merged netlists draw mismatch once for each device, as the schematic does, where Magic's netlists drew it for each finger. offset_sigma reads 8.9 mV here. A change to the extracted netlist gives every sample other draws. Over four draws of 30 samples (120 in all) the sigma is 8.1 mV, against 8.4 mV for the core before the series resistors of the X caps (doc/design_notes.rst, X-loop margin in the closed filter). It stays an unmet stretch row after the three attempts of doc/design_notes.rst.
 
 `signoff run signoff/dibiq_core.toml` of the same date found zero DRC errors in the PDK's deck and an LVS match for all eight cells, and tools/rules.py found no violation of LU.b, of the wide-metal spacing rules or of the rule on metal over the DVCCs' gates and rppd bodies in any of them. The rows that are not met yet, and every part not built yet, are listed in signoff/pending. Crossings of the corners are in doc/crossings.rst, all outside CI on the extracted layout: every block bench once before R2 and R3 became tapped strings, and the stab, zphase and trim benches again with the present core. Every X loop keeps at least 55.0 deg over 28 crossings. zphase_3 and zphase_4 leave their band with slow MOS at 105 C and low R and C, and the list names them.
 
