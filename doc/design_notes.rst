@@ -822,12 +822,13 @@ Fix: a 40 kOhm rppd (0.5 by 78.5 um) in series with each of those caps. The cap'
 
 Each resistor mostly helps its own loop. With 40 kOhm on X2 alone, pm_x2 read 56.6 deg and pm_x4 48.4 deg at fast_cold, and on X4 alone 49.2 and 64.9 deg. With 40 kOhm the damping loop still takes 6.4 to 6.7 deg from each loop, against about 8 deg before. Drawn at 20 kOhm (39.5 um), the resistors left pm_x2 at 52.0 deg at fast_hot, so 40 kOhm was kept. In ``signoff run signoff/dibiq.toml`` of 2026-12-26 pm_x2 reads 55.1 to 60.6 deg and pm_x4 61.7 to 68.7 deg, and over 28 crossings of supply, temperature, MOS, R and C every X loop keeps at least 55.0 deg (Crossings).
 
-Five other things failed or moved with the fix:
+Six other things failed or moved with the fix:
 
 - f0 fell by 0.36 % at tt (0.99662 to 0.99300 MHz from a sixth-order fit, 0.24 % from the resistors and the rest from the redrawn X wiring). The X loops peak less below their crossover, so the conveyors' gain at f0 falls. The response rose by 1.4 % at 3 MHz and 8.7 % at 10 MHz, and atten_10m fell by 0.7 dB.
 - The trim search chose code 1 at slow_cold, so trim_code_margin read 1. The ladder had placed code 2 there only 0.25 % above the f0 at which code 1 lies nearer 1 MHz.
 - The pole fit of tools/acread.py took order 4 at some codes of the ladder and 5 at others, and at slow_hot one code did not settle in six fits. With 20 kOhm such a code was seen to change order from one fit to the next. A change of order moves the pole pair of one response by about 0.2 %, so trim_step_max read 1.74 to 2.79 % and trim_codes_lost read 1 at slow_hot. The 0.05 % steps of Trim ladder against the filter's f0 had the same cause. Fix: the trim search reads every code at one order, the lowest that meets the fit's residual limit at every code (trim_fit_order, 5 at every corner now).
 - The build of the planted fault r4_as_r1, which gives DVCC4 the X load of DVCC1, stopped with KeyError 'xrs', because the filter's layout script drew a series resistor for X4 whatever its load subcircuit held. The script now draws one only where the load subcircuit has one.
+- The first drawing of the 20 kOhm trial failed LVS in ``make extract`` with VCM joined to a cap plate: the metal4 runs from the plates to the resistors sat just above the resistors' tops, which at 39.5 um put them across the metal4 VCM drop of the resistor row. The runs now sit above the X-cap column whatever the resistors' length.
 - device_voltage stopped at slow_cold with "timestep too small" at 5.85 us on the supply ramp, at a junction of the folded 86 kOhm rppd from pc4 to vbpc in the bias block. Its largest step went from 25 ns to 20 ns, which Start-up of the whole core at slow_cold found would also work. The cause on the ramp is not fixed.
 
 The ladder was then placed again from the trim search at 27 C, so that code 2 at slow_cold and code 29 at fast_hot each read 1 MHz: 0.8002 to 1.2452 of nominal with the 449 Ohm offset (cells/dibiq_trim_string.sp, first line). They read 0.99988 and 1.00000 MHz, so each choice holds while f0 moves by less than about 0.75 %. Code 15 lies 1.04 % below nominal R and gives 1.001 MHz at tt. Every trim row is met at the four corners and at the five crossings of Crossings.
